@@ -1,0 +1,266 @@
+# Shared procedures of the CLASP driver: errors and exit codes, option and
+# number parsing, kit and tool look-up, build and run folders, and the wrappers
+# that run the EDA tools in batch.  Each step (bench, layout, signoff, ...)
+# lives in a file of its own beside this one.
+
+package require Tcl 8.6
+package require cmdline
+
+namespace eval clasp {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # Rivals of the study brief; only those with a cell in xschem/ are built.
+    variable rivals_built {npvr}
+    variable rivals_all   {anvr npvr npcvr}
+    namespace eval cmd {}
+}
+
+# Commands of the study brief and this project, each with the file that
+# implements it; "" marks a command that is not built yet.
+proc clasp::commands {} {
+    return [dict create \
+        size    "" \
+        bench   bench.tcl \
+        mc      "" \
+        layout  layout.tcl \
+        signoff signoff.tcl \
+        compare "" \
+        unmet   unmet.tcl]
+}
+
+# ---- errors -------------------------------------------------------------
+# usage_error: bad input (exit 2).  gate_fail: a gate missed or a step could
+# not run to its end (exit 1).  Both print one line on stderr via run_main.
+proc clasp::usage_error {msg} {
+    return -code error -errorcode {CLASP USAGE} $msg
+}
+proc clasp::gate_fail {msg} {
+    return -code error -errorcode {CLASP GATE} $msg
+}
+
+proc clasp::run_main {proc argv} {
+    if {[catch {$proc $argv} result opts]} {
+        set code [dict get $opts -errorcode]
+        set line [lindex [split $result \n] 0]
+        switch -glob -- $code {
+            {CLASP USAGE*} { puts stderr "clasp: $line"; return 2 }
+            {CLASP GATE*}  { puts stderr "clasp: FAIL: $line"; return 1 }
+            default {
+                puts stderr "clasp: internal error: $line"
+                if {[info exists ::env(CLASP_DEBUG)]} { puts stderr [dict get $opts -errorinfo] }
+                return 1
+            }
+        }
+    }
+    if {[string is integer -strict $result]} { return $result }
+    return 0
+}
+
+# ---- options and numbers --------------------------------------------------
+# getopts: wraps cmdline::getoptions so that an unknown option or a missing
+# value is a one-line usage error.  optlist is in cmdline's format.
+proc clasp::getopts {argsVar optlist usage} {
+    upvar 1 $argsVar arglist
+    if {[catch {cmdline::getoptions arglist $optlist $usage} res]} {
+        set first [lindex [split $res \n] 0]
+        usage_error "$first (usage: $usage)"
+    }
+    return $res
+}
+
+proc clasp::number {name value {min ""} {max ""}} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+        || [string match -nocase *inf* $value]} {
+        usage_error "bad number for $name: '$value'"
+    }
+    if {$min ne "" && $value < $min} { usage_error "$name must be at least $min, got $value" }
+    if {$max ne "" && $value > $max} { usage_error "$name must be at most $max, got $value" }
+    return $value
+}
+
+proc clasp::rival {name} {
+    variable rivals_built
+    variable rivals_all
+    if {$name in $rivals_built} { return $name }
+    if {$name in $rivals_all} {
+        usage_error "rival '$name' is not built yet (it stands on the unmet list)"
+    }
+    usage_error "unknown rival '$name' (known: [join $rivals_all {, }])"
+}
+
+# The five process corners of the specification, by section name of the kit's
+# model library.
+proc clasp::corners_all {} { return {tt ff ss sf fs} }
+
+proc clasp::corners {list} {
+    if {[catch {llength $list} n] || $n == 0} { usage_error "bad corner list '$list'" }
+    set seen {}
+    foreach c $list {
+        if {$c ni [corners_all]} {
+            usage_error "unknown corner '$c' (known: [join [corners_all] {, }])"
+        }
+        if {$c in $seen} { usage_error "corner '$c' given twice" }
+        lappend seen $c
+    }
+    return $seen
+}
+
+# ---- kit and tools ------------------------------------------------------
+proc clasp::kit_root {} {
+    set pdkroot [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
+    set dir [file join $pdkroot $pdk]
+    if {![file isdirectory [file join $dir libs.tech]]} {
+        usage_error "process kit '$pdk' not found under $pdkroot (CLASP needs sky130A: set PDK=sky130A)"
+    }
+    if {![string match sky130* $pdk]} {
+        usage_error "process kit '$pdk' is not a sky130 kit (CLASP needs sky130A)"
+    }
+    return $dir
+}
+
+proc clasp::kit_file {args} {
+    set f [file join [kit_root] {*}$args]
+    if {![file exists $f]} { usage_error "kit file missing: $f" }
+    return $f
+}
+
+proc clasp::need_tool {name} {
+    set p [auto_execok $name]
+    if {$p eq ""} { usage_error "required tool '$name' not found on PATH" }
+    return [lindex $p 0]
+}
+
+# ---- folders ------------------------------------------------------------
+proc clasp::build_dir {} {
+    variable root
+    if {[info exists ::env(CLASP_BUILD)] && $::env(CLASP_BUILD) ne ""} {
+        set d $::env(CLASP_BUILD)
+    } else {
+        set d [file join $root build]
+    }
+    file mkdir $d
+    return [file normalize $d]
+}
+
+# stage_dir: a fresh private folder for one run; publish moves it to its final
+# place only once the run succeeded, so a failed run never overwrites what an
+# earlier run wrote.
+proc clasp::stage_dir {final} {
+    set tmp "$final.tmp[pid]"
+    file delete -force $tmp
+    file mkdir $tmp
+    return $tmp
+}
+
+proc clasp::publish {tmp final} {
+    set old "$final.old[pid]"
+    if {[file exists $final]} { file rename -force $final $old }
+    file rename -force $tmp $final
+    file delete -force $old
+    return $final
+}
+
+proc clasp::write_file {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+proc clasp::read_file {path} {
+    if {![file exists $path]} { gate_fail "missing file: $path" }
+    set f [open $path r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc clasp::today {} { return [clock format [clock seconds] -format %Y-%m-%d] }
+
+# ---- running tools ------------------------------------------------------
+# run_tool: runs a command line (a list), stdout+stderr into logfile, from
+# folder dir, with environment overrides.  Returns the exit code; never
+# throws on a non-zero exit (the caller reads the reports, since several of
+# these tools exit 0 on failure).  A limit on wall time only guards against a
+# hung tool: reaching it is a failure, never a pass.
+proc clasp::run_tool {cmdline logfile dir {envover {}} {limit_s 900}} {
+    set saved [array get ::env]
+    foreach {k v} $envover { set ::env($k) $v }
+    set timeout [auto_execok timeout]
+    set full $cmdline
+    if {$timeout ne ""} { set full [list {*}$timeout $limit_s {*}$cmdline] }
+    set here [pwd]
+    cd $dir
+    set code [catch {exec {*}$full >& $logfile </dev/null} res opts]
+    cd $here
+    array unset ::env
+    array set ::env $saved
+    if {$code == 0} { return 0 }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
+    if {[lindex $ec 0] eq "CHILDKILLED"} { return 128 }
+    # exec could not start the program at all
+    return 127
+}
+
+# scratch HOME for tools that write into it (xschem writes ~/.xschem)
+proc clasp::scratch_home {} {
+    set h [file join [build_dir] home]
+    file mkdir [file join $h .xschem]
+    return $h
+}
+
+# xschem_netlist: netlists schematic sch in batch into outdir/name.
+# kind: sim (simulation netlist, cell wrapped as .subckt), lvs (LVS netlist,
+# .subckt with *.PININFO), top (a test bench: full deck).
+proc clasp::xschem_netlist {sch outdir name kind} {
+    variable root
+    set xschem [need_tool xschem]
+    if {![file exists $sch]} { usage_error "schematic missing: $sch" }
+    set rc [kit_file libs.tech xschem xschemrc]
+    set tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :[file join $root xschem]"
+    switch -- $kind {
+        sim { append tcl "; set top_is_subckt 1" }
+        lvs { append tcl "; set top_is_subckt 1; set lvs_netlist 1" }
+        top { }
+        default { error "xschem_netlist: bad kind $kind" }
+    }
+    file mkdir $outdir
+    set out [file join $outdir $name]
+    file delete -force $out
+    set log [file join $outdir $name.xschem.log]
+    run_tool [list $xschem -n -s -q -x --rcfile $rc --tcl $tcl -o $outdir -N $name [file normalize $sch]] \
+        $log $outdir [list HOME [scratch_home]] 120
+    # xschem exits 0 even when a symbol is missing: read the netlist.
+    if {![file exists $out] || [file size $out] == 0} {
+        gate_fail "xschem wrote no netlist for [file tail $sch] (see $log)"
+    }
+    set text [read_file $out]
+    if {[string match {*IS MISSING*} $text]} {
+        gate_fail "xschem netlist of [file tail $sch] has a missing symbol (see $out)"
+    }
+    return $out
+}
+
+# magic_run: runs a Magic Tcl script in batch with the kit's rcfile, one
+# process per step.  The script must print the line CLASP-MAGIC-DONE as its
+# last act; Magic exits 0 even after a Tcl error, so a log without that line
+# is a failure.
+proc clasp::magic_run {script logfile dir {envover {}} {limit_s 900}} {
+    set magic [need_tool magic]
+    set rc [kit_file libs.tech magic sky130A.magicrc]
+    set code [run_tool [list $magic -dnull -noconsole -rcfile $rc $script] $logfile $dir $envover $limit_s]
+    set log [expr {[file exists $logfile] ? [read_file $logfile] : ""}]
+    if {![string match "*CLASP-MAGIC-DONE*" $log]} {
+        gate_fail "Magic script [file tail $script] did not finish (exit $code, see $logfile)"
+    }
+    return $code
+}
+
+# .spiceinit for ngspice with the kit's combined models: the kit's spinit and
+# one thread per run.
+proc clasp::spiceinit {dir} {
+    set text [read_file [kit_file libs.tech combined spinit]]
+    append text "\nset num_threads=1\n"
+    write_file [file join $dir .spiceinit] $text
+}
