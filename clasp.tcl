@@ -12,6 +12,7 @@ set clasp_root [file dirname [file normalize [info script]]]
 source [file join $clasp_root tcl common.tcl]
 
 proc main {argv} {
+    set argv [clasp::rejoin_braces $argv]
     set commands [clasp::commands]
     if {[llength $argv] == 0} {
         clasp::usage_error "usage: tclsh clasp.tcl [join [dict keys $commands] |] ..."

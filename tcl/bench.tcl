@@ -17,9 +17,17 @@ namespace eval clasp::bench {}
 # Benches built so far (the unmet list names the others of the study brief).
 proc clasp::bench::names {} { return {tempco} }
 
-# The temperature sweep of rows 1 and 2 of the specification.
-proc clasp::bench::tempco_range {} { return {-40 125} }
-proc clasp::bench::tempco_supplies {} { return {1.2 1.8} }
+# The temperature sweep and supplies of rows 1 and 2, taken from the
+# specification (tcl/spec.tcl): row 2 at its supply, row 1 at its own.
+proc clasp::bench::tempco_range {} {
+    set t1 [dict get [clasp::spec::row 1] temps]
+    set t2 [dict get [clasp::spec::row 2] temps]
+    if {$t1 ne $t2} { error "rows 1 and 2 have different temperature ranges: $t1, $t2" }
+    return $t2
+}
+proc clasp::bench::tempco_supplies {} {
+    return [list [dict get [clasp::spec::row 2] supply] [dict get [clasp::spec::row 1] supply]]
+}
 
 proc clasp::cmd::bench {args} {
     set usage "bench <rival> <bench> ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up|down?"
@@ -110,9 +118,13 @@ proc clasp::bench::tempco {rival corners dut outdir sweep run} {
         file copy -force $tb [file join $d tb_tempco.spice]
         file copy -force $dut [file join $d dut.spice]
         clasp::write_file [file join $d corner.spice] ".lib $lib $c\n"
-        clasp::write_file [file join $d sweep.spice] [format \
-            ".param tsweep_start=%s tsweep_stop=%s tsweep_step=%s\n.csparam tsweep_start=tsweep_start\n.csparam tsweep_stop=tsweep_stop\n.csparam tsweep_step=tsweep_step\n" \
-            [dict get $sweep start] [dict get $sweep stop] [dict get $sweep signed]]
+        lassign [tempco_supplies] vdd_tc vdd_current
+        set sw ""
+        foreach {k v} [list tsweep_start [dict get $sweep start] tsweep_stop [dict get $sweep stop] \
+                           tsweep_step [dict get $sweep signed] vdd_tc $vdd_tc vdd_current $vdd_current] {
+            append sw ".param $k=$v\n.csparam $k=$k\n"
+        }
+        clasp::write_file [file join $d sweep.spice] $sw
         clasp::spiceinit $d
         lappend jobs $c [list $ngspice -b tb_tempco.spice] $d
     }
@@ -202,8 +214,8 @@ proc clasp::bench::read_meas {log} {
 }
 
 # corner_figures: reads one corner's run folder and computes the figures:
-# VREF at 27 degC and the box-method coefficient at 1.2 V (row 2), the
-# greatest supply current at 1.8 V over the sweep (row 1); also keeps
+# VREF at 27 degC and the box-method coefficient at the supply of row 2,
+# the greatest supply current at the supply of row 1 over the sweep; keeps
 # ngspice's own .meas of the same runs for the tests to compare.
 proc clasp::bench::corner_figures {dir code sweep} {
     set logf [file join $dir ngspice.log]
@@ -270,7 +282,8 @@ proc clasp::bench::fmt_current {a} { return [format "%.4g nA" [expr {$a * 1e9}]]
 
 proc clasp::bench::table_text {res} {
     set out "tempco bench, [dict get $res rival] ([dict get $res run], [dict get $res date])\n"
-    append out [format "%-6s %12s %16s %20s\n" corner "VREF(27C)" "TC 1.2V ppm/C" "I(1.8V) max"]
+    lassign [tempco_supplies] v2 v1
+    append out [format "%-6s %12s %16s %20s\n" corner "VREF(27C)" "TC ${v2}V ppm/C" "I(${v1}V) max"]
     dict for {c f} [dict get $res figures] {
         append out [format "%-6s %10.4f V %16.1f %20s\n" $c [dict get $f vref_27] \
             [dict get $f tc_ppm] [fmt_current [dict get $f isup_max]]]
@@ -280,14 +293,17 @@ proc clasp::bench::table_text {res} {
         set r [clasp::spec::row $row]
         lassign [dict get $res worst $row] wc wv
         set shown [expr {$row == 1 ? [fmt_current $wv] : [format "%.1f ppm/C" $wv]}]
-        append out "row $row ([dict get $r title]): worst corner $wc, $shown; specification: [clasp::spec::limit_text $row]; [dict get $status $row verdict]\n"
+        set v [dict get $status $row verdict]
+        if {[dict get $status $row undecided]} { append v " (undecided: corners [join [dict get $status $row missing] {, }] not run)" }
+        append out "row $row ([dict get $r title]): worst corner $wc, $shown; specification: [clasp::spec::limit_text $row]; $v\n"
     }
     return $out
 }
 
 proc clasp::bench::table_md {res} {
     set out "# [dict get $res rival] tempco bench\n\nRun: `[dict get $res run]` on [dict get $res date]; DUT netlist `[file tail [dict get $res dut]]`.\n\n"
-    append out "| corner | VREF at 27 C (V) | box TC at 1.2 V (ppm/C) | greatest I at 1.8 V (nA) |\n|---|---|---|---|\n"
+    lassign [tempco_supplies] v2 v1
+    append out "| corner | VREF at 27 C (V) | box TC at $v2 V (ppm/C) | greatest I at $v1 V (nA) |\n|---|---|---|---|\n"
     dict for {c f} [dict get $res figures] {
         append out [format "| %s | %.4f | %.1f | %.4g |\n" $c [dict get $f vref_27] [dict get $f tc_ppm] [expr {[dict get $f isup_max]*1e9}]]
     }

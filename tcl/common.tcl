@@ -67,6 +67,34 @@ proc clasp::getopts {argsVar optlist usage} {
     return $res
 }
 
+# rejoin_braces: a shell splits `-corners {tt ff ss sf fs}` (as the study
+# brief writes it) into five words "{tt" "ff" ... "fs}"; this joins such
+# words back into one braced value.  An opening brace that never closes is a
+# usage error.
+proc clasp::rejoin_braces {argv} {
+    set out {}
+    set acc ""
+    foreach a $argv {
+        if {$acc eq ""} {
+            if {[string index $a 0] eq "\{" && ![info complete $a]} {
+                set acc $a
+            } elseif {[string index $a 0] eq "\{" && [string index $a end] eq "\}"} {
+                lappend out [string range $a 1 end-1]
+            } else {
+                lappend out $a
+            }
+        } else {
+            append acc " " $a
+            if {[info complete $acc]} {
+                lappend out [string range $acc 1 end-1]
+                set acc ""
+            }
+        }
+    }
+    if {$acc ne ""} { usage_error "unbalanced braces in '$acc'" }
+    return $out
+}
+
 proc clasp::number {name value {min ""} {max ""}} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value]
         || [string match -nocase *inf* $value]} {
@@ -193,14 +221,27 @@ proc clasp::run_tool {cmdline logfile dir {envover {}} {limit_s 900}} {
     cd $dir
     set code [catch {exec {*}$full >& $logfile </dev/null} res opts]
     cd $here
-    array unset ::env
-    array set ::env $saved
+    restore_env $saved
     if {$code == 0} { return 0 }
     set ec [dict get $opts -errorcode]
     if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
     if {[lindex $ec 0] eq "CHILDKILLED"} { return 128 }
     # exec could not start the program at all
     return 127
+}
+
+# restore_env: puts the environment back to saved (an [array get ::env]),
+# one variable at a time.  "array unset ::env" is not used: in tclsh 8.6.16
+# it cuts ::env off from the process environment, and the next run_tool's
+# overrides then no longer reach the programs it starts (seen here: the
+# second run got the first run's values).
+proc clasp::restore_env {saved} {
+    foreach k [array names ::env] {
+        if {![dict exists $saved $k]} { unset ::env($k) }
+    }
+    dict for {k v} $saved {
+        if {![info exists ::env($k)] || $::env($k) ne $v} { set ::env($k) $v }
+    }
 }
 
 # scratch HOME for tools that write into it (xschem writes ~/.xschem)

@@ -1,0 +1,71 @@
+# Items of the CLASP study brief that the code alone cannot show as built or
+# not: layout features, planted faults, Monte Carlo runs, proofs and the next
+# release.  `tclsh clasp.tcl unmet` prints each one whose test says it is not
+# built.  (Commands, rivals and benches are read from the code itself:
+# clasp::commands, $clasp::rivals_built, clasp::bench::names.)
+#
+# Each item: {kind title test}.  test is a Tcl script run by tcl/unmet.tcl in
+# namespace clasp::unmet; it returns 1 when the item is built.  Helpers it may
+# use:
+#   fault_present GLOB ...   a patch in tests/faults/ whose name matches
+#   command_built NAME       the command's file exists under tcl/
+#   file_matches PATH RE     a file of the repository holds a match of RE
+#   tests_match RE           some tests/*.test holds a match of RE
+# An item with the test {expr 0} is not built; whoever builds it replaces the
+# test with one that reads the code.
+
+namespace eval clasp::backlog {}
+
+# Titles of the benches the specification rows name (tcl/spec.tcl).
+proc clasp::backlog::bench_titles {} {
+    return [dict create \
+        tempco  "temperature sweep from -40 to 125 degC" \
+        supply  "supply sweep from 0 to 1.8 V" \
+        psrr    "PSRR" \
+        startup "start-up from all nodes at 0 V with a 10 us supply ramp"]
+}
+
+proc clasp::backlog::items {} {
+    return {
+        {layout "PTAT pair and mirrors drawn common-centroid"
+            {expr 0}}
+        {layout "dummy devices beside the PTAT pair and mirrors"
+            {expr 0}}
+        {layout "guard ring around the central block"
+            {expr 0}}
+        {layout "check that the guard ring is closed"
+            {expr 0}}
+        {fault "PTAT pair ratio set to 1: the temperature-coefficient row must fail"
+            {fault_present *ptat*ratio*}}
+        {fault "start-up capacitor disconnected: the start-up row must fail at some corner"
+            {fault_present *start*cap*}}
+        {fault "VREF shorted to a neighbouring net in the layout: LVS must fail"
+            {fault_present *vref*short* *short*vref*}}
+        {fault "one guard-ring segment deleted: the layout check must fail"
+            {fault_present *guard*ring*}}
+        {fault "key device mis-sized in the layout: a check must fail"
+            {fault_present *mis*size*}}
+        {fault "net opened in the layout: LVS must fail"
+            {fault_present *open*}}
+        {fault "spacing cut in the layout: DRC must fail"
+            {fault_present *spacing*}}
+        {fault "one device's W or L just past the LVS tolerance: LVS alone must fail"
+            {fault_present *tolerance*}}
+        {fault "two ports swapped in the subcircuit line: LVS alone must fail"
+            {fault_present *port*swap*}}
+        {mc "Monte Carlo in CI: 40 samples at a fixed seed"
+            {expr {[command_built mc] && [tests_match {mc \S+ .*-runs 40}]}}}
+        {mc "Monte Carlo make target: 300 samples"
+            {expr {[command_built mc] && [file_matches Makefile {clasp\.tcl mc .*-runs 300}]}}}
+        {proof "worst-corner selection checked against ngspice .meas over the corners"
+            {expr 0}}
+        {proof "start-up bench shows by .op that the all-zero state is an equilibrium"
+            {expr 0}}
+        {release "smart temperature sensor that compares V_PTAT with VREF (next release)"
+            {expr 0}}
+        {release "LEF and Verilog-A views of the chosen reference (next release)"
+            {expr 0}}
+        {release "trimmed second-ring variant (next release)"
+            {expr 0}}
+    }
+}

@@ -1,0 +1,197 @@
+# signoff: the layout of one rival taken through every gate.
+#
+#   tclsh clasp.tcl signoff <rival> ?-corners {tt ff ss sf fs}?
+#
+# Steps, each with its own verdict: layout (Magic Tcl, GDS at run time);
+# DRC (Magic's full deck, zero errors); extraction (Magic, one process per
+# netlist: LVS netlist and a netlist with parasitic capacitance); LVS (netgen
+# with the kit's setup, port order seen through a parent cell); the tempco
+# bench re-run on the extracted netlist at every corner; rows 1 and 2 of the
+# specification judged on the post-layout figures.
+#
+# A run in which every step reached a verdict is published to
+# <build>/<rival>/signoff (figures.csv, steps.csv, report.md) and its report is
+# copied to reports/<rival>-signoff.md; a run in which a step could not run is
+# kept in <build>/<rival>/signoff.failed and overwrites nothing.  The exit code
+# is 0 only when every step passed.
+
+foreach f {measure spec bench layout drc lvs} {
+    source [file join [file dirname [info script]] $f.tcl]
+}
+
+namespace eval clasp::signoff {}
+
+proc clasp::cmd::signoff {args} {
+    set usage "signoff <rival> ?-corners {tt ff ss sf fs}?"
+    if {[llength $args] < 1} { clasp::usage_error "usage: tclsh clasp.tcl $usage" }
+    set rival [clasp::rival [lindex $args 0]]
+    set rest [lrange $args 1 end]
+    set opts [clasp::getopts rest {
+        {corners.arg {tt ff ss sf fs} "process corners of the post-layout bench"}
+    } $usage]
+    if {[llength $rest] > 0} { clasp::usage_error "unexpected argument '[lindex $rest 0]' (usage: $usage)" }
+    set corners [clasp::corners [dict get $opts corners]]
+    foreach tool {xschem magic netgen ngspice} { clasp::need_tool $tool }
+    clasp::kit_root
+
+    set run "tclsh clasp.tcl signoff $rival"
+    if {$corners ne [clasp::corners_all]} { append run " -corners {$corners}" }
+    set final [file join [clasp::build_dir] $rival signoff]
+    set stage [clasp::stage_dir $final]
+    set res [clasp::signoff::flow $rival $corners $stage $run]
+    puts [dict get $res text]
+    if {[dict get $res complete]} {
+        clasp::publish $stage $final
+        file mkdir [file join $clasp::root reports]
+        file copy -force [file join $final report.md] [file join $clasp::root reports $rival-signoff.md]
+        puts "results: $final"
+    } else {
+        file delete -force $final.failed
+        file rename -force $stage $final.failed
+        puts "results of this incomplete run: $final.failed (the last complete run is kept in $final)"
+    }
+    if {![dict get $res passed]} {
+        clasp::gate_fail "signoff $rival: [join [dict get $res failed] {, }]"
+    }
+    return 0
+}
+
+# step: runs body (a script in the caller) and records its verdict in the
+# caller's `steps` dict: pass, fail (the gate missed) or error (could not run).
+proc clasp::signoff::step {name body} {
+    upvar 1 steps steps
+    set code [catch {uplevel 1 $body} res opts]
+    if {$code == 0} {
+        lassign $res verdict detail
+        dict set steps $name [list $verdict $detail]
+        return [expr {$verdict eq "pass"}]
+    }
+    set first [lindex [split $res \n] 0]
+    dict set steps $name [list error $first]
+    return 0
+}
+
+proc clasp::signoff::flow {rival corners stage run} {
+    set steps [dict create]
+    set date [clasp::today]
+    set lay ""; set ext ""; set bench ""
+
+    step layout {
+        set lay [clasp::layout::build $rival [file join $stage layout]]
+        list pass [format "%.2f x %.2f um, %.6f mm2" [dict get $lay width_um] [dict get $lay height_um] [dict get $lay area_mm2]]
+    }
+    if {$lay ne ""} {
+        step drc {
+            set d [clasp::drc::run $rival [dict get $lay dir] [file join $stage drc]]
+            set n [dict get $d count]
+            list [expr {$n == 0 ? "pass" : "fail"}] "$n errors"
+        }
+        step extraction {
+            set ext [clasp::lvs::extract $rival [dict get $lay dir] [file join $stage ext]]
+            list pass "[file tail [dict get $ext lvs]], [file tail [dict get $ext pex]]"
+        }
+    }
+    if {$ext ne ""} {
+        step lvs {
+            set l [clasp::lvs::compare [dict get $ext lvs] [dict get $lay netlist] $rival [file join $stage lvs]]
+            if {[dict get $l verdict] eq "pass"} {
+                list pass "circuits match uniquely, no property errors, port order equal"
+            } else {
+                list fail [join [dict get $l reasons] "; "]
+            }
+        }
+        step bench {
+            set sweep [clasp::bench::sweep 5 up]
+            set bench [clasp::bench::tempco $rival $corners [dict get $ext pex] \
+                [file join $stage bench] $sweep $run]
+            list pass "tempco on the extracted netlist, [llength $corners] corners"
+        }
+    }
+    set figs {}
+    if {$bench ne ""} {
+        foreach {row key} {1 isup_max 2 tc_ppm} {
+            set per [dict create]
+            dict for {c f} [dict get $bench figures] { dict set per $c [dict get $f $key] }
+            step "row $row" {
+                set j [clasp::spec::judge_corners $row $per]
+                set detail "worst [dict get $j worst_corner] [clasp::spec::figure_text $row [dict get $j worst_value]], specification [clasp::spec::limit_text $row]"
+                if {[llength [dict get $j failing]]} { append detail "; failing: [join [dict get $j failing] {, }]" }
+                if {[dict get $j undecided]} { append detail "; undecided: not every corner of the row was run" }
+                list [dict get $j verdict] $detail
+            }
+            dict for {c v} $per {
+                lappend figs [list $rival $row $c $v [dict get [clasp::spec::row $row] unit] \
+                    [clasp::spec::judge $row $v] $run $date]
+            }
+        }
+    }
+    # every step of the flow must have reached a verdict
+    set expected {layout drc extraction lvs bench {row 1} {row 2}}
+    set complete 1
+    set failed {}
+    foreach s $expected {
+        if {![dict exists $steps $s]} {
+            dict set steps $s [list error "not run: an earlier step could not run"]
+        }
+        lassign [dict get $steps $s] v d
+        if {$v eq "error"} { set complete 0 }
+        if {$v ne "pass"} { lappend failed "$s $v" }
+    }
+    write_steps [file join $stage steps.csv] $steps
+    write_figures [file join $stage figures.csv] $figs
+    set text [text $rival $steps $bench $run $date]
+    clasp::write_file [file join $stage report.md] [report $rival $steps $bench $run $date $lay]
+    return [dict create complete $complete passed [expr {[llength $failed] == 0}] \
+        failed $failed steps $steps text $text]
+}
+
+proc clasp::signoff::csv_line {fields} {
+    package require csv
+    return [csv::join $fields]
+}
+
+proc clasp::signoff::write_steps {path steps} {
+    set lines [list "step,status,detail"]
+    dict for {s vd} $steps { lappend lines [csv_line [list $s {*}$vd]] }
+    clasp::write_file $path "[join $lines \n]\n"
+}
+
+proc clasp::signoff::write_figures {path figs} {
+    set lines [list "rival,row,corner,value,unit,verdict,run,date"]
+    foreach f $figs {
+        lset f 3 [format %.6g [lindex $f 3]]
+        lappend lines [csv_line $f]
+    }
+    clasp::write_file $path "[join $lines \n]\n"
+}
+
+proc clasp::signoff::text {rival steps bench run date} {
+    set out "signoff $rival ($run, $date)\n"
+    dict for {s vd} $steps {
+        lassign $vd v d
+        append out [format "  %-11s %-5s %s\n" $s [string toupper $v] $d]
+    }
+    if {$bench ne ""} {
+        append out "post-layout figures (extracted netlist with parasitic capacitance):\n"
+        append out [clasp::bench::table_text $bench]
+    }
+    return $out
+}
+
+proc clasp::signoff::report {rival steps bench run date lay} {
+    set out "# $rival signoff report\n\nMade by `$run` on $date. The layout was drawn by layout/$rival.tcl at run time; the figures below come from the tempco bench run on the netlist that Magic extracted from it, with parasitic capacitance.\n\n"
+    append out "| step | status | detail |\n|---|---|---|\n"
+    dict for {s vd} $steps {
+        lassign $vd v d
+        append out "| $s | $v | [string map {| /} $d] |\n"
+    }
+    if {$bench ne ""} {
+        append out "\n## Post-layout figures\n\n"
+        append out "| corner | VREF at 27 C (V) | box TC at [lindex [clasp::bench::tempco_supplies] 0] V (ppm/C) | greatest I at [lindex [clasp::bench::tempco_supplies] 1] V (nA) |\n|---|---|---|---|\n"
+        dict for {c f} [dict get $bench figures] {
+            append out [format "| %s | %.4f | %.1f | %.4g |\n" $c [dict get $f vref_27] [dict get $f tc_ppm] [expr {[dict get $f isup_max]*1e9}]]
+        }
+    }
+    append out "\nNot run by this step: rows 3 to 6 (their benches and the area check are not built yet; they stand on the unmet list).\n"
+    return $out
+}

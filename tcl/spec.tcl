@@ -1,0 +1,220 @@
+# The specification of the study, as data, and the judge that holds a figure
+# against it.  The rows are those of the CLASP study brief, section "binding
+# and stretch rows of the specification"; tests/spec.test reads the brief at
+# run time and fails when any limit, unit, sense or condition here differs
+# from it.  No limit is ever revised here.
+#
+# Each row is a dict:
+#   id        binding rows 1..6 as numbered in the brief; stretch rows s1..s5
+#             in the brief's order
+#   kind      binding | stretch (stretch rows are measured and printed and
+#             gate nothing)
+#   title     short name of the row
+#   limit     the specification's limit, in base units (A, ppm/degC, %/V,
+#             dB, s, mm2, %, V)
+#   unit      unit of limit and of every figure judged against it
+#   sense     max: the figure must be at most the limit; min: at least
+#   supply    V: one value, a range {lo hi}, or "" where the brief states none
+#   temps     degC: {lo hi} when temp_kind is range, the list of
+#             temperatures when it is points, "" where the brief states none
+#   temp_kind range | points | ""
+#   corners   model-library sections every figure of the row is taken at
+#             ("post-layout, all five corners" for binding rows); {} where
+#             the brief states none
+#   freq      Hz where the brief states one (0 = DC), else ""
+#   load      F where the brief states a load, else ""
+#   settle    fraction of the final value (start-up row), else ""
+#   ramp      s, supply ramp of the start-up bench, else ""
+#   step      the CLASP step that measures the row: bench | layout | mc
+#   bench     name of the bench that measures the row ("" if step is not
+#             bench)
+
+if {[info commands ::clasp::measure::worst] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] measure.tcl]
+}
+
+namespace eval clasp::spec {
+    variable rows [dict create]
+    variable order {}
+}
+
+proc clasp::spec::Def {id args} {
+    variable rows
+    variable order
+    set d [dict create id $id kind "" title "" limit "" unit "" sense "" \
+        supply "" temps "" temp_kind "" corners {} freq "" load "" settle "" \
+        ramp "" step bench bench ""]
+    foreach {k v} $args {
+        if {![dict exists $d $k]} { error "spec row $id: unknown field $k" }
+        dict set d $k $v
+    }
+    dict set rows $id $d
+    lappend order $id
+}
+
+# ---- binding rows (post-layout, all five corners) --------------------------
+clasp::spec::Def 1 kind binding title "Supply current" \
+    limit 1e-6 unit A sense max \
+    supply 1.8 temps {-40 125} temp_kind range corners {tt ff ss sf fs} \
+    step bench bench tempco
+clasp::spec::Def 2 kind binding title "Box-method temperature coefficient" \
+    limit 150 unit ppm/degC sense max \
+    supply 1.2 temps {-40 125} temp_kind range corners {tt ff ss sf fs} \
+    step bench bench tempco
+clasp::spec::Def 3 kind binding title "Line sensitivity" \
+    limit 2 unit %/V sense max \
+    supply {1.0 1.8} temps {27} temp_kind points corners {tt ff ss sf fs} \
+    step bench bench supply
+clasp::spec::Def 4 kind binding title "PSRR" \
+    limit 20 unit dB sense min \
+    freq 1e6 load 4e-12 corners {tt ff ss sf fs} \
+    step bench bench psrr
+clasp::spec::Def 5 kind binding title "Start-up" \
+    limit 200e-6 unit s sense max \
+    supply 1.0 temps {-40 125} temp_kind points corners {tt ff ss sf fs} \
+    settle 0.01 ramp 10e-6 step bench bench startup
+# The area does not depend on the corner; the header of the binding rows
+# ("all five corners") holds for it too, so a figures file gives it at each
+# of the five corners.
+clasp::spec::Def 6 kind binding title "Area including capacitors" \
+    limit 0.012 unit mm2 sense max corners {tt ff ss sf fs} \
+    step layout
+
+# ---- stretch rows (measured and printed, gate nothing) ---------------------
+clasp::spec::Def s1 kind stretch title "Monte Carlo sigma(VREF)/VREF" \
+    limit 1 unit % sense max supply 1.0 step mc
+# "Every Monte Carlo sample starts" is held as the share of samples that
+# start: at least 100 %.
+clasp::spec::Def s2 kind stretch title "Every Monte Carlo sample starts" \
+    limit 100 unit % sense min step mc
+clasp::spec::Def s3 kind stretch title "Worst Monte Carlo temperature coefficient" \
+    limit 150 unit ppm/degC sense max step mc
+# "Operation at 0.8 V" is held as the lowest supply at which the reference
+# operates: at most 0.8 V.
+clasp::spec::Def s4 kind stretch title "Operation at 0.8 V" \
+    limit 0.8 unit V sense max supply 0.8 step bench bench supply
+clasp::spec::Def s5 kind stretch title "PSRR at DC" \
+    limit 10 unit dB sense min freq 0 step bench bench psrr
+
+# ---- access ---------------------------------------------------------------
+# rows ?kind?: row ids in the brief's order, all or of one kind.
+proc clasp::spec::rows {{kind ""}} {
+    variable rows
+    variable order
+    if {$kind ni {"" binding stretch}} {
+        clasp::usage_error "unknown row kind '$kind' (known: binding, stretch)"
+    }
+    set out {}
+    foreach id $order {
+        if {$kind eq "" || [dict get $rows $id kind] eq $kind} { lappend out $id }
+    }
+    return $out
+}
+
+proc clasp::spec::row {id} {
+    variable rows
+    if {![dict exists $rows $id]} {
+        clasp::usage_error "unknown specification row '$id' (known: [join [rows] {, }])"
+    }
+    return [dict get $rows $id]
+}
+
+# benches: names of every bench that some row needs, in row order.
+proc clasp::spec::benches {} {
+    set out {}
+    foreach id [rows] {
+        set b [dict get [row $id] bench]
+        if {$b ne "" && $b ni $out} { lappend out $b }
+    }
+    return $out
+}
+
+# text: the row's limit as a phrase, e.g. "at most 150 ppm/degC".
+proc clasp::spec::limit_text {id} {
+    set r [row $id]
+    set word [expr {[dict get $r sense] eq "max" ? "at most" : "at least"}]
+    return "$word [dict get $r limit] [dict get $r unit]"
+}
+
+proc clasp::spec::figure_text {id value} {
+    return "[format %.4g $value] [dict get [row $id] unit]"
+}
+
+# ---- the judge --------------------------------------------------------------
+# finite: a figure must be a finite number; anything else cannot be judged,
+# and that is a failure (never a pass, never a zero).
+proc clasp::spec::finite {id value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+        || [string match -nocase *inf* $value]} {
+        clasp::gate_fail "row $id: figure '$value' is not a finite number"
+    }
+    return $value
+}
+
+# judge: pass | fail for one figure.  A figure equal to the limit passes
+# ("at most" / "at least").
+proc clasp::spec::judge {id value} {
+    set r [row $id]
+    finite $id $value
+    set limit [dict get $r limit]
+    switch -- [dict get $r sense] {
+        max { return [expr {$value <= $limit ? "pass" : "fail"}] }
+        min { return [expr {$value >= $limit ? "pass" : "fail"}] }
+    }
+    error "row $id: bad sense '[dict get $r sense]'"
+}
+
+# judge_corners: figs is a dict corner -> figure.  The verdict is fail when
+# any corner fails, and also when a corner of the row is missing or a corner
+# that is not the row's is given (an undecided table is never a pass).
+# Returns a dict:
+#   verdict       pass | fail
+#   undecided     1 when corners were missing or extra, else 0
+#   missing       corners of the row with no figure
+#   extra         corners given that are not the row's
+#   worst_corner  corner of the worst figure (clasp::measure::worst over the
+#   worst_value   row's corners that have a figure; "" when none has)
+#   failing       corners whose figure fails, in the row's corner order
+proc clasp::spec::judge_corners {id figs} {
+    set r [row $id]
+    set corners [dict get $r corners]
+    if {[llength $corners] == 0} {
+        clasp::gate_fail "row $id is not judged per corner"
+    }
+    if {[catch {dict size $figs}]} {
+        clasp::gate_fail "row $id: corner table is not a dict: '$figs'"
+    }
+    set missing {}
+    set extra {}
+    set have [dict create]
+    foreach c $corners {
+        if {[dict exists $figs $c]} {
+            dict set have $c [finite "$id ($c)" [dict get $figs $c]]
+        } else {
+            lappend missing $c
+        }
+    }
+    foreach c [dict keys $figs] {
+        if {$c ni $corners} {
+            finite "$id ($c)" [dict get $figs $c]
+            lappend extra $c
+        }
+    }
+    set failing {}
+    dict for {c v} $have {
+        if {[judge $id $v] eq "fail"} { lappend failing $c }
+    }
+    set wc ""
+    set wv ""
+    if {[dict size $have] > 0} {
+        lassign [clasp::measure::worst $have [dict get $r sense]] wc wv
+        # the worst corner must fail exactly when some corner fails
+        if {([judge $id $wv] eq "fail") != ([llength $failing] > 0)} {
+            clasp::gate_fail "row $id: worst corner $wc ($wv) disagrees with the per-corner verdicts (failing: $failing)"
+        }
+    }
+    set undecided [expr {[llength $missing] + [llength $extra] > 0}]
+    set verdict [expr {$undecided || [llength $failing] > 0 ? "fail" : "pass"}]
+    return [dict create verdict $verdict undecided $undecided missing $missing \
+        extra $extra worst_corner $wc worst_value $wv failing $failing]
+}

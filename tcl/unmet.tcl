@@ -1,0 +1,386 @@
+# tclsh clasp.tcl unmet ?-ledger FILE? ?-listed FILE?
+#
+# Prints the one list the CLASP study brief asks CI to print (section "CI"):
+#  (a) each binding row not met, per built rival, with the figure of this
+#      build at its worst corner and the run that made it, read from the
+#      figures files the signoff step writes
+#      (<build>/<rival>/signoff/figures.csv); a row with no figure is
+#      "not measured in this build", a row no bench measures yet "not built";
+#      stretch rows follow, printed only;
+#  (b) each command, rival, bench, layout feature, planted fault, Monte Carlo
+#      run, proof and next-release item of the brief not yet built;
+#  (c) the listed misses: tests that fail and stay in (tests/listed-misses.txt).
+# Then it holds the ledger of rows once met (ledger/met-rows.csv): a row in it
+# that is missed, undecided or not measured in this build makes the command
+# exit 1.  A figures file that cannot be read whole (a missing field, an
+# unparsed number, a unit or verdict that is not the specification's) also
+# exits 1: it is never read as empty.  Otherwise the list exits 0.
+
+package require csv
+
+source [file join [file dirname [file normalize [info script]]] spec.tcl]
+source [file join [file dirname [file normalize [info script]]] backlog.tcl]
+
+namespace eval clasp::unmet {
+    variable figures_header {rival row corner value unit verdict run date}
+    variable ledger_header {rival row first_met_date run}
+}
+
+# ---- reading CSV files ----------------------------------------------------------
+# csv_rows: the rows of a CSV file after its header, each a list of fields;
+# the header must be exactly want.  Every line must split into as many fields
+# as the header; a blank line inside the file is an unparsed line.
+proc clasp::unmet::csv_rows {path want} {
+    if {![file exists $path]} { clasp::gate_fail "missing file: $path" }
+    set f [open $path r]
+    fconfigure $f -encoding utf-8
+    set text [read $f]
+    close $f
+    set lines [split [string map {\r ""} $text] \n]
+    if {[lindex $lines end] eq ""} { set lines [lrange $lines 0 end-1] }
+    if {[llength $lines] == 0} { error "$path: empty file (no header)" }
+    set header [csv::split [lindex $lines 0]]
+    if {$header ne $want} { error "$path: header is '[join $header ,]', expected '[join $want ,]'" }
+    set out {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        if {[string trim $line] eq ""} { error "$path line $n: blank line" }
+        if {[catch {csv::split $line} fields]} { error "$path line $n: unparsed line" }
+        if {[llength $fields] != [llength $want]} {
+            error "$path line $n: [llength $fields] fields, expected [llength $want]"
+        }
+        lappend out [list $n $fields]
+    }
+    return $out
+}
+
+proc clasp::unmet::iso_date {s} {
+    if {![regexp {^\d{4}-\d{2}-\d{2}$} $s]} { return 0 }
+    if {[catch {clock scan $s -format %Y-%m-%d} t]} { return 0 }
+    return [expr {[clock format $t -format %Y-%m-%d] eq $s}]
+}
+
+# read_figures: the figures file of one rival, checked line by line.  Returns
+# a dict row -> {corner {value V run R date D} ...}.  Any line that does not
+# hold to the format and to the specification is an error.
+proc clasp::unmet::read_figures {path rival} {
+    variable figures_header
+    set rows [csv_rows $path $figures_header]
+    if {[llength $rows] == 0} { error "$path: no figures (header only)" }
+    set out [dict create]
+    foreach item $rows {
+        lassign $item n fields
+        lassign $fields rv row corner value unit verdict run date
+        set where "$path line $n"
+        if {$rv ne $rival} { error "$where: rival '$rv' in the figures of $rival" }
+        if {$row ni [clasp::spec::rows]} { error "$where: unknown row '$row'" }
+        if {![regexp {^[A-Za-z0-9_]+$} $corner]} { error "$where: bad corner '$corner'" }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+            error "$where: figure '$value' is not a finite number"
+        }
+        set want [dict get [clasp::spec::row $row] unit]
+        if {$unit ne $want} { error "$where: unit '$unit', the specification's row $row is in '$want'" }
+        if {$verdict ni {pass fail}} { error "$where: verdict '$verdict' is neither pass nor fail" }
+        if {$verdict ne [clasp::spec::judge $row $value]} {
+            error "$where: verdict '$verdict' for $value $unit disagrees with the specification ([clasp::spec::limit_text $row])"
+        }
+        if {[string trim $run] eq ""} { error "$where: no run" }
+        if {![iso_date $date]} { error "$where: date '$date' is not an ISO date" }
+        if {[dict exists $out $row $corner]} { error "$where: second figure for row $row at $corner" }
+        dict set out $row $corner [dict create value $value run $run date $date]
+    }
+    return $out
+}
+
+# read_ledger: list of {rival row first_met_date run}.
+proc clasp::unmet::read_ledger {path} {
+    variable ledger_header
+    set out {}
+    set seen {}
+    foreach item [csv_rows $path $ledger_header] {
+        lassign $item n fields
+        lassign $fields rival row date run
+        set where "$path line $n"
+        if {$rival ni $clasp::rivals_all} { error "$where: unknown rival '$rival'" }
+        if {$row ni [clasp::spec::rows binding]} { error "$where: '$row' is not a binding row" }
+        if {![iso_date $date]} { error "$where: date '$date' is not an ISO date" }
+        if {[string trim $run] eq ""} { error "$where: no run" }
+        if {"$rival/$row" in $seen} { error "$where: row $row of $rival listed twice" }
+        lappend seen $rival/$row
+        lappend out $fields
+    }
+    return $out
+}
+
+# read_listed: tests/listed-misses.txt: one test name and its reason a line;
+# blank lines and lines starting with # are ignored.  Returns {name reason ...}.
+proc clasp::unmet::read_listed {path} {
+    if {![file exists $path]} { clasp::gate_fail "missing file: $path" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+            clasp::gate_fail "$path line $n: a listed miss needs a test name and a reason"
+        }
+        if {[dict exists $out $name]} { clasp::gate_fail "$path line $n: $name listed twice" }
+        dict set out $name $reason
+    }
+    return $out
+}
+
+# ---- what is built ------------------------------------------------------------------
+proc clasp::unmet::command_built {name} {
+    set cmds [clasp::commands]
+    if {![dict exists $cmds $name]} { return 0 }
+    set file [dict get $cmds $name]
+    return [expr {$file ne "" && [file exists [file join $clasp::root tcl $file]]}]
+}
+
+proc clasp::unmet::fault_present {args} {
+    set dir [file join $clasp::root tests faults]
+    foreach pat $args {
+        foreach f [glob -nocomplain -tails -directory $dir *] {
+            if {[string match -nocase $pat $f]} { return 1 }
+        }
+    }
+    return 0
+}
+
+proc clasp::unmet::file_matches {path re} {
+    set p [file join $clasp::root $path]
+    if {![file exists $p]} { return 0 }
+    return [regexp -line -- $re [clasp::read_file $p]]
+}
+
+proc clasp::unmet::tests_match {re} {
+    foreach f [glob -nocomplain -directory [file join $clasp::root tests] *.test] {
+        if {[regexp -line -- $re [clasp::read_file $f]]} { return 1 }
+    }
+    return 0
+}
+
+# bench_names: the benches tcl/bench.tcl builds (clasp::bench::names); until
+# that procedure exists, the temperature-sweep bench alone.
+proc clasp::unmet::bench_names {} {
+    set file [file join $clasp::root tcl bench.tcl]
+    if {[info commands ::clasp::bench::names] eq "" && [file exists $file]} {
+        if {[catch {uplevel #0 [list source $file]} err]} {
+            clasp::gate_fail "tcl/bench.tcl could not be read: [lindex [split $err \n] 0]"
+        }
+    }
+    if {[info commands ::clasp::bench::names] ne ""} { return [clasp::bench::names] }
+    return {tempco}
+}
+
+# row_built: a bench row is built when its bench is; the area row when the
+# layout command is; a Monte Carlo row when the mc command is.
+proc clasp::unmet::row_built {id benches} {
+    set r [clasp::spec::row $id]
+    switch -- [dict get $r step] {
+        bench  { return [expr {[dict get $r bench] in $benches}] }
+        layout { return [command_built layout] }
+        mc     { return [command_built mc] }
+    }
+    return 0
+}
+
+proc clasp::unmet::not_built_why {id} {
+    set r [clasp::spec::row $id]
+    switch -- [dict get $r step] {
+        bench  { return "not built: no bench '[dict get $r bench]' measures it yet" }
+        layout { return "not built: the layout command is not built yet" }
+        mc     { return "not built: the mc command is not built yet" }
+    }
+}
+
+# ---- the command ------------------------------------------------------------------------
+proc clasp::cmd::unmet {args} {
+    set opts [clasp::getopts args {
+        {ledger.arg "" "ledger of rows once met (default ledger/met-rows.csv)"}
+        {listed.arg "" "listed misses (default tests/listed-misses.txt)"}
+    } "tclsh clasp.tcl unmet ?-ledger FILE? ?-listed FILE?"]
+    if {[llength $args] > 0} {
+        clasp::usage_error "unmet takes no arguments, got '[join $args]' (usage: tclsh clasp.tcl unmet ?-ledger FILE? ?-listed FILE?)"
+    }
+    set ledger_path [dict get $opts ledger]
+    if {$ledger_path eq ""} { set ledger_path [file join $clasp::root ledger met-rows.csv] }
+    set listed_path [dict get $opts listed]
+    if {$listed_path eq ""} { set listed_path [file join $clasp::root tests listed-misses.txt] }
+    foreach p [list $ledger_path $listed_path] {
+        if {![file exists $p]} { clasp::usage_error "missing file: $p" }
+    }
+    return [clasp::unmet::run $ledger_path $listed_path]
+}
+
+proc clasp::unmet::run {ledger_path listed_path} {
+    set build [clasp::build_dir]
+    set problems {}     ;# each makes the command exit 1
+    set benches [bench_names]
+
+    # figures of every rival that is built or has a figures file
+    set figs [dict create]
+    set bad [dict create]
+    set rivals {}
+    foreach rv $clasp::rivals_all {
+        set path [file join $build $rv signoff figures.csv]
+        if {$rv ni $clasp::rivals_built && ![file exists $path]} continue
+        lappend rivals $rv
+        if {![file exists $path]} continue
+        if {[catch {read_figures $path $rv} res]} {
+            dict set bad $rv $res
+            lappend problems "figures of $rv cannot be read: $res"
+        } else {
+            dict set figs $rv $res
+        }
+    }
+
+    puts "CLASP unmet list"
+    puts "build folder: $build"
+    puts ""
+    puts "(a) binding rows not met (post-layout, all five corners; the specification's limits)"
+    # status of each rival/row: met | missed | undecided | absent | garbled | notbuilt
+    set status [dict create]
+    set nlisted 0
+    set nmet 0
+    foreach rv $rivals {
+        foreach id [clasp::spec::rows binding] {
+            set head "  $rv row $id [dict get [clasp::spec::row $id] title] ([clasp::spec::limit_text $id])"
+            if {[dict exists $bad $rv]} {
+                dict set status $rv $id garbled
+                puts "$head: figures file cannot be read: [dict get $bad $rv]"
+                incr nlisted
+                continue
+            }
+            if {![dict exists $figs $rv $id]} {
+                if {[row_built $id $benches]} {
+                    dict set status $rv $id absent
+                    puts "$head: not measured in this build"
+                } else {
+                    dict set status $rv $id notbuilt
+                    puts "$head: [not_built_why $id]"
+                }
+                incr nlisted
+                continue
+            }
+            set table [dict get $figs $rv $id]
+            set values [dict create]
+            dict for {c d} $table { dict set values $c [dict get $d value] }
+            set j [clasp::spec::judge_corners $id $values]
+            if {[dict get $j verdict] eq "pass"} {
+                dict set status $rv $id met
+                incr nmet
+                continue
+            }
+            set wc [dict get $j worst_corner]
+            set wv [dict get $j worst_value]
+            if {[dict get $j undecided]} {
+                dict set status $rv $id undecided
+                set why {}
+                if {[llength [dict get $j missing]]} { lappend why "no figure at [join [dict get $j missing] {, }]" }
+                if {[llength [dict get $j extra]]} { lappend why "figures at corners not the row's: [join [dict get $j extra] {, }]" }
+                set line "$head: undecided ([join $why {; }])"
+            } else {
+                dict set status $rv $id missed
+                set line "$head: missed at [join [dict get $j failing] {, }]"
+            }
+            if {$wc ne ""} {
+                set d [dict get $table $wc]
+                append line "; best figure of this build [clasp::spec::figure_text $id $wv] (worst corner $wc), run: [dict get $d run] ([dict get $d date])"
+            }
+            puts $line
+            incr nlisted
+        }
+    }
+    if {[llength $rivals] == 0} { puts "  (no rival is built)" }
+    puts "  binding rows met in this build: $nmet; listed above: $nlisted"
+
+    puts ""
+    puts "stretch rows (measured and printed, gate nothing)"
+    foreach rv $rivals {
+        foreach id [clasp::spec::rows stretch] {
+            set head "  $rv row $id [dict get [clasp::spec::row $id] title] ([clasp::spec::limit_text $id])"
+            if {[dict exists $bad $rv]} { puts "$head: figures file cannot be read"; continue }
+            if {![dict exists $figs $rv $id]} {
+                puts "$head: [expr {[row_built $id $benches] ? "not measured in this build" : [not_built_why $id]}]"
+                continue
+            }
+            set values [dict create]
+            dict for {c d} [dict get $figs $rv $id] { dict set values $c [dict get $d value] }
+            lassign [clasp::measure::worst $values [dict get [clasp::spec::row $id] sense]] wc wv
+            puts "$head: [clasp::spec::figure_text $id $wv] at $wc, [expr {[clasp::spec::judge $id $wv] eq "pass" ? "met" : "missed"}]"
+        }
+    }
+
+    puts ""
+    puts "(b) items of the study brief not yet built"
+    set nb 0
+    foreach c {size bench mc layout signoff compare} {
+        if {![command_built $c]} { puts "  command $c: not built"; incr nb }
+    }
+    foreach rv $clasp::rivals_all {
+        if {$rv ni $clasp::rivals_built} { puts "  rival $rv: not built"; incr nb }
+    }
+    set titles [clasp::backlog::bench_titles]
+    foreach b [clasp::spec::benches] {
+        if {$b ni $benches} {
+            set t [expr {[dict exists $titles $b] ? [dict get $titles $b] : $b}]
+            puts "  bench $b ($t): not built"
+            incr nb
+        }
+    }
+    foreach item [clasp::backlog::items] {
+        lassign $item kind title test
+        if {[catch {namespace eval ::clasp::unmet $test} built] || ![string is boolean -strict $built]} {
+            lappend problems "backlog item '$title': its test did not run: $built"
+            puts "  $kind: $title: cannot tell (its test failed: $built)"
+            incr nb
+            continue
+        }
+        if {!$built} { puts "  $kind: $title: not built"; incr nb }
+    }
+    if {$nb == 0} { puts "  (none)" }
+
+    puts ""
+    puts "(c) listed misses (tests that fail and stay in; they do not fail CI)"
+    set listed [read_listed $listed_path]
+    if {[dict size $listed] == 0} { puts "  (none)" }
+    dict for {name reason} $listed { puts "  $name: $reason" }
+
+    puts ""
+    puts "ledger of rows once met ([file tail $ledger_path])"
+    if {[catch {read_ledger $ledger_path} ledger]} {
+        lappend problems "ledger cannot be read: $ledger"
+        puts "  FAIL: ledger cannot be read: $ledger"
+        set ledger {}
+    }
+    set lost {}
+    foreach entry $ledger {
+        lassign $entry rv id date run
+        set st [expr {[dict exists $status $rv $id] ? [dict get $status $rv $id] : "absent"}]
+        if {$st eq "met"} continue
+        set why [dict get {missed "missed in this build" undecided "undecided in this build"
+            absent "not measured in this build" notbuilt "not measured in this build (its bench is not built)"
+            garbled "its figures file cannot be read"} $st]
+        puts "  FAIL: $rv row $id was met on $date (run: $run) and is $why"
+        lappend lost "$rv row $id"
+    }
+    if {[llength $lost]} {
+        lappend problems "rows once met are not met now: [join $lost {, }]"
+    } elseif {[llength $ledger]} {
+        puts "  every row of the ledger ([llength $ledger]) is still met"
+    } else {
+        puts "  (no row met yet)"
+    }
+    if {[llength $problems]} {
+        clasp::gate_fail [join $problems {; }]
+    }
+    return 0
+}

@@ -1,0 +1,182 @@
+# Tests of the tempco bench (tcl/bench.tcl) on real ngspice runs of the npvr
+# schematic:
+#  - the figures the bench computes from ngspice's sweep data (box-method
+#    coefficient, VREF at 27 degC, greatest supply current) are held against
+#    ngspice's own .meas of max, min and find-at on the same runs, on two
+#    unequal sweeps (step 5 ascending, 34 points; step 7.5 descending, 23
+#    points), tightly enough (0.1 %) to catch a factor of 2 or min for max;
+#  - the worst corner of rows 1 and 2 is held against an independent pick
+#    from the .meas figures, with the corners given in two orders;
+#  - removed or garbled ngspice output fails: missing log, log without its
+#    end mark, missing sweep file, truncated sweep, an unparsed line, a
+#    missing .meas;
+#  - bad input to `bench` is one line on stderr and exit 2;
+#  - the planted fault tests/faults/npvr-ptat-ratio-1.patch (the M7/M8 pair
+#    ratio set to 1) makes row 2 fail.
+#
+#   tclsh tests/bench.test     (from the repository root)
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests testlib.tcl]
+set build [testlib::fresh_build bench]
+source [file join $root tcl common.tcl]
+source [file join $root tcl bench.tcl]
+
+proc rel {a b} { expr {abs($a - $b) / max(abs($a), abs($b), 1e-30)} }
+
+# Run the bench twice on unequal sweeps, the corners in two orders.
+set up [testlib::clasp bench npvr tempco -tstep 5 -order up -corners {tt ff ss sf fs}]
+set upcsv [testlib::read_csv [file join $build npvr bench tempco schematic figures.csv]]
+file rename [file join $build npvr bench tempco schematic] [file join $build up]
+set down [testlib::clasp bench npvr tempco -tstep 7.5 -order down -corners {fs sf ss ff tt}]
+set downcsv [testlib::read_csv [file join $build npvr bench tempco schematic figures.csv]]
+set downdir [file join $build npvr bench tempco schematic]
+
+test bench-runs-up {the ascending run completes} -body {
+    lindex $up 0
+} -result 0
+test bench-runs-down {the descending run completes} -body {
+    lindex $down 0
+} -result 0
+
+foreach {name csv npoints} [list up $upcsv 34 down $downcsv 23] {
+    test bench-$name-points "$name sweep has its points at every corner" -body {
+        set bad {}
+        foreach r $csv { if {[dict get $r points] != $npoints} { lappend bad [dict get $r corner] } }
+        set bad
+    } -result {}
+    foreach {fig meas} {tc_ppm meas_tc_ppm vref_27_v meas_vref_27_v isup_max_a meas_isup_max_a} {
+        test bench-$name-$fig "$name sweep: $fig agrees with ngspice .meas at every corner" -body {
+            set bad {}
+            foreach r $csv {
+                if {[rel [dict get $r $fig] [dict get $r $meas]] > 1e-3} {
+                    lappend bad "[dict get $r corner]: [dict get $r $fig] vs [dict get $r $meas]"
+                }
+            }
+            set bad
+        } -result {}
+    }
+}
+
+# The two sweeps sample the same curves: the coefficient and the current agree
+# between them to the extent the coarser grid allows (the extremes of these
+# curves lie at or near the ends of the sweep, which both grids hold).
+test bench-up-down-agree {ascending step 5 and descending step 7.5 give the same figures} -body {
+    set bad {}
+    foreach r $upcsv {
+        set c [dict get $r corner]
+        foreach d $downcsv {
+            if {[dict get $d corner] ne $c} continue
+            if {[rel [dict get $r isup_max_a] [dict get $d isup_max_a]] > 0.02} { lappend bad "$c isup" }
+            if {[rel [dict get $r vref_27_v] [dict get $d vref_27_v]] > 0.01} { lappend bad "$c vref" }
+        }
+    }
+    set bad
+} -result {}
+
+# Worst corner: the bench's pick against an independent pick from the .meas
+# figures (lsort), in both corner orders.
+proc meas_worst {csv key} {
+    set pairs {}
+    foreach r $csv { lappend pairs [list [dict get $r corner] [dict get $r $key]] }
+    return [lindex [lsort -real -decreasing -index 1 $pairs] 0 0]
+}
+foreach {name csv out} [list up $upcsv [lindex $up 1] down $downcsv [lindex $down 1]] {
+    test bench-$name-worst-row1 "$name: worst corner of row 1 is the greatest .meas current" -body {
+        regexp {row 1 \([^)]*\): worst corner (\S+),} $out -> wc
+        expr {$wc eq [meas_worst $csv meas_isup_max_a] ? "same" : "$wc vs [meas_worst $csv meas_isup_max_a]"}
+    } -result same
+    test bench-$name-worst-row2 "$name: worst corner of row 2 is the greatest .meas coefficient" -body {
+        regexp {row 2 \([^)]*\): worst corner (\S+),} $out -> wc
+        expr {$wc eq [meas_worst $csv meas_tc_ppm] ? "same" : "$wc vs [meas_worst $csv meas_tc_ppm]"}
+    } -result same
+}
+
+# ---- removed or garbled ngspice output ------------------------------------
+set sweep5 [clasp::bench::sweep 5 up]
+proc damaged {how} {
+    global build downdir
+    set d [file join $build damaged-$how tt]
+    file delete -force [file dirname $d]
+    file mkdir [file dirname $d]
+    file copy [file join $build up tt] $d
+    switch -- $how {
+        nolog     { file delete [file join $d ngspice.log] }
+        noend     { testlib::edit [file join $d ngspice.log] {CLASP-BENCH-DONE} {} }
+        nosweep   { file delete [file join $d tempco_1v2.txt] }
+        truncated { testlib::drop_last_line [file join $d tempco_1v8.txt] }
+        unparsed  { testlib::edit [file join $d tempco_1v2.txt] {e-01} {e-O1} }
+        nomeas    { testlib::edit [file join $d ngspice.log] {CLASP-MEAS 1v2 tc_ppm} {CLASP-XXXX 1v2 tc_ppm} }
+        emptylog  { close [open [file join $d ngspice.log] w] }
+    }
+    return $d
+}
+test bench-parse-intact {the undamaged copy parses} -body {
+    set f [clasp::bench::corner_figures [damaged none] 0 $sweep5]
+    expr {[dict get $f points] == 34}
+} -result 1
+foreach how {nolog noend nosweep truncated unparsed nomeas emptylog} {
+    test bench-parse-$how "damaged ngspice output ($how) fails" -body {
+        set code [catch {clasp::bench::corner_figures [damaged $how] 0 $sweep5} msg opts]
+        list $code [lrange [dict get $opts -errorcode] 0 1]
+    } -result {1 {CLASP GATE}}
+}
+test bench-parse-exitcode {a non-zero ngspice exit fails even with complete output} -body {
+    set code [catch {clasp::bench::corner_figures [damaged none] 1 $sweep5} msg opts]
+    list $code [lrange [dict get $opts -errorcode] 0 1]
+} -result {1 {CLASP GATE}}
+test bench-dut-port-order {a DUT netlist with two ports swapped is refused} -body {
+    set f [file join $build swapped.spice]
+    testlib::write $f ".subckt npvr VREF VDD VSS\n.ends\n"
+    catch {clasp::bench::check_dut npvr $f} msg
+    string match "*needs 'VDD VREF VSS'*" $msg
+} -result 1
+
+# ---- bad input ------------------------------------------------------------
+foreach {name argv} {
+    tstep-word  {bench npvr tempco -tstep abc}
+    tstep-zero  {bench npvr tempco -tstep 0}
+    tstep-split {bench npvr tempco -tstep 7}
+    order       {bench npvr tempco -order sideways}
+    corner      {bench npvr tempco -corners {tt xx}}
+    corner-twice {bench npvr tempco -corners {tt tt}}
+    option      {bench npvr tempco -vdd 1.2}
+    bench       {bench npvr nosuchbench}
+    planned     {bench npvr psrr}
+    rival       {bench nosuchrival tempco}
+} {
+    test bench-badinput-$name "bad input ($name): one line on stderr, exit 2" -body {
+        lassign [testlib::clasp {*}$argv] code out err
+        list $code [llength [split [string trim $err] \n]]
+    } -result {2 1}
+}
+test bench-failed-run-keeps-last {a failed bench run leaves the last good figures as they were} -body {
+    set f [file join $downdir figures.csv]
+    set before [testlib::slurp $f]
+    # a kit that is not there: the run stops before it writes anything
+    set ::env(PDK) nokit
+    lassign [testlib::clasp bench npvr tempco] code out err
+    set ::env(PDK) sky130A
+    list $code [expr {[testlib::slurp $f] eq $before}] [string match *nokit* $err]
+} -result {2 1 1}
+
+# ---- planted fault: the PTAT pair ratio set to 1 ----------------------------
+testlib::patched_copy npvr-ptat-ratio-1
+set faulted [testlib::run_patched npvr-ptat-ratio-1 bench npvr tempco]
+set fcsv [testlib::read_csv [file join [lindex $faulted 3] npvr bench tempco schematic figures.csv]]
+proc worst_tc {csv} {
+    set w 0
+    foreach r $csv { if {[dict get $r tc_ppm] > $w} { set w [dict get $r tc_ppm] } }
+    return $w
+}
+test bench-fault-ptat-ratio-row2 {with the M7/M8 ratio set to 1, row 2 fails} -body {
+    regexp {row 2 \([^)]*\):[^\n]*; (pass|fail)\n} [lindex $faulted 1] -> v
+    set v
+} -result fail
+test bench-fault-ptat-ratio-worse {with the M7/M8 ratio set to 1, the worst coefficient is at least twice the design's} -body {
+    expr {[worst_tc $fcsv] >= 2 * [worst_tc $upcsv] ? "worse" : "[worst_tc $fcsv] vs [worst_tc $upcsv]"}
+} -result worse
+
+cleanupTests

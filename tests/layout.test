@@ -1,0 +1,253 @@
+# Tests of the layout step: tcl/layout.tcl and layout/npvr.tcl.
+#
+#   tclsh tests/layout.test     (from the repository root)
+#
+# Runs xschem, Magic and netgen in its own build folder (CLASP_BUILD set by
+# testlib::fresh_build).
+#   cli-*     `tclsh clasp.tcl layout npvr`: the files, the printed box and
+#             area; bad input is one line on stderr and exit 2 (unknown
+#             rival, option or extra argument, rival not built, wrong kit
+#             name nokit, missing tool, missing schematic); a layout script
+#             that fails is exit 1 and leaves the earlier layout in place
+#   bbox-*    the box line of the Magic log: missing, repeated, garbled or
+#             empty fails
+#   build-*   the npvr layout drawn from the schematic of the day: DRC 0 on
+#             the full deck, LVS passes against the schematic
+#   sizes-*   the same script on netlists with other sizes (written here at
+#             run time from the schematic's netlist): the sizes come from the
+#             netlist (DRC 0, LVS passes against that netlist); damaged
+#             netlists stop the script
+#   fault-*   the planted fault tests/faults/layout-short-vref.patch (VREF
+#             shorted to the neighbouring track's net): LVS must fail
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests testlib.tcl]
+set build [testlib::fresh_build layout]
+source [file join $root tcl common.tcl]
+source [file join $root tcl layout.tcl]
+source [file join $root tcl drc.tcl]
+source [file join $root tcl lvs.tcl]
+
+proc gate {script} {
+    if {[catch {uplevel 1 $script} msg opts]} {
+        if {[string match {CLASP GATE*} [dict get $opts -errorcode]]} { return "gate: $msg" }
+        return -options $opts $msg
+    }
+    return pass
+}
+
+# plain_copy: an unpatched copy of the repository's sources, to be damaged by
+# a test; the driver run in it writes into this test's build folder.
+proc plain_copy {name} {
+    set dir [file join $::build copy-$name]
+    file delete -force $dir
+    file mkdir $dir
+    foreach item {clasp.tcl tcl xschem layout tests} {
+        file copy [file join $::root $item] [file join $dir $item]
+    }
+    return $dir
+}
+
+# ---- cli ---------------------------------------------------------------------
+
+set cli [testlib::clasp layout npvr]
+set final [file join $build npvr layout]
+
+test cli-runs {`layout npvr` exits 0 and prints the paths, box and area} -body {
+    lassign $cli code out err
+    list $code [regexp -line {^mag: +\S+npvr\.mag$} $out] [regexp -line {^gds: +\S+npvr\.gds$} $out] \
+        [regexp -line {^area: +[0-9.]+ mm2} $out] $err
+} -result {0 1 1 1 {}}
+
+test cli-files {the published folder holds the cell, its device cells and a GDS, none empty} -body {
+    set bad {}
+    foreach f [list npvr.mag npvr.gds npvr.sch.spice] {
+        set p [file join $final $f]
+        if {![file exists $p] || [file size $p] == 0} { lappend bad $f }
+    }
+    list $bad [expr {[llength [glob -nocomplain -directory $final sky130_fd_pr__*.mag]] > 0}] \
+        [llength [glob -nocomplain -directory [file dirname $final] layout.tmp*]]
+} -result {{} 1 0}
+
+test cli-area {the printed area is the printed width times height} -body {
+    lassign $cli code out err
+    regexp -line {^bbox: +([0-9.]+) x ([0-9.]+) um$} $out -> w h
+    regexp -line {^area: +([0-9.]+) mm2} $out -> a
+    expr {abs($a - $w * $h / 1e6) < 1e-6 && $w > 1 && $h > 1}
+} -result 1
+
+foreach {name args pattern} {
+    unknown-rival  {layout nosuch}       {clasp: unknown rival 'nosuch'*}
+    unknown-option {layout -fast npvr}   {clasp: unknown option '-fast'*}
+    extra-argument {layout npvr npvr}    {clasp: expected one rival, got 2 arguments*}
+    no-rival       {layout}              {clasp: expected one rival, got 0 arguments*}
+    not-built      {layout anvr}         {clasp: rival 'anvr' is not built yet*}
+} {
+    test cli-$name "bad input ($args): one line on stderr, exit 2" -body {
+        lassign [testlib::clasp {*}$args] code out err
+        list $code [llength [split [string trim $err] \n]] [string match $pattern [string trim $err]]
+    } -result {2 1 1}
+}
+
+test cli-wrong-kit {a wrong kit name (nokit): exit 2} -body {
+    set ::env(PDK) nokit
+    lassign [testlib::clasp layout npvr] code out err
+    unset ::env(PDK)
+    list $code [string match "clasp: process kit 'nokit' not found*" [string trim $err]]
+} -result {2 1}
+
+test cli-missing-tool {without magic and xschem on PATH: exit 2} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $build nopath]
+    set code [catch {exec [info nameofexecutable] [file join $root clasp.tcl] layout npvr 2>@1} msg opts]
+    set ::env(PATH) $saved
+    list [lindex [dict get $opts -errorcode] 2] [string match "clasp: required tool * not found on PATH*" $msg]
+} -result {2 1}
+
+test cli-missing-schematic {a copy without xschem/npvr.sch: exit 2} -body {
+    set copy [plain_copy nosch]
+    file delete [file join $copy xschem npvr.sch]
+    lassign [testlib::clasp_in $copy layout npvr] code out err
+    list $code [string match "clasp: file missing: *npvr.sch*" [string trim $err]]
+} -result {2 1}
+
+test cli-failed-run-keeps-layout {a layout script that stops with an error exits 1 and the earlier layout stays} -body {
+    set before [testlib::slurp [file join $final npvr.mag]]
+    set copy [plain_copy garbled]
+    # garble the script: a device model it does not know
+    testlib::edit [file join $copy layout npvr.tcl] "sky130_fd_pr__nfet_01v8 { set type n }" "nfet_garbled { set type n }"
+    lassign [testlib::clasp_in $copy layout npvr] code out err
+    list $code [string match "clasp: FAIL: CLASP-LAYOUT-ERROR*" [lindex [split [string trim $err] \n] 0]] \
+        [expr {[testlib::slurp [file join $final npvr.mag]] eq $before}] [file isdirectory $final.failed]
+} -result {1 1 1 1}
+
+# ---- bbox line of the Magic log ---------------------------------------------------
+
+test bbox-good {the box line gives width and height} -body {
+    clasp::layout::bbox_line "x\nCLASP-LAYOUT-BBOX 0.000 -0.600 51.525 22.530\nCLASP-MAGIC-DONE\n"
+} -result {51.525 23.13}
+foreach {name text pattern} {
+    missing  "CLASP-MAGIC-DONE\n"                                                        {gate: layout log holds 0 *}
+    twice    "CLASP-LAYOUT-BBOX 0 0 1 1\nCLASP-LAYOUT-BBOX 0 0 1 1\n"                  {gate: layout log holds 2 *}
+    garbled  "CLASP-LAYOUT-BBOX 0 0 1x 1\n"                                              {gate: unparsed bounding box line*}
+    short    "CLASP-LAYOUT-BBOX 0 0 1\n"                                                 {gate: unparsed bounding box line*}
+    empty    "CLASP-LAYOUT-BBOX 0 0 0 5\n"                                               {gate: empty bounding box*}
+} {
+    test bbox-$name-fails "a $name box line fails" -body {
+        gate { clasp::layout::bbox_line $text }
+    } -match glob -result $pattern
+}
+
+# ---- build: DRC and LVS of the npvr layout ------------------------------------------
+
+set lay [clasp::layout::build npvr [file join $build build]]
+
+test build-result {build returns the cell, files, box and area} -body {
+    list [dict get $lay cell] [file tail [dict get $lay mag]] [file tail [dict get $lay gds]] \
+        [expr {abs([dict get $lay area_mm2] - [dict get $lay width_um] * [dict get $lay height_um] / 1e6) < 1e-12}]
+} -result {npvr npvr.mag npvr.gds 1}
+
+test build-drc-zero {the npvr layout has 0 errors on the full deck} -body {
+    set d [clasp::drc::run npvr [dict get $lay dir] [file join $build drc]]
+    list [dict get $d count] [gate { clasp::drc::gate $d }]
+} -result {0 pass}
+
+test build-lvs-passes {the npvr layout matches its schematic in LVS (pins, sizes, port order)} -body {
+    set e [clasp::lvs::extract npvr [dict get $lay dir] [file join $build ext] [dict get $lay netlist]]
+    set c [clasp::lvs::compare [dict get $e lvs] [dict get $lay netlist] npvr [file join $build lvs]]
+    list [dict get $c verdict] [dict get $c reasons]
+} -result {pass {}}
+
+# ---- sizes from the netlist ----------------------------------------------------------
+
+# resized: the schematic's LVS netlist with every device's W, L and m replaced
+proc resized {name map} {
+    set text [testlib::slurp [dict get $::lay netlist]]
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^(X\S+)\s} $line -> dev] && [dict exists $map $dev]} {
+            lassign [dict get $map $dev] w l m
+            regsub {W=\S+} $line "W=$w" line
+            regsub {L=\S+} $line "L=$l" line
+            regsub {m=\S+} $line "m=$m" line
+        }
+        lappend out $line
+    }
+    return [testlib::write [file join $::build sizes $name.spice] [join $out \n]]
+}
+
+# draw: layout/npvr.tcl on a netlist, in a folder of its own
+proc draw {name netlist} {
+    set dir [file join $::build sizes $name]
+    file delete -force $dir
+    file mkdir $dir
+    clasp::magic_run [file join $::root layout npvr.tcl] [file join $dir magic.log] $dir \
+        [list CLASP_NETLIST $netlist CLASP_OUTDIR $dir CLASP_CELL npvr] 600
+    return $dir
+}
+
+foreach {name map} {
+    smallest {XM1 {0.5 0.5 2} XM2 {0.5 0.5 2} XM3 {0.5 0.5 2} XM4 {0.5 0.5 2}
+              XM5 {0.5 0.5 2} XM6 {0.5 0.5 2} XM7 {0.5 0.5 1} XM8 {0.5 0.5 3}}
+    mixed    {XM1 {3.01 0.51 5} XM2 {3.01 0.51 5} XM3 {1 4 1} XM4 {1 4 1}
+              XM5 {0.77 1.23 1} XM6 {0.77 1.23 1} XM7 {2.5 7.33 1} XM8 {2.5 7.33 11}}
+} {
+    test sizes-$name "layout of a netlist with other sizes ($name): DRC 0 and LVS against that netlist passes" -body {
+        set net [resized $name $map]
+        set dir [draw $name $net]
+        set d [clasp::drc::run npvr $dir [file join $build sizes $name-drc]]
+        set e [clasp::lvs::extract npvr $dir [file join $build sizes $name-ext] $net]
+        set c [clasp::lvs::compare [dict get $e lvs] $net npvr [file join $build sizes $name-lvs]]
+        list [dict get $d count] [dict get $c verdict] [dict get $c reasons]
+    } -result {0 pass {}}
+}
+
+test sizes-other-netlist-fails-lvs {the layout drawn from one netlist fails LVS against a netlist with another W (the sizes are not fixed in the script)} -body {
+    set net [resized w-other {XM8 {1.5 4 10}}]
+    set e [clasp::lvs::extract npvr [dict get $lay dir] [file join $build sizes w-other-ext] [dict get $lay netlist]]
+    set c [clasp::lvs::compare [dict get $e lvs] $net npvr [file join $build sizes w-other-lvs]]
+    dict get $c verdict
+} -result fail
+
+foreach {name edit pattern} {
+    garbled-w     {W=1 W=1x}                                            {*CLASP-LAYOUT-ERROR*w='1x' is not a number*}
+    unknown-model {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_garbled}  {*CLASP-LAYOUT-ERROR*device model 'sky130_fd_pr__pfet_garbled' is not drawn*}
+    no-subckt     {{.subckt npvr} {.subckt other}}                       {*CLASP-LAYOUT-ERROR*no .subckt npvr*}
+    nf-2          {nf=1 nf=2}                                           {*CLASP-LAYOUT-ERROR*nf=2 outside*}
+} {
+    test sizes-$name-stops "a damaged netlist ($name) stops the layout script" -body {
+        set net [file join $build sizes $name.spice]
+        file copy -force [dict get $lay netlist] $net
+        testlib::edit $net {*}$edit
+        set r [gate { draw $name $net }]
+        list [string match "gate: Magic script npvr.tcl did not finish*" $r] \
+            [string match $pattern [testlib::slurp [file join $build sizes $name magic.log]]] \
+            [file exists [file join $build sizes $name npvr.gds]]
+    } -result {1 1 0}
+}
+
+test sizes-missing-netlist-stops {a missing netlist stops the layout script} -body {
+    set r [gate { draw missing [file join $build sizes nosuch.spice] }]
+    list [string match "gate: Magic script npvr.tcl did not finish*" $r] \
+        [string match "*CLASP-LAYOUT-ERROR: netlist not readable*" [testlib::slurp [file join $build sizes missing magic.log]]]
+} -result {1 1}
+
+# ---- planted fault: VREF shorted to a neighbouring net --------------------------------
+
+test fault-short-vref-lvs-fails {the layout with VREF shorted to the neighbouring track fails LVS} -body {
+    testlib::patched_copy layout-short-vref
+    set r [testlib::run_patched layout-short-vref layout npvr]
+    set fdir [file join [lindex $r 3] npvr layout]
+    set why ""
+    set c [gate {
+        set e [clasp::lvs::extract npvr $fdir [file join $build fault-ext] [file join $fdir npvr.sch.spice]]
+        set v [clasp::lvs::compare [dict get $e lvs] [file join $fdir npvr.sch.spice] npvr [file join $build fault-lvs]]
+        set why [dict get $v reasons]
+        clasp::lvs::gate $v
+    }]
+    list [lindex $r 0] [string match "gate: LVS failed: *" $c] [expr {[llength $why] > 0}]
+} -result {0 1 1}
+
+cleanupTests

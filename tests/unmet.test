@@ -1,0 +1,250 @@
+# Tests of `tclsh clasp.tcl unmet`: the list of binding rows not met, items
+# not built and listed misses, and the ledger of rows once met.  Each case
+# puts a hand-made figures file from tests/cases/ where the signoff step
+# writes it (<build>/npvr/signoff/figures.csv) in a fresh build folder and
+# runs the command as CI does.
+#
+#   tclsh tests/unmet.test       (from the repository root)
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+    clasp-test-unmet-[pid]-[clock clicks]]
+set ::env(CLASP_BUILD) [file join $tmp build]
+file mkdir $::env(CLASP_BUILD)
+set cases [file join $root tests cases]
+
+# run: runs the command line (a list) with the given build folder, from
+# folder dir (default: the repository root).  Returns {exit stdout stderr}.
+proc run {build argv {dir ""}} {
+    if {$dir eq ""} { set dir $::root }
+    set out [file join $::tmp out.txt]
+    set err [file join $::tmp err.txt]
+    set saved $::env(CLASP_BUILD)
+    set ::env(CLASP_BUILD) $build
+    set here [pwd]
+    cd $dir
+    set code 0
+    if {[catch {exec [info nameofexecutable] clasp.tcl {*}$argv >$out 2>$err} res opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "crash: $res"}]
+    }
+    cd $here
+    set ::env(CLASP_BUILD) $saved
+    set f [open $out]; set o [read $f]; close $f
+    set f [open $err]; set e [read $f]; close $f
+    return [list $code $o $e]
+}
+set n 0
+# build: a fresh build folder holding figures file $case (from tests/cases)
+# for rival npvr; "" for none.
+proc build {case {rival npvr}} {
+    set b [file join $::tmp b[incr ::n]]
+    file mkdir $b
+    if {$case ne ""} {
+        file mkdir [file join $b $rival signoff]
+        file copy [file join $::cases $case] [file join $b $rival signoff figures.csv]
+    }
+    return $b
+}
+proc unmet {case ledger {listed unmet-listed-none.txt}} {
+    run [build $case] [list unmet -ledger [file join $::cases $ledger] -listed [file join $::cases $listed]]
+}
+# section: the lines of stdout from header line starting with $start up to
+# the next blank line
+proc section {text start} {
+    set out {}
+    set on 0
+    foreach l [split $text \n] {
+        if {[string match "$start*" $l]} { set on 1; continue }
+        if {$on && $l eq ""} break
+        if {$on} { lappend out $l }
+    }
+    return [join $out \n]
+}
+proc lines1 {text} { llength [lsearch -all -inline -not [split [string trimright $text \n] \n] {}] }
+
+# ---- plain runs -------------------------------------------------------------------------
+test unmet-1 {nothing measured, empty ledger: exit 0, rows listed as not measured or not built} -body {
+    lassign [unmet "" unmet-ledger-empty.csv] code out err
+    set a [section $out "(a)"]
+    list $code [regexp {npvr row 2 Box-method temperature coefficient \(at most 150 ppm/degC\): not measured in this build} $a] \
+        [regexp {npvr row 3 [^\n]*: not built} $a] [regexp {npvr row 4 [^\n]*: not built} $a]
+} -result {0 1 1 1}
+
+test unmet-2 {met rows 1 and 2 are not in the list; the rest are} -body {
+    lassign [unmet unmet-figures-met.csv unmet-ledger-empty.csv] code out err
+    set a [section $out "(a)"]
+    list $code [regexp {row 1 } $a] [regexp {row 2 } $a] [regexp {row 3 } $a] [regexp {met in this build: 2} $a]
+} -result {0 0 0 1 1}
+
+test unmet-3 {a missed row is listed with its figure, its worst corner and its run} -body {
+    lassign [unmet unmet-figures-missed-row2.csv unmet-ledger-empty.csv] code out err
+    set a [section $out "(a)"]
+    list $code [regexp {npvr row 2 [^\n]*: missed at ss; best figure of this build 150.2 ppm/degC \(worst corner ss\), run: tclsh clasp.tcl signoff npvr \(2026-12-17\)} $a] [regexp {row 1 } $a]
+} -result {0 1 0}
+
+test unmet-4 {row 1 just past 1 uA at ff alone is listed; just inside it is not} -body {
+    lassign [unmet unmet-figures-missed-row1.csv unmet-ledger-empty.csv] c1 o1
+    lassign [unmet unmet-figures-inside-row1.csv unmet-ledger-empty.csv] c2 o2
+    list $c1 [regexp {npvr row 1 [^\n]*: missed at ff; best figure of this build 1.001e-06 A \(worst corner ff\)} $o1] \
+         $c2 [regexp {row 1 } [section $o2 "(a)"]]
+} -result {0 1 0 0}
+
+test unmet-5 {row 2 just inside the limit at ss is met and not listed} -body {
+    lassign [unmet unmet-figures-inside-row2.csv unmet-ledger-row2.csv] code out err
+    list $code [regexp {row 2 } [section $out "(a)"]] [regexp {still met} $out]
+} -result {0 0 1}
+
+test unmet-6 {a row with a corner missing is listed as undecided} -body {
+    lassign [unmet unmet-figures-partial.csv unmet-ledger-empty.csv] code out err
+    list $code [regexp {npvr row 2 [^\n]*: undecided \(no figure at fs\)} $out]
+} -result {0 1}
+
+# ---- the ledger --------------------------------------------------------------------------
+test unmet-ledger-1 {a ledger row met now: exit 0} -body {
+    lassign [unmet unmet-figures-met.csv unmet-ledger-rows12.csv] code out err
+    list $code [regexp {every row of the ledger \(2\) is still met} $out] $err
+} -result {0 1 {}}
+
+test unmet-ledger-2 {a ledger row missed now: exit 1 with a line saying so} -body {
+    lassign [unmet unmet-figures-missed-row2.csv unmet-ledger-row2.csv] code out err
+    list $code [regexp {FAIL: npvr row 2 was met on 2026-12-17 \(run: tclsh clasp.tcl signoff npvr\) and is missed in this build} $out] \
+        [lines1 $err] [regexp {rows once met are not met now: npvr row 2} $err]
+} -result {1 1 1 1}
+
+test unmet-ledger-3 {a ledger row with no figure in this build: exit 1} -body {
+    lassign [unmet "" unmet-ledger-row2.csv] code out err
+    list $code [regexp {FAIL: npvr row 2 [^\n]* not measured in this build} $out]
+} -result {1 1}
+
+test unmet-ledger-4 {a ledger row undecided (corner missing): exit 1} -body {
+    lassign [unmet unmet-figures-partial.csv unmet-ledger-row2.csv] code out err
+    list $code [regexp {FAIL: npvr row 2 [^\n]* undecided in this build} $out]
+} -result {1 1}
+
+test unmet-ledger-5 {a ledger row missed while another holds: exit 1 naming only the missed one} -body {
+    lassign [unmet unmet-figures-missed-row1.csv unmet-ledger-rows12.csv] code out err
+    list $code [regexp {FAIL: npvr row 1 } $out] [regexp {FAIL: npvr row 2 } $out]
+} -result {1 1 0}
+
+test unmet-ledger-6 {a garbled ledger: exit 1} -body {
+    lassign [unmet unmet-figures-met.csv unmet-ledger-garbled.csv] code out err
+    list $code [regexp {ledger cannot be read} $err]
+} -result {1 1}
+
+test unmet-ledger-7 {a stretch row in the ledger is garbled (stretch rows gate nothing): exit 1} -body {
+    lassign [unmet unmet-figures-met.csv unmet-ledger-stretch.csv] code out err
+    list $code [regexp {not a binding row} $err]
+} -result {1 1}
+
+test unmet-ledger-8 {a missing ledger file: exit 2} -body {
+    lassign [unmet unmet-figures-met.csv no-such-ledger.csv] code out err
+    list $code [lines1 $err]
+} -result {2 1}
+
+test unmet-ledger-9 {the committed ledger has the ledger header} -body {
+    set f [open [file join $root ledger met-rows.csv]]; set l [gets $f]; close $f
+    set l
+} -result {rival,row,first_met_date,run}
+
+# ---- garbled figures files: each fails, never read as empty --------------------------------
+foreach {case why} {
+    unmet-garbled-value.csv       {not a finite number}
+    unmet-garbled-nan.csv         {not a finite number}
+    unmet-garbled-unit.csv        {unit 'ppm/K'}
+    unmet-garbled-verdict.csv     {disagrees with the specification}
+    unmet-garbled-field.csv       {7 fields, expected 8}
+    unmet-garbled-header-only.csv {no figures}
+    unmet-garbled-empty.csv       {empty file}
+    unmet-garbled-header.csv      {header is}
+    unmet-garbled-blank-line.csv  {blank line}
+    unmet-garbled-duplicate.csv   {second figure for row 2 at tt}
+    unmet-garbled-date.csv        {not an ISO date}
+    unmet-garbled-row.csv         {unknown row '9'}
+} {
+    test unmet-garbled-[file rootname $case] "figures file $case fails (exit 1), is never read as empty" -body {
+        lassign [unmet $case unmet-ledger-empty.csv] code out err
+        list $code [expr {[string first $why $err] >= 0}] [lines1 $err] \
+            [regexp {npvr row 2 [^\n]*: figures file cannot be read} $out] [regexp {not measured in this build} [section $out "(a)"]]
+    } -result {1 1 1 1 0}
+}
+
+# ---- stretch rows, listed misses, options ------------------------------------------------------
+test unmet-stretch-1 {a stretch figure is printed and gates nothing} -body {
+    lassign [unmet unmet-figures-stretch.csv unmet-ledger-empty.csv] code out err
+    list $code [regexp {npvr row s5 PSRR at DC \(at least 10 dB\): 12.5 dB at tt, met} $out]
+} -result {0 1}
+
+test unmet-listed-1 {listed misses are printed in part (c)} -body {
+    lassign [unmet "" unmet-ledger-empty.csv unmet-listed-one.txt] code out err
+    list $code [section $out "(c)"]
+} -result {0 {  example-test-1: the figure is out of reach in this case}}
+
+test unmet-listed-2 {a listed miss without a reason: exit 1} -body {
+    lassign [unmet "" unmet-ledger-empty.csv unmet-listed-garbled.txt] code out err
+    list $code [regexp {needs a test name and a reason} $err]
+} -result {1 1}
+
+test unmet-listed-3 {the committed list of listed misses reads} -body {
+    lassign [run [build ""] {unmet -ledger tests/cases/unmet-ledger-empty.csv}] code out err
+    list $code [expr {[section $out "(c)"] ne ""}]
+} -result {0 1}
+
+test unmet-opt-1 {an unknown option: exit 2, one line} -body {
+    lassign [run [build ""] {unmet -bogus 1}] code out err
+    list $code [lines1 $err]
+} -result {2 1}
+
+test unmet-opt-2 {an extra argument: exit 2, one line} -body {
+    lassign [run [build ""] {unmet npvr}] code out err
+    list $code [lines1 $err]
+} -result {2 1}
+
+# ---- part (b) is read from the code ------------------------------------------------------------
+test unmet-b-1 {part (b) names the commands, rivals, benches and items not built} -body {
+    lassign [unmet "" unmet-ledger-empty.csv] code out err
+    set b [section $out "(b)"]
+    list $code [regexp {command compare: not built} $b] [regexp {rival anvr: not built} $b] \
+        [regexp {bench startup [^\n]*: not built} $b] [regexp {release: trimmed second-ring variant} $b] \
+        [regexp {fault: start-up capacitor disconnected} $b]
+} -result {0 1 1 1 1 1}
+
+# copy: a copy of the driver (clasp.tcl, tcl/, tests/faults, ledger, the
+# listed misses) in which the caller then changes what is built.
+proc copy {} {
+    set d [file join $::tmp copy[incr ::n]]
+    file mkdir [file join $d tests]
+    file copy [file join $::root clasp.tcl] [file join $::root tcl] [file join $::root ledger] $d
+    file copy [file join $::root tests faults] [file join $::root tests listed-misses.txt] [file join $d tests]
+    return $d
+}
+test unmet-b-2 {a planted-fault patch present in tests/faults/ takes its item off part (b)} -body {
+    set d [copy]
+    lassign [run [build ""] {unmet} $d] c1 o1
+    set f [open [file join $d tests faults startup-cap-disconnected.patch] w]; puts $f "test patch"; close $f
+    lassign [run [build ""] {unmet} $d] c2 o2
+    list $c1 [regexp {fault: start-up capacitor disconnected} $o1] $c2 [regexp {fault: start-up capacitor disconnected} $o2]
+} -result {0 1 0 0}
+
+test unmet-b-3 {a bench named by clasp::bench::names takes its bench off part (b) and its row becomes measurable} -body {
+    set d [copy]
+    set f [open [file join $d tcl bench.tcl] w]
+    puts $f {namespace eval clasp::bench {}; proc clasp::bench::names {} { return {tempco psrr} }}
+    close $f
+    lassign [run [build ""] {unmet} $d] code out
+    list $code [regexp {bench psrr} [section $out "(b)"]] [regexp {row 4 [^\n]*: not measured in this build} $out]
+} -result {0 0 1}
+
+test unmet-b-4 {a tcl/bench.tcl that cannot be read fails, never taken for no bench} -body {
+    set d [copy]
+    set f [open [file join $d tcl bench.tcl] w]; puts $f "this is not tcl \{"; close $f
+    lassign [run [build ""] {unmet} $d] code out err
+    list $code [regexp {bench.tcl could not be read} $err]
+} -result {1 1}
+
+set failed $::tcltest::numTests(Failed)
+file delete -force $tmp
+cleanupTests
+exit [expr {$failed > 0}]
