@@ -36,11 +36,11 @@ proc clasp::backlog::items {} {
         {layout "check that the guard ring is closed"
             {expr 0}}
         {fault "PTAT pair ratio set to 1: the temperature-coefficient row must fail"
-            {fault_present *ptat*ratio*}}
+            {expr {[fault_present npvr-ptat-ratio-1.patch] && [tests_match {npvr-ptat-ratio-1}]}}}
         {fault "start-up capacitor disconnected: the start-up row must fail at some corner"
             {fault_present *start*cap*}}
         {fault "VREF shorted to a neighbouring net in the layout: LVS must fail"
-            {fault_present *vref*short* *short*vref*}}
+            {expr {[fault_present layout-short-vref.patch] && [tests_match {layout-short-vref}]}}}
         {fault "one guard-ring segment deleted: the layout check must fail"
             {fault_present *guard*ring*}}
         {fault "key device mis-sized in the layout: a check must fail"
@@ -48,17 +48,17 @@ proc clasp::backlog::items {} {
         {fault "net opened in the layout: LVS must fail"
             {fault_present *open*}}
         {fault "spacing cut in the layout: DRC must fail"
-            {fault_present *spacing*}}
+            {expr {[fault_present layout-spacing-cut.patch] && [tests_match {layout-spacing-cut}]}}}
         {fault "one device's W or L just past the LVS tolerance: LVS alone must fail"
-            {fault_present *tolerance*}}
+            {tests_match {test lvs-\$param-\$side-\$where}}}
         {fault "two ports swapped in the subcircuit line: LVS alone must fail"
-            {fault_present *port*swap*}}
+            {tests_match {test lvs-ports-swapped-fails}}}
         {mc "Monte Carlo in CI: 40 samples at a fixed seed"
             {expr {[command_built mc] && [tests_match {mc \S+ .*-runs 40}]}}}
         {mc "Monte Carlo make target: 300 samples"
             {expr {[command_built mc] && [file_matches Makefile {clasp\.tcl mc .*-runs 300}]}}}
         {proof "worst-corner selection checked against ngspice .meas over the corners"
-            {expr 0}}
+            {tests_match {test bench-\$name-worst-row2}}}
         {proof "start-up bench shows by .op that the all-zero state is an equilibrium"
             {expr 0}}
         {release "smart temperature sensor that compares V_PTAT with VREF (next release)"

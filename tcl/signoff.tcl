@@ -7,7 +7,8 @@
 # netlist: LVS netlist and a netlist with parasitic capacitance); LVS (netgen
 # with the kit's setup, port order seen through a parent cell); the tempco
 # bench re-run on the extracted netlist at every corner; rows 1 and 2 of the
-# specification judged on the post-layout figures.
+# specification judged on the post-layout figures; row 6 (area) judged on
+# the bounding box of the layout.
 #
 # A run in which every step reached a verdict is published to
 # <build>/<rival>/signoff (figures.csv, steps.csv, report.md) and its report is
@@ -44,6 +45,8 @@ proc clasp::cmd::signoff {args} {
         clasp::publish $stage $final
         file mkdir [file join $clasp::root reports]
         file copy -force [file join $final report.md] [file join $clasp::root reports $rival-signoff.md]
+        file mkdir [file join $clasp::root docs]
+        file copy -force [file join $final datasheet.md] [file join $clasp::root docs $rival.md]
         puts "results: $final"
     } else {
         file delete -force $final.failed
@@ -87,7 +90,7 @@ proc clasp::signoff::flow {rival corners stage run} {
             list [expr {$n == 0 ? "pass" : "fail"}] "$n errors"
         }
         step extraction {
-            set ext [clasp::lvs::extract $rival [dict get $lay dir] [file join $stage ext]]
+            set ext [clasp::lvs::extract $rival [dict get $lay dir] [file join $stage ext] [dict get $lay netlist]]
             list pass "[file tail [dict get $ext lvs]], [file tail [dict get $ext pex]]"
         }
     }
@@ -108,6 +111,20 @@ proc clasp::signoff::flow {rival corners stage run} {
         }
     }
     set figs {}
+    # row 6: area of the cell's bounding box (the whole cell, devices and any
+    # capacitor); one figure, the same at every corner of the row
+    if {$lay ne ""} {
+        set area [dict get $lay area_mm2]
+        set per [dict create]
+        foreach c [dict get [clasp::spec::row 6] corners] { dict set per $c $area }
+        step "row 6" {
+            set j [clasp::spec::judge_corners 6 $per]
+            list [dict get $j verdict] "bounding box [clasp::spec::figure_text 6 $area], specification [clasp::spec::limit_text 6]"
+        }
+        dict for {c v} $per {
+            lappend figs [list $rival 6 $c $v mm2 [clasp::spec::judge 6 $v] $run $date]
+        }
+    }
     if {$bench ne ""} {
         foreach {row key} {1 isup_max 2 tc_ppm} {
             set per [dict create]
@@ -126,7 +143,7 @@ proc clasp::signoff::flow {rival corners stage run} {
         }
     }
     # every step of the flow must have reached a verdict
-    set expected {layout drc extraction lvs bench {row 1} {row 2}}
+    set expected {layout drc extraction lvs bench {row 1} {row 2} {row 6}}
     set complete 1
     set failed {}
     foreach s $expected {
@@ -141,6 +158,7 @@ proc clasp::signoff::flow {rival corners stage run} {
     write_figures [file join $stage figures.csv] $figs
     set text [text $rival $steps $bench $run $date]
     clasp::write_file [file join $stage report.md] [report $rival $steps $bench $run $date $lay]
+    clasp::write_file [file join $stage datasheet.md] [datasheet $rival $figs $bench $run $date]
     return [dict create complete $complete passed [expr {[llength $failed] == 0}] \
         failed $failed steps $steps text $text]
 }
@@ -192,6 +210,48 @@ proc clasp::signoff::report {rival steps bench run date lay} {
             append out [format "| %s | %.4f | %.1f | %.4g |\n" $c [dict get $f vref_27] [dict get $f tc_ppm] [expr {[dict get $f isup_max]*1e9}]]
         }
     }
-    append out "\nNot run by this step: rows 3 to 6 (their benches and the area check are not built yet; they stand on the unmet list).\n"
+    append out "\nNot run by this step: rows 3, 4 and 5 (their benches are not built yet; they stand on the unmet list) and the stretch rows.\n"
+    return $out
+}
+
+# datasheet: one table per rival, Parameter / conditions / Min, Typ, Max
+# limit / value / status, from this run's post-layout figures; each row that
+# this run did not measure says why.
+proc clasp::signoff::datasheet {rival figs bench run date} {
+    set out "# $rival datasheet\n\nFigures from `$run` on $date: post-layout (netlist extracted from the layout with parasitic capacitance), each at the worst of the corners named. Limits are the specification's (CLASP study brief, binding and stretch rows of the specification).\n\n"
+    append out "| Parameter | Conditions | Min | Typ | Max | Value | Status |\n|---|---|---|---|---|---|---|\n"
+    if {$bench ne "" && [dict exists $bench figures tt]} {
+        set v [dict get $bench figures tt vref_27]
+        append out [format "| VREF | 27 C, %s V, tt | | | | %.4f V | no limit (reported) |\n" \
+            [lindex [clasp::bench::tempco_supplies] 0] $v]
+    }
+    foreach id [clasp::spec::rows] {
+        set r [clasp::spec::row $id]
+        set lim "[dict get $r limit] [dict get $r unit]"
+        lassign [expr {[dict get $r sense] eq "min" ? [list $lim ""] : [list "" $lim]}] mn mx
+        set cond {}
+        if {[dict get $r supply] ne ""} { lappend cond "[join [dict get $r supply] ..] V" }
+        if {[dict get $r temps] ne ""} { lappend cond "[join [dict get $r temps] ..] C" }
+        if {[dict get $r freq] ne ""} { lappend cond "[dict get $r freq] Hz" }
+        if {[dict get $r load] ne ""} { lappend cond "load [dict get $r load] F" }
+        if {[llength [dict get $r corners]]} { lappend cond [join [dict get $r corners] /] }
+        set per [dict create]
+        foreach f $figs {
+            if {[lindex $f 1] eq $id} { dict set per [lindex $f 2] [lindex $f 3] }
+        }
+        set title [dict get $r title]
+        if {[dict get $r kind] eq "stretch"} { append title " (stretch)" }
+        if {[dict size $per] == 0} {
+            set value "not measured"
+            set status [expr {[dict get $r kind] eq "stretch" ? "not measured (stretch row: gates nothing)" : "unmet: not measured by this run"}]
+        } else {
+            set j [clasp::spec::judge_corners $id $per]
+            set value [clasp::spec::figure_text $id [dict get $j worst_value]]
+            if {[llength [lsort -unique [dict values $per]]] > 1} { append value " ([dict get $j worst_corner])" }
+            set status [expr {[dict get $j verdict] eq "pass" ? "met" : "missed"}]
+        }
+        append out "| $title | [join $cond {, }] | $mn | | $mx | $value | $status |\n"
+    }
+    append out "\nRows not measured by this run stand on the unmet list (`tclsh clasp.tcl unmet`) with the reason: their bench or command is not built yet.\n"
     return $out
 }

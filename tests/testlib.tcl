@@ -48,19 +48,27 @@ proc testlib::clasp_in {dir args} {
 # applied; the driver run in it (clasp_in) writes into its own build folder
 # CLASP_BUILD/fault-NAME.  A patch that does not apply is an error.
 proc testlib::patched_copy {name} {
+    set dir [copy_repo $name]
+    variable root
+    set patch [file join $root tests faults $name.patch]
+    if {![file exists $patch]} { error "planted fault $name: no patch $patch" }
+    exec patch -p1 -s -d $dir -i $patch
+    return $dir
+}
+
+# copy_repo: a copy of the repository's sources in CLASP_BUILD/copy-NAME (a
+# run in it writes its reports into the copy, never into the repository).
+proc testlib::copy_repo {name} {
     variable root
     variable build
     set dir [file join $build copy-$name]
     file delete -force $dir
     file mkdir $dir
-    foreach item {clasp.tcl tcl xschem layout tests} {
+    foreach item {clasp.tcl tcl xschem layout tests ledger reports} {
         if {[file exists [file join $root $item]]} {
             file copy [file join $root $item] [file join $dir $item]
         }
     }
-    set patch [file join $root tests faults $name.patch]
-    if {![file exists $patch]} { error "planted fault $name: no patch $patch" }
-    exec patch -p1 -s -d $dir -i $patch
     return $dir
 }
 

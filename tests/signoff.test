@@ -1,0 +1,138 @@
+# Tests of `tclsh clasp.tcl signoff npvr` (tcl/signoff.tcl), each run in a
+# copy of the repository (so its report lands in the copy) with its own
+# build folder:
+#  - the clean run: every step reaches its verdict; DRC 0 errors, LVS clean,
+#    extraction, the post-layout tempco bench at all five corners; rows 1
+#    and 2 judged on the post-layout figures; the report names the command
+#    and the date; the post-layout figures agree with ngspice's own .meas;
+#  - planted faults in copies, each of which signoff must catch with the
+#    step that guards it: a spacing cut in the layout (DRC), VREF shorted to
+#    a neighbour in the layout (LVS), the extraction's simulation netlist
+#    missing (extraction: signoff is incomplete, exits non-zero and leaves
+#    the last complete results in place);
+#  - bad input: one line on stderr, exit 2.
+#
+#   tclsh tests/signoff.test     (from the repository root)
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests testlib.tcl]
+set build [testlib::fresh_build signoff]
+
+proc steps {dir} {
+    set out [dict create]
+    foreach r [testlib::read_csv [file join $dir steps.csv]] {
+        dict set out [dict get $r step] [list [dict get $r status] [dict get $r detail]]
+    }
+    return $out
+}
+proc status {steps name} {
+    if {![dict exists $steps $name]} { return missing }
+    return [lindex [dict get $steps $name] 0]
+}
+proc rel {a b} { expr {abs($a - $b) / max(abs($a), abs($b), 1e-30)} }
+
+# ---- the clean run --------------------------------------------------------
+set clean [testlib::copy_repo clean]
+set ::env(CLASP_BUILD) [file join $build clean]
+file mkdir $::env(CLASP_BUILD)
+lassign [testlib::clasp_in $clean signoff npvr] code out err
+set sdir [file join $build clean npvr signoff]
+set st [steps $sdir]
+
+foreach s {layout drc extraction lvs bench {row 1}} {
+    test signoff-clean-[string map {{ } -} $s] "clean run: step $s passes" -body {
+        status $st $s
+    } -result pass
+}
+test signoff-clean-row-2 {clean run: row 2 passes on the post-layout figures} -body {
+    status $st {row 2}
+} -result pass
+test signoff-clean-exit {clean run: exit 0 exactly when every step passed} -body {
+    set allpass 1
+    dict for {s vd} $st { if {[lindex $vd 0] ne "pass"} { set allpass 0 } }
+    expr {($code == 0) == $allpass ? "consistent" : "exit $code, all passed: $allpass"}
+} -result consistent
+test signoff-clean-printed {clean run prints DRC 0, LVS clean and five corners of figures} -body {
+    set ok {}
+    lappend ok [regexp {drc\s+PASS\s+0 errors} $out]
+    lappend ok [regexp {lvs\s+PASS\s+circuits match uniquely} $out]
+    foreach c {tt ff ss sf fs} { lappend ok [regexp "\n$c +\[0-9.\]+ V" $out] }
+    set ok
+} -result {1 1 1 1 1 1 1}
+test signoff-clean-report {the report names the command and the date} -body {
+    set r [testlib::slurp [file join $clean reports npvr-signoff.md]]
+    list [string match "*`tclsh clasp.tcl signoff npvr`*" $r] \
+         [string match "*[clock format [clock seconds] -format %Y-%m-%d]*" $r]
+} -result {1 1}
+test signoff-clean-figures {figures.csv holds rows 1 and 2 at all five corners} -body {
+    set have {}
+    foreach r [testlib::read_csv [file join $sdir figures.csv]] {
+        lappend have "[dict get $r row]/[dict get $r corner]"
+    }
+    lsort $have
+} -result [lsort {1/tt 1/ff 1/ss 1/sf 1/fs 2/tt 2/ff 2/ss 2/sf 2/fs}]
+test signoff-clean-meas {post-layout figures agree with ngspice .meas on the same runs} -body {
+    set bad {}
+    foreach r [testlib::read_csv [file join $sdir bench figures.csv]] {
+        foreach {a b} {tc_ppm meas_tc_ppm isup_max_a meas_isup_max_a vref_27_v meas_vref_27_v} {
+            if {[rel [dict get $r $a] [dict get $r $b]] > 1e-3} { lappend bad "[dict get $r corner] $a" }
+        }
+    }
+    set bad
+} -result {}
+test signoff-clean-dut {the post-layout bench ran on the extracted netlist} -body {
+    set d [testlib::slurp [file join $sdir bench tt dut.spice]]
+    list [string match "*NGSPICE file created from*" $d] [regexp {\nC\d+ } $d]
+} -result {1 1}
+
+# ---- planted faults ---------------------------------------------------------
+foreach {fault step} {layout-spacing-cut drc layout-short-vref lvs} {
+    testlib::patched_copy $fault
+    lassign [testlib::run_patched $fault signoff npvr] fcode fout ferr fbuild
+    set fst [steps [file join $fbuild npvr signoff]]
+    test signoff-fault-$fault "planted fault $fault: step $step fails and signoff exits 1" -body {
+        list $fcode [status $fst $step]
+    } -result {1 fail}
+}
+test signoff-fault-short-drc-clean {the VREF short is a legal strip of metal: DRC alone does not see it} -body {
+    status $fst drc
+} -result pass
+
+# extraction netlist missing: run in the same build folder as the clean run,
+# whose results must stay as they were
+set before [testlib::slurp [file join $sdir figures.csv]]
+set ncopy [testlib::patched_copy extract-no-pex]
+set ::env(CLASP_BUILD) [file join $build clean]
+lassign [testlib::clasp_in $ncopy signoff npvr] ncode nout nerr
+set nst [steps [file join $build clean npvr signoff.failed]]
+test signoff-fault-no-pex {extraction netlist missing: extraction fails, no LVS or bench on it, exit 1} -body {
+    list $ncode [status $nst extraction] [status $nst lvs] [status $nst bench]
+} -result {1 error error error}
+test signoff-fault-no-pex-kept {extraction netlist missing: the last complete results stay in place} -body {
+    expr {[testlib::slurp [file join $sdir figures.csv]] eq $before && $before ne ""}
+} -result 1
+
+# ---- bad input --------------------------------------------------------------
+foreach {name argv} {
+    norival   {signoff}
+    rival     {signoff nosuchrival}
+    planned   {signoff npcvr}
+    option    {signoff npvr -fast}
+    corner    {signoff npvr -corners {tt zz}}
+    extra     {signoff npvr tempco}
+} {
+    test signoff-badinput-$name "bad input ($name): one line on stderr, exit 2" -body {
+        lassign [testlib::clasp {*}$argv] c o e
+        list $c [llength [split [string trim $e] \n]]
+    } -result {2 1}
+}
+test signoff-nokit {the kit name nokit: one line naming it, exit 2} -body {
+    set ::env(PDK) nokit
+    lassign [testlib::clasp signoff npvr] c o e
+    set ::env(PDK) sky130A
+    list $c [string match *nokit* $e]
+} -result {2 1}
+
+cleanupTests

@@ -9,6 +9,7 @@ Made by `tclsh clasp.tcl signoff npvr` on 2026-12-17. The layout was drawn by la
 | extraction | pass | npvr.lvs.spice, npvr.pex.spice |
 | lvs | pass | circuits match uniquely, no property errors, port order equal |
 | bench | pass | tempco on the extracted netlist, 5 corners |
+| row 6 | pass | bounding box 0.0008237 mm2, specification at most 0.012 mm2 |
 | row 1 | pass | worst ff 1.969e-07 A, specification at most 1e-6 A |
 | row 2 | fail | worst fs 5895 ppm/degC, specification at most 150 ppm/degC; failing: tt, ff, ss, sf, fs |
 
@@ -22,4 +23,4 @@ Made by `tclsh clasp.tcl signoff npvr` on 2026-12-17. The layout was drawn by la
 | sf | 0.1997 | 5769.9 | 145.6 |
 | fs | 0.2473 | 5894.9 | 129.1 |
 
-Not run by this step: rows 3 to 6 (their benches and the area check are not built yet; they stand on the unmet list).
+Not run by this step: rows 3, 4 and 5 (their benches are not built yet; they stand on the unmet list) and the stretch rows.
