@@ -15,14 +15,22 @@
 #   m stacked vertically) with the generator's own guard ring: p+ tap ring for
 #   an nfet, n+ tap ring in the nwell for a pfet.  The ring's bottom side
 #   carries mcon and metal1 (viagb); the gate gets one poly contact on top
-#   (topc 1, botc 0) on which this script puts its own mcon.
+#   (topc 1, botc 0) on which this script puts its own mcon and a metal1 pad
+#   0.29 wide and 0.23 high.
 # - the contact positions are read back from the generated cell (its .mag),
 #   not computed, so the routing follows what the generator drew.
 # - devices stand in one row, nfets first, then pfets, with matched devices
 #   side by side (M1/M2, M3/M4, M7/M8, M5/M6); all cells bottom-aligned.  A
 #   device of more than 5 units (m) is drawn as several cells side by side,
-#   each a stack of at most 5.
+#   each a stack of at most 5; a device with L under 0.51 um is never
+#   stacked (m cells of one unit side by side), since the gate's metal1 of a
+#   stack would pass too close to the drain and source metal1.
 # - each drain, gate and source becomes a vertical metal1 column.  A drain or
+#   source column stands at least 0.40 um (centre to centre) from the gate
+#   column, so that 0.14 um of metal1 spacing is left to the gate pad; on a
+#   short device (L under 0.51 um) it is moved out from its contacts and
+#   joined to their metal1.  The gate metal1 is checked against the metal1
+#   the generator drew (0.14 um apart, or the script stops).  A drain or
 #   source column whose net is the body net of its device group (VSS for the nfets, VDD for
 #   the pfets) runs down into that group's metal1 rail, which overlaps the
 #   bottom side of every guard ring of the group (the body connection).  Every
@@ -31,6 +39,11 @@
 #   a metal1 strap from its rail up to its track beside the row.
 # - ports: one label per .subckt port, made a port with the index of its
 #   place in the .subckt line.
+#
+# Run with Magic 8.3.629 and netgen 1.5.321 on nf=1 devices with L from 0.15
+# to 20 um and W from 0.42 to 20 um (m 1 to 11): 0 errors on drc(full) and
+# LVS clean in every size set tried (tests/layout.test keeps some of them);
+# larger sizes pass the netlist check but were not tried.
 #
 # Common centroid, dummies and a cell-level guard ring are not drawn here.
 #
@@ -102,7 +115,7 @@ set clasp_rc [catch {
                 }
                 dict set par [string tolower $k] $v
             }
-            foreach {k lo hi} {w 0.42 100 l 0.33 100 m 1 100 nf 1 1} {
+            foreach {k lo hi} {w 0.42 100 l 0.15 100 m 1 100 nf 1 1} {
                 if {![dict exists $par $k]} { error "device [lindex $tok 0] has no $k" }
                 set v [dict get $par $k]
                 if {![string is double -strict $v]} {
@@ -153,13 +166,30 @@ set clasp_rc [catch {
         }
     }
 
+    # metal1 sizes of this script (um): a column is 0.23 wide (mcon 0.17 +
+    # 2 x 0.03); the pad on a gate's mcon is 0.29 wide and 0.23 high (0.06
+    # beyond the mcon left and right, 0.03 below and above); metal1 spacing
+    # 0.14 (met1.2).
+    set colw      0.23
+    set padw      0.29
+    set padh      0.23
+    set m1space   0.14
+
     # A device of more than mfold units is drawn as several cells side by
     # side (parallel devices, one net each terminal), so that one tall stack
-    # does not set the height of the whole row.
-    set mfold 5
+    # does not set the height of the whole row.  In a stack the gate column
+    # runs up between the drain and source metal1 of the units above, and
+    # the drain and source columns run up past the gate pads of the units
+    # below; the generator (nf 1) puts the contacts' metal1 0.03 um from the
+    # gate edge (contact 0.06 from the gate, metal1 0.03 around it), so a
+    # stack fits only when L/2 + 0.03 >= padw/2 + 0.14, i.e. L >= 0.51 um.
+    # A shorter device is drawn as m cells of one unit each.  Each drawn
+    # cell is checked below against the shapes the generator drew.
     set parts {}
     foreach d $row {
         set m [dict get $d m]
+        set mfold 5
+        if {[dict get $d l] / 2.0 + 0.03 < $padw / 2.0 + $m1space - 1e-6} { set mfold 1 }
         set n [expr {($m + $mfold - 1) / $mfold}]
         set inst [string tolower [dict get $d name]]
         for {set i 0} {$i < $n} {incr i} {
@@ -220,6 +250,18 @@ set clasp_rc [catch {
         }
         return $layers
     }
+    # m1_near: 1 when two rectangles are apart but closer than s (um) in both
+    # x and y (a corner-to-corner gap is judged as a square, the stricter
+    # reading of a spacing rule)
+    proc m1_near {r1 r2 s} {
+        lassign $r1 a1 b1 c1 e1
+        lassign $r2 a2 b2 c2 e2
+        set dx [expr {max($a1 - $c2, $a2 - $c1)}]
+        set dy [expr {max($b1 - $e2, $b2 - $e1)}]
+        if {$dx < 1e-6 && $dy < 1e-6} { return 0 }
+        return [expr {$dx < $s - 1e-6 && $dy < $s - 1e-6}]
+    }
+    proc g_rect {r} { return "([join [lmap v $r {format %.3f $v}] {, }])" }
     proc rect_center {r} {
         lassign $r x1 y1 x2 y2
         return [list [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
@@ -235,7 +277,6 @@ set clasp_rc [catch {
     set sep_n     0.40   ;# between two nfet cells (bbox to bbox)
     set sep_p     0.00   ;# between two pfet cells: their nwells abut and merge
     set sep_np    1.00   ;# between the nfet and the pfet group (bbox to bbox)
-    set colw      0.23   ;# metal1 column: mcon 0.17 + 2 x 0.03
     set via       0.26   ;# via1 as Magic draws it (cut and metal overlap)
     set trackw    0.32   ;# metal2 track width
     set trackp    0.60   ;# metal2 track pitch
@@ -327,9 +368,38 @@ set clasp_rc [catch {
             set dlo [expr {min($dlo, [lindex $p 0] - 0.06)}]
             set dhi [expr {max($dhi, [lindex $p 1] + 0.06)}]
         }
+        # the metal1 this script puts on the gate (pads on the gate contacts,
+        # and the column from the lowest pad up through the cell) must keep
+        # 0.14 um from every metal1 shape the generator drew
+        set gm [list [list [expr {$xg-$colw/2}] [expr {[lindex $pcs 0 1]-$padh/2}] \
+                           [expr {$xg+$colw/2}] $dy2]]
+        foreach p $pcs {
+            lassign $p px py
+            lappend gm [list [expr {$px-$padw/2}] [expr {$py-$padh/2}] [expr {$px+$padw/2}] [expr {$py+$padh/2}]]
+        }
+        set genm1 [expr {[dict exists $mag metal1] ? [dict get $mag metal1] : {}}]
+        foreach r1 $gm {
+            foreach r2 $genm1 {
+                if {[m1_near $r1 $r2 $m1space]} {
+                    error "cell $def ([dict get $d name], L=[dict get $d l], m=[dict get $d m]): the gate's metal1 [g_rect $r1] comes within $m1space um of the generator's metal1 [g_rect $r2]"
+                }
+            }
+        }
+        # drain and source columns: at least padw/2 + 0.14 + colw/2 from
+        # the gate column's centre, so that a column passes the gate pad and
+        # the gate column's via landing (0.26 wide) with 0.14 um to spare; a
+        # short device's column moves out (west for the drain, east for the
+        # source) and is joined to the contacts' metal1 over their height
+        set cmin [expr {$padw/2 + $m1space + $colw/2}]
+        set xdc [expr {min($xd, $xg - $cmin)}]
+        set xsc [expr {max($xsrc, $xg + $cmin)}]
+        if {$m > 1 && ($xdc != $xd || $xsc != $xsrc)} {
+            error "cell $def ([dict get $d name], L=[dict get $d l]): a stack of $m units whose drain or source column would have to move out"
+        }
         lappend placed [dict create name $name dev $d type $type \
             x1 $ix1 y1 $iy1 x2 $ix2 y2 $iy2 \
             xd [expr {$xd+$ox}] xs [expr {$xsrc+$ox}] xg [expr {$xg+$ox}] \
+            xdc [expr {$xdc+$ox}] xsc [expr {$xsc+$ox}] \
             dlo [expr {$dlo+$oy}] dhi [expr {$dhi+$oy}] \
             gates [lmap p $pcs {expr {[lindex $p 1]+$oy}}] \
             ringbot [expr {$tb+$oy}]]
@@ -347,17 +417,27 @@ set clasp_rc [catch {
     foreach p $placed {
         set d [dict get $p dev]
         set rail [dict get $railnet [dict get $p type]]
-        # mcon on each gate's poly contact, with metal1 0.23 x 0.29 around it
+        # mcon on each gate's poly contact, with a metal1 pad padw x padh
+        # around it (low, so that it keeps 0.14 um above the drain and
+        # source metal1 of a short device)
         foreach yg [dict get $p gates] {
             set xg [dict get $p xg]
             paintbox mcon [expr {$xg-0.085}] [expr {$yg-0.085}] [expr {$xg+0.085}] [expr {$yg+0.085}]
-            paintbox m1 [expr {$xg-0.115}] [expr {$yg-0.145}] [expr {$xg+0.115}] [expr {$yg+0.145}]
+            paintbox m1 [expr {$xg-$padw/2}] [expr {$yg-$padh/2}] [expr {$xg+$padw/2}] [expr {$yg+$padh/2}]
         }
-        set glo [expr {[lindex [dict get $p gates] 0] - 0.145}]
-        set ghi [expr {[lindex [dict get $p gates] end] + 0.145}]
-        foreach {term xkey lo hi} [list d xd [dict get $p dlo] [dict get $p dhi] \
+        set glo [expr {[lindex [dict get $p gates] 0] - $padh/2}]
+        set ghi [expr {[lindex [dict get $p gates] end] + $padh/2}]
+        # a drain or source column moved out from its contacts: metal1 from
+        # the column to the contacts' metal1 over the contacts' height
+        foreach {xc xk} [list [dict get $p xdc] [dict get $p xd] [dict get $p xsc] [dict get $p xs]] {
+            if {abs($xc - $xk) > 1e-6} {
+                paintbox m1 [expr {min($xc,$xk)-$colw/2}] [dict get $p dlo] \
+                            [expr {max($xc,$xk)+$colw/2}] [dict get $p dhi]
+            }
+        }
+        foreach {term xkey lo hi} [list d xdc [dict get $p dlo] [dict get $p dhi] \
                                          g xg $glo $ghi \
-                                         s xs [dict get $p dlo] [dict get $p dhi]] {
+                                         s xsc [dict get $p dlo] [dict get $p dhi]] {
             set net [dict get $d $term]
             set dir [expr {($net eq $rail && $term ne "g") ? "down" : "up"}]
             lappend columns [dict create net $net x [dict get $p $xkey] lo $lo hi $hi \

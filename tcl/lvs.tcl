@@ -185,10 +185,16 @@ proc clasp::lvs::device_table {devs} {
     return [lsort -index 0 [lsort -index 1 -real [lsort -index 2 -real $rows]]]
 }
 
+# size_near: netgen's rule with the kit setup's tolerance: |x-y| at most
+# tol times the mean of the two.
+proc clasp::lvs::size_near {x y tol} {
+    expr {$x > 0 && $y > 0 && abs($x - $y) <= $tol * ($x + $y) / 2.0}
+}
+
 # check_sizes: the devices of the layout netlist against the schematic's:
-# same number of each model, and pairwise (sorted by model, L, W) the same W
-# and L within a relative tolerance of tol of the mean of the two (netgen's
-# rule with the kit setup's 1 %).  A factor of 1e6 (metres for microns) or 2
+# same number of devices, and each layout device paired with a schematic
+# device of the same model whose W and L lie within a relative tolerance of
+# tol of the mean of the two (netgen's rule with the kit setup's 1 %).  A factor of 1e6 (metres for microns) or 2
 # fails.  Returns the number of devices compared.
 proc clasp::lvs::check_sizes {layout_text sch_text cell {tol 0.01}} {
     set lay [device_table [devices $layout_text $cell]]
@@ -198,15 +204,35 @@ proc clasp::lvs::check_sizes {layout_text sch_text cell {tol 0.01}} {
     if {[llength $lay] != [llength $sch]} {
         clasp::gate_fail "layout netlist of $cell has [llength $lay] devices, the schematic [llength $sch]"
     }
-    foreach a $lay b $sch {
-        lassign $a ma la wa
-        lassign $b mb lb wb
-        if {$ma ne $mb} { clasp::gate_fail "device models differ: layout $ma, schematic $mb" }
-        foreach k {w l} x [list $wa $la] y [list $wb $lb] {
-            if {$x <= 0 || $y <= 0 || abs($x - $y) > $tol * ($x + $y) / 2.0} {
-                clasp::gate_fail "device size differs ($ma): layout $k=$x, schematic $k=$y (tolerance [expr {$tol*100}] % of the mean)"
-            }
+    # each layout device is paired with an unpaired schematic device of the
+    # same model whose W and L both lie within the tolerance (pairing by a
+    # sort order alone would pair a device whose L moved a little past a
+    # device of another W but the same L)
+    foreach m [lsort -unique [concat [lmap a $lay {lindex $a 0}] [lmap b $sch {lindex $b 0}]]] {
+        set nl [llength [lsearch -all -index 0 $lay $m]]
+        set ns [llength [lsearch -all -index 0 $sch $m]]
+        if {$nl != $ns} {
+            clasp::gate_fail "device models differ: layout has $nl $m, the schematic $ns"
         }
+    }
+    set free $sch
+    foreach a $lay {
+        lassign $a ma la wa
+        set hit -1
+        set i 0
+        foreach b $free {
+            lassign $b mb lb wb
+            if {$ma eq $mb && [size_near $la $lb $tol] && [size_near $wa $wb $tol]} { set hit $i; break }
+            incr i
+        }
+        if {$hit < 0} {
+            set same [lsearch -all -inline -index 0 $free $ma]
+            if {[llength $same] == 0} {
+                clasp::gate_fail "device models differ: layout has a $ma the schematic does not"
+            }
+            clasp::gate_fail "device size differs ($ma): layout w=$wa l=$la matches no schematic device within [expr {$tol*100}] % of the mean (schematic: [join [lmap b $same {format w=%s,l=%s [lindex $b 2] [lindex $b 1]}] {; }])"
+        }
+        set free [lreplace $free $hit $hit]
     }
     return [llength $lay]
 }

@@ -15,8 +15,11 @@
 #             the full deck, LVS passes against the schematic
 #   sizes-*   the same script on netlists with other sizes (written here at
 #             run time from the schematic's netlist): the sizes come from the
-#             netlist (DRC 0, LVS passes against that netlist); damaged
-#             netlists stop the script
+#             netlist (DRC 0, LVS passes against that netlist), among them
+#             the first sizes (all W=1 L=4), the resized cell (M1/M2 W=8
+#             L=0.35, within 0.012 mm2) and short devices at the kit's
+#             minimum L=0.15 (never stacked: m cells side by side); damaged
+#             netlists and L under 0.15 stop the script
 #   fault-*   the planted fault tests/faults/layout-short-vref.patch (VREF
 #             shorted to the neighbouring track's net): LVS must fail
 
@@ -188,12 +191,27 @@ proc draw {name netlist} {
     return $dir
 }
 
-foreach {name map} {
+# the first sizes of the schematic (all W=1 L=4, M8 m=10), kept here so that
+# they stay drawn when the schematic's sizes change
+set firstsizes {XM1 {1 4 1} XM2 {1 4 1} XM3 {1 4 1} XM4 {1 4 1}
+                XM5 {1 4 1} XM6 {1 4 1} XM7 {1 4 1} XM8 {1 4 10}}
+# first:    the first sizes
+# resized:  the resized cell (M1/M2 W=8 L=0.35 was 6 met1.2 errors before the
+#           drain and source columns kept clear of the gate)
+# short:    L=0.15 (the kit's minimum) on every device, nfets and pfets, W
+#           from 0.42 to 20, m=2 and m=3 drawn as cells side by side
+# (smallest and mixed: L=0.5 stacks drawn side by side, L=0.51 stacks of 5)
+foreach {name map} [list \
     smallest {XM1 {0.5 0.5 2} XM2 {0.5 0.5 2} XM3 {0.5 0.5 2} XM4 {0.5 0.5 2}
-              XM5 {0.5 0.5 2} XM6 {0.5 0.5 2} XM7 {0.5 0.5 1} XM8 {0.5 0.5 3}}
+              XM5 {0.5 0.5 2} XM6 {0.5 0.5 2} XM7 {0.5 0.5 1} XM8 {0.5 0.5 3}} \
     mixed    {XM1 {3.01 0.51 5} XM2 {3.01 0.51 5} XM3 {1 4 1} XM4 {1 4 1}
-              XM5 {0.77 1.23 1} XM6 {0.77 1.23 1} XM7 {2.5 7.33 1} XM8 {2.5 7.33 11}}
-} {
+              XM5 {0.77 1.23 1} XM6 {0.77 1.23 1} XM7 {2.5 7.33 1} XM8 {2.5 7.33 11}} \
+    first    $firstsizes \
+    resized  {XM1 {8 0.35 1} XM2 {8 0.35 1} XM3 {0.85 8 1} XM4 {0.85 8 1}
+              XM5 {0.5 1.5 1} XM6 {0.5 1.5 1} XM7 {1.5 2 1} XM8 {8 0.7 1}} \
+    short    {XM1 {0.42 0.15 1} XM2 {0.42 0.15 1} XM3 {20 0.15 1} XM4 {20 0.15 1}
+              XM5 {0.42 0.15 2} XM6 {0.42 0.15 2} XM7 {1 0.15 1} XM8 {3 0.15 3}} \
+] {
     test sizes-$name "layout of a netlist with other sizes ($name): DRC 0 and LVS against that netlist passes" -body {
         set net [resized $name $map]
         set dir [draw $name $net]
@@ -204,6 +222,19 @@ foreach {name map} {
     } -result {0 pass {}}
 }
 
+test sizes-resized-area {the resized cell's bounding box is at most 0.012 mm2 (the specification's area)} -body {
+    lassign [clasp::layout::bbox_line [testlib::slurp [file join $build sizes resized magic.log]]] w h
+    list [expr {$w * $h / 1e6 <= 0.012}] [expr {$w > 1 && $h > 1}]
+} -result {1 1}
+
+test sizes-short-side-by-side {short devices with m > 1 are drawn as m cells of one unit (xm5, xm6: 2; xm8: 3), not stacked} -body {
+    set text [testlib::slurp [file join $build sizes short npvr.mag]]
+    set uses [regexp -all -line -inline {^use\s+\S+\s+\S+} $text]
+    set names [lsort [lmap u $uses {lindex $u 2}]]
+    list [llength [lsearch -all -glob $names xm5_*]] [llength [lsearch -all -glob $names xm6_*]] \
+        [llength [lsearch -all -glob $names xm8_*]] [llength $names]
+} -result {2 2 3 12}
+
 test sizes-other-netlist-fails-lvs {the layout drawn from one netlist fails LVS against a netlist with another W (the sizes are not fixed in the script)} -body {
     set net [resized w-other {XM8 {1.5 4 10}}]
     set e [clasp::lvs::extract npvr [dict get $lay dir] [file join $build sizes w-other-ext] [dict get $lay netlist]]
@@ -211,15 +242,17 @@ test sizes-other-netlist-fails-lvs {the layout drawn from one netlist fails LVS 
     dict get $c verdict
 } -result fail
 
+# damaged netlists: edits of the netlist with the first sizes (not of the
+# schematic's netlist, whose sizes change)
 foreach {name edit pattern} {
     garbled-w     {W=1 W=1x}                                            {*CLASP-LAYOUT-ERROR*w='1x' is not a number*}
     unknown-model {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_garbled}  {*CLASP-LAYOUT-ERROR*device model 'sky130_fd_pr__pfet_garbled' is not drawn*}
     no-subckt     {{.subckt npvr} {.subckt other}}                       {*CLASP-LAYOUT-ERROR*no .subckt npvr*}
     nf-2          {nf=1 nf=2}                                           {*CLASP-LAYOUT-ERROR*nf=2 outside*}
+    l-under-min   {L=4 L=0.14}                                          {*CLASP-LAYOUT-ERROR*l=0.14 outside what this script draws (0.15..100)*}
 } {
     test sizes-$name-stops "a damaged netlist ($name) stops the layout script" -body {
-        set net [file join $build sizes $name.spice]
-        file copy -force [dict get $lay netlist] $net
+        set net [resized $name $firstsizes]
         testlib::edit $net {*}$edit
         set r [gate { draw $name $net }]
         list [string match "gate: Magic script npvr.tcl did not finish*" $r] \

@@ -41,7 +41,7 @@ lassign [testlib::clasp_in $clean signoff npvr] code out err
 set sdir [file join $build clean npvr signoff]
 set st [steps $sdir]
 
-foreach s {layout drc extraction lvs bench {row 1}} {
+foreach s {layout drc extraction lvs bench {row 1} {row 6}} {
     test signoff-clean-[string map {{ } -} $s] "clean run: step $s passes" -body {
         status $st $s
     } -result pass
@@ -66,13 +66,13 @@ test signoff-clean-report {the report names the command and the date} -body {
     list [string match "*`tclsh clasp.tcl signoff npvr`*" $r] \
          [string match "*[clock format [clock seconds] -format %Y-%m-%d]*" $r]
 } -result {1 1}
-test signoff-clean-figures {figures.csv holds rows 1 and 2 at all five corners} -body {
+test signoff-clean-figures {figures.csv holds rows 1, 2 and 6 at all five corners} -body {
     set have {}
     foreach r [testlib::read_csv [file join $sdir figures.csv]] {
         lappend have "[dict get $r row]/[dict get $r corner]"
     }
     lsort $have
-} -result [lsort {1/tt 1/ff 1/ss 1/sf 1/fs 2/tt 2/ff 2/ss 2/sf 2/fs}]
+} -result [lsort {1/tt 1/ff 1/ss 1/sf 1/fs 2/tt 2/ff 2/ss 2/sf 2/fs 6/tt 6/ff 6/ss 6/sf 6/fs}]
 test signoff-clean-meas {post-layout figures agree with ngspice .meas on the same runs} -body {
     set bad {}
     foreach r [testlib::read_csv [file join $sdir bench figures.csv]] {

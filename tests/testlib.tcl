@@ -125,3 +125,30 @@ proc testlib::read_csv {path} {
     }
     return $rows
 }
+
+# run_mutant: a copy of the repository's sources with the planted bug
+# tests/faults/PATCH applied, in which the test file TESTFILE is run; returns
+# the names of the tests that failed there.  A patch that does not apply, or
+# a run that prints no tcltest summary, is an error (never a pass).
+proc testlib::run_mutant {patch testfile} {
+    variable root
+    variable build
+    set name [file rootname $patch]
+    set dir [copy_repo mutant-$name]
+    set src [file join $root tests faults $patch]
+    if {![file exists $src]} { error "planted fault missing: $src" }
+    if {[catch {exec patch -p1 -s -d $dir -i $src} out]} { error "patch $patch did not apply: $out" }
+    set saved $::env(CLASP_BUILD)
+    set ::env(CLASP_BUILD) [file join $build mutant-build-$name]
+    set here [pwd]
+    cd $dir
+    catch {exec [info nameofexecutable] [file join tests $testfile] 2>@1} log
+    cd $here
+    set ::env(CLASP_BUILD) $saved
+    if {![regexp {Total\t\d+} $log]} {
+        error "the patched copy printed no tcltest summary: [string range $log 0 400]"
+    }
+    set failed {}
+    foreach {- n} [regexp -all -inline -line {^==== (\S+) FAILED$} $log] { lappend failed $n }
+    return [lsort -unique $failed]
+}

@@ -4,17 +4,17 @@ Figures from `tclsh clasp.tcl signoff npvr` on 2026-12-17: post-layout (netlist 
 
 | Parameter | Conditions | Min | Typ | Max | Value | Status |
 |---|---|---|---|---|---|---|
-| VREF | 27 C, 1.2 V, tt | | | | 0.2236 V | no limit (reported) |
-| Supply current | 1.8 V, -40..125 C, tt/ff/ss/sf/fs |  | | 1e-6 A | 1.969e-07 A (ff) | met |
-| Box-method temperature coefficient | 1.2 V, -40..125 C, tt/ff/ss/sf/fs |  | | 150 ppm/degC | 5895 ppm/degC (fs) | missed |
+| VREF | 27 C, 1.2 V, tt | | | | 0.2384 V | no limit (reported) |
+| Supply current | 1.8 V, -40..125 C, tt/ff/ss/sf/fs |  | | 1e-6 A | 5.962e-07 A (ff) | met |
+| Box-method temperature coefficient | 1.2 V, -40..125 C, tt/ff/ss/sf/fs |  | | 150 ppm/degC | 60.37 ppm/degC (ss) | met |
 | Line sensitivity | 1.0..1.8 V, 27 C, tt/ff/ss/sf/fs |  | | 2 %/V | not measured | unmet: not measured by this run |
 | PSRR | 1e6 Hz, load 4e-12 F, tt/ff/ss/sf/fs | 20 dB | |  | not measured | unmet: not measured by this run |
 | Start-up | 1.0 V, -40..125 C, tt/ff/ss/sf/fs |  | | 200e-6 s | not measured | unmet: not measured by this run |
-| Area including capacitors | tt/ff/ss/sf/fs |  | | 0.012 mm2 | 0.0008237 mm2 (tt) | met |
-| Monte Carlo sigma(VREF)/VREF (stretch) | 1.0 V |  | | 1 % | not measured | unmet: not measured by this run |
-| Every Monte Carlo sample starts (stretch) |  | 100 % | |  | not measured | unmet: not measured by this run |
-| Worst Monte Carlo temperature coefficient (stretch) |  |  | | 150 ppm/degC | not measured | unmet: not measured by this run |
-| Operation at 0.8 V (stretch) | 0.8 V |  | | 0.8 V | not measured | unmet: not measured by this run |
-| PSRR at DC (stretch) | 0 Hz | 10 dB | |  | not measured | unmet: not measured by this run |
+| Area including capacitors | tt/ff/ss/sf/fs |  | | 0.012 mm2 | 0.001362 mm2 | met |
+| Monte Carlo sigma(VREF)/VREF (stretch) | 1.0 V |  | | 1 % | not measured | not measured (stretch row: gates nothing) |
+| Every Monte Carlo sample starts (stretch) |  | 100 % | |  | not measured | not measured (stretch row: gates nothing) |
+| Worst Monte Carlo temperature coefficient (stretch) |  |  | | 150 ppm/degC | not measured | not measured (stretch row: gates nothing) |
+| Operation at 0.8 V (stretch) | 0.8 V |  | | 0.8 V | not measured | not measured (stretch row: gates nothing) |
+| PSRR at DC (stretch) | 0 Hz | 10 dB | |  | not measured | not measured (stretch row: gates nothing) |
 
 Rows not measured by this run stand on the unmet list (`tclsh clasp.tcl unmet`) with the reason: their bench or command is not built yet.
