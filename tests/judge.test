@@ -12,9 +12,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-set ::env(CLASP_BUILD) [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-    clasp-test-judge-[pid]-[clock clicks]]
-file mkdir $::env(CLASP_BUILD)
+source [file join $root tests testlib.tcl]
+testlib::fresh_build judge
 source [file join $root tcl common.tcl]
 source [file join $root tcl spec.tcl]
 
@@ -127,22 +126,9 @@ test judge-worst-5 {two failing corners: both listed, the worse one is worst} -b
 } -result {fail {ff sf} sf}
 
 # ---- planted faults in a copy of tcl/spec.tcl ----------------------------------------------
-proc run_mutant {patch testfile} {
-    set src [file join $::root tests faults $patch]
-    if {![file exists $src]} { error "planted fault missing: $src" }
-    set dir [file join $::env(CLASP_BUILD) mutant-[file rootname $patch]]
-    file delete -force $dir
-    file mkdir [file join $dir tcl] [file join $dir tests]
-    foreach f [glob -directory [file join $::root tcl] *.tcl] { file copy $f [file join $dir tcl] }
-    file copy [file join $::root tests $testfile] [file join $dir tests]
-    set p [clasp::need_tool patch]
-    if {[catch {exec $p -p1 -d $dir -i $src} out]} { error "patch $patch did not apply: $out" }
-    catch {exec [info nameofexecutable] [file join $dir tests $testfile] 2>@1} log
-    if {![regexp {Total\t\d+} $log]} { error "the patched copy printed no tcltest summary: [string range $log 0 400]" }
-    set failed {}
-    foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $log] { lappend failed $name }
-    return [lsort -unique $failed]
-}
+# run_mutant: testlib::run_mutant (a patched copy of the sources, the test
+# file run there; returns the names of the tests that failed in it).
+proc run_mutant {patch testfile} { testlib::run_mutant $patch $testfile }
 test judge-fault-1 {planted fault: "at most" and "at least" swapped in the judge is caught} -body {
     set f [run_mutant judge-sense-swapped.patch judge.test]
     list [expr {"judge-row1-1" in $f}] [expr {"judge-row4-1" in $f}] [expr {"judge-all-1" in $f}]

@@ -11,9 +11,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-set ::env(CLASP_BUILD) [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-    clasp-test-measure-[pid]-[clock clicks]]
-file mkdir $::env(CLASP_BUILD)
+source [file join $root tests testlib.tcl]
+testlib::fresh_build measure
 source [file join $root tcl common.tcl]
 source [file join $root tcl measure.tcl]
 
@@ -251,26 +250,9 @@ test measure-ngspice-2 {box_tc agrees with ngspice .meas on a descending 12-poin
 } -result {12 near}
 
 # ---- planted faults: each patch in tests/faults/ applied to a copy ------------------
-# run_mutant: copies tcl/ and this test file into a fresh folder, applies the
-# patch there, runs the copied test file and returns the names of the tests
-# that failed in it.  A patch that does not apply is an error (never a pass).
-proc run_mutant {patch testfile} {
-    set src [file join $::root tests faults $patch]
-    if {![file exists $src]} { error "planted fault missing: $src" }
-    set dir [file join $::env(CLASP_BUILD) mutant-[file rootname $patch]]
-    file delete -force $dir
-    file mkdir [file join $dir tcl] [file join $dir tests]
-    foreach f [glob -directory [file join $::root tcl] *.tcl] { file copy $f [file join $dir tcl] }
-    file copy [file join $::root tests $testfile] [file join $dir tests]
-    set p [clasp::need_tool patch]
-    if {[catch {exec $p -p1 -d $dir -i $src} out]} { error "patch $patch did not apply: $out" }
-    set tclsh [info nameofexecutable]
-    catch {exec $tclsh [file join $dir tests $testfile] 2>@1} log
-    if {![regexp {Total\t\d+} $log]} { error "the patched copy printed no tcltest summary: [string range $log 0 400]" }
-    set failed {}
-    foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $log] { lappend failed $name }
-    return [lsort -unique $failed]
-}
+# run_mutant: testlib::run_mutant (a patched copy of the sources, the test
+# file run there; returns the names of the tests that failed in it).
+proc run_mutant {patch testfile} { testlib::run_mutant $patch $testfile }
 test measure-fault-1 {planted fault: vmax and vmin swapped in box_tc is caught} -body {
     set f [run_mutant measure-box-minmax-swapped.patch measure.test]
     list [expr {"measure-box-1" in $f}] [expr {"measure-box-4" in $f}] [expr {"measure-ngspice-1" in $f}] [expr {"measure-ngspice-2" in $f}]

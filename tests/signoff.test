@@ -87,6 +87,21 @@ test signoff-clean-dut {the post-layout bench ran on the extracted netlist} -bod
     list [string match "*NGSPICE file created from*" $d] [regexp {\nC\d+ } $d]
 } -result {1 1}
 
+# Row 6: the area Magic reports is held against the bounding box KLayout
+# reads from the GDS of the same run (klayout.db in the kit tools' Python).
+test signoff-clean-area-klayout {row 6 area agrees with the GDS bounding box read by KLayout (1 %)} -body {
+    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    set gds [file join $sdir layout npvr.gds]
+    set kl [exec $py -c "import klayout.db as db\nl=db.Layout(); l.read('$gds')\nb=l.cell('npvr').dbbox(); print(b.width()*b.height()/1e6)"]
+    set bad {}
+    foreach r [testlib::read_csv [file join $sdir figures.csv]] {
+        if {[dict get $r row] == 6 && [rel [dict get $r value] $kl] > 0.01} {
+            lappend bad "[dict get $r corner]: [dict get $r value] vs $kl"
+        }
+    }
+    list [string is double -strict $kl] $bad
+} -result {1 {}}
+
 # ---- planted faults ---------------------------------------------------------
 foreach {fault step} {layout-spacing-cut drc layout-short-vref lvs} {
     testlib::patched_copy $fault

@@ -222,9 +222,10 @@ proc copy {} {
 }
 test unmet-b-2 {a planted-fault patch present in tests/faults/ takes its item off part (b)} -body {
     set d [copy]
-    lassign [run [build ""] {unmet} $d] c1 o1
+    set empty [file join $::cases unmet-ledger-empty.csv]
+    lassign [run [build ""] [list unmet -ledger $empty] $d] c1 o1
     set f [open [file join $d tests faults startup-cap-disconnected.patch] w]; puts $f "test patch"; close $f
-    lassign [run [build ""] {unmet} $d] c2 o2
+    lassign [run [build ""] [list unmet -ledger $empty] $d] c2 o2
     list $c1 [regexp {fault: start-up capacitor disconnected} $o1] $c2 [regexp {fault: start-up capacitor disconnected} $o2]
 } -result {0 1 0 0}
 
@@ -233,7 +234,7 @@ test unmet-b-3 {a bench named by clasp::bench::names takes its bench off part (b
     set f [open [file join $d tcl bench.tcl] w]
     puts $f {namespace eval clasp::bench {}; proc clasp::bench::names {} { return {tempco psrr} }}
     close $f
-    lassign [run [build ""] {unmet} $d] code out
+    lassign [run [build ""] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]] $d] code out
     list $code [regexp {bench psrr} [section $out "(b)"]] [regexp {row 4 [^\n]*: not measured in this build} $out]
 } -result {0 0 1}
 

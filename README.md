@@ -2,20 +2,25 @@
 
 CLASP is a Tcl driver for a three-way study of subthreshold CMOS voltage
 references on SKY130 1.8 V devices (nfet_01v8, pfet_01v8, res_xhigh_po,
-cap_mim_m3_1): the rivals anvr, npvr and npcvr are drawn in xschem, laid out
-in Magic, simulated with ngspice on the kit's model library, checked with
-Magic DRC and netgen LVS, and held against one specification (the CLASP study
-brief, section "binding and stretch rows of the specification").
+cap_mim_m3_1). Each rival is drawn in xschem, simulated by ngspice on the
+kit's model library over corners and temperature, laid out by a Magic Tcl
+script, signed off (Magic's full DRC deck, netgen LVS, extraction with
+parasitic capacitance, the benches re-run on the extracted netlist) and held
+against one specification: the CLASP study brief, section "binding and
+stretch rows of the specification".
 
-*Draft: this README is being finished; the sections marked "not built" say
-plainly what does not exist yet.*
+Built so far: the rival npvr (the resistorless NMOS/PMOS reference with a
+double mirror of the thesis "The Design and Implementation of an Ultra Low
+Power and Small Area CMOS Voltage Reference Based on MOSFET Operated in Weak
+Inversion Region", section 3.3), sized by hand for 1.2 V, taken end to end
+through `bench`, `layout` and `signoff`. What is not built yet is printed by
+`tclsh clasp.tcl unmet` and listed at the end of this page.
 
 ## Set up and run
 
-The EDA tools (xschem, ngspice, Magic, netgen) and tclsh 8.6 must be on PATH,
-and the kit at `$PDK_ROOT/sky130A` (default `PDK_ROOT=/opt/pdk`). `make setup`
-installs the Debian packages the driver and its tests use (tcllib, patch,
-make) and checks that each tool is on PATH.
+On a fresh machine of this project's kind (the EDA tools xschem, ngspice,
+Magic and netgen on PATH, the kit at `$PDK_ROOT/sky130A`, default
+`PDK_ROOT=/opt/pdk`), from the repository root:
 
 Main job (layout, DRC, extraction, LVS and the post-layout benches of npvr):
 
@@ -25,119 +30,137 @@ Tests:
 
     make setup test
 
-`make test` runs `tclsh tests/all.tcl`, which runs every `tests/*.test` as a
-process of its own, four at a time, and ends with the line `N passed, N
-failed`. Each test file also runs alone: `tclsh tests/<area>.test` from the
-repository root. `make unmet` prints the list of what is not met or not built
-(below).
+`make setup` installs the Debian packages the driver and its tests use
+(tcllib, patch, make; every package named is served as named) and checks
+that each EDA tool is on PATH, naming any that is missing. `make test` runs
+`tclsh tests/all.tcl`, which runs every `tests/*.test` as a process of its
+own, four at a time, and ends with the line `N passed, N failed`. Each test
+file also runs alone: `tclsh tests/<area>.test`. `tests/spec.test` reads the
+study brief from `../shared/references/` beside the repository (or from the
+file named by `CLASP_BRIEF`).
 
 ## Commands
 
-`tclsh clasp.tcl <command> ...`
+`tclsh clasp.tcl <command> ...` (clasp.tcl only dispatches: each step is a
+Tcl file in `tcl/`).
 
 | command | what it does | state |
 |---|---|---|
-| `size <rival> -vdd V -itotal I` | hand analysis in Tcl, compared with ngspice | not built |
-| `bench <rival> <bench> ?-corners {...}? ?-tstep 5? ?-order up\|down?` | xschem bench netlisted in batch, one ngspice process per corner | built for the bench `tempco` (temperature sweep, rows 1 and 2); `supply`, `psrr`, `startup` not built |
-| `mc <rival> -vdd V -runs N -seed S` | Monte Carlo with the kit's mismatch parameters | not built |
-| `layout <rival>` | Magic Tcl places each cell and writes GDS at run time | see `tclsh clasp.tcl unmet` |
-| `signoff <rival>` | layout, full Magic DRC, extraction, netgen LVS, benches on the extracted netlist, rows judged | built for npvr (rows 1 and 2) |
-| `compare` | one table of every row for the three rivals | not built |
-| `unmet ?-ledger FILE? ?-listed FILE?` | the list of binding rows not met, items not built and listed misses; holds the ledger of rows once met | built |
+| `bench <rival> tempco ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up\|down?` | the xschem bench `xschem/<rival>_tb_tempco.sch`, netlisted in batch, one ngspice process (one model load, one thread) per corner, corners in parallel: VREF at 27 C and the box-method coefficient at 1.2 V (row 2), the greatest supply current at 1.8 V (row 1), -40 to 125 C; worst corner of each row; `figures.csv` and a Markdown table | built (npvr) |
+| `layout <rival>` | `layout/<rival>.tcl` in Magic draws the cell from the sizes in the schematic's netlist and writes `.mag` and GDS into the build folder | built (npvr) |
+| `signoff <rival> ?-corners {...}?` | layout; Magic's full DRC deck (zero errors); extraction (LVS netlist, and a netlist with parasitic capacitance); netgen LVS with the kit's setup, inside a parent cell so the port order is compared; the tempco bench on the extracted netlist at all five corners; rows 1, 2 and 6 judged; a report in `reports/<rival>-signoff.md` and a datasheet in `docs/<rival>.md` | built (npvr) |
+| `unmet` | the one list: binding rows not met, items of the study brief not built, listed test misses; checks the ledger of rows once met | built |
+| `size`, `mc`, `compare` | hand analysis, Monte Carlo, the three-way table | not built |
 
-Rivals built: npvr. Not built: anvr, npcvr.
-
-Exit codes of every command: 0 done and every gate of the step passed; 1 a
-gate missed or a step could not run to its end; 2 bad input (unknown
-command, rival, bench, corner or option, a bad number, a missing tool or
-file, a kit that is not found). Each error is one line on stderr.
+The shell splits `-corners {tt ff ss sf fs}` into words; the driver joins
+them back. Exit codes: 0 done and every gate of the step passed; 1 a gate
+missed or a step could not run to its end; 2 bad input (unknown command,
+rival, bench, corner or option, a bad number, a missing tool or file, a kit
+that is not found, e.g. `PDK=nokit`). Each error is one line on stderr.
 
 ## Where outputs go
 
-Every run writes under the build folder, `build/` in the repository, or the
-folder named by the environment variable `CLASP_BUILD`:
+Every run writes under the build folder: `build/` in the repository (git
+ignores it), or the folder named by `CLASP_BUILD`.
 
-- `<build>/<rival>/bench/<bench>/schematic/`: a bench run on the schematic
-  netlist (`figures.csv`, a table, the ngspice logs per corner);
-- `<build>/<rival>/signoff/`: `figures.csv` (header
-  `rival,row,corner,value,unit,verdict,run,date`, values in base units),
-  `steps.csv`, `report.md`; the report is also copied to
-  `reports/<rival>-signoff.md`;
-- a run is written into a private folder first and moved into place only when
-  it completes, so a failed run never overwrites what an earlier run wrote;
-  a failed run's folder is kept beside it as `<name>.failed`.
+- `<build>/<rival>/bench/tempco/schematic/`: one folder per corner (the
+  ngspice deck, its log, the sweep data), `figures.csv`, `tempco.md`.
+- `<build>/<rival>/layout/`: the `.mag` cells, the GDS, the Magic log.
+- `<build>/<rival>/signoff/`: `steps.csv` (each step's verdict),
+  `figures.csv` (`rival,row,corner,value,unit,verdict,run,date`, values in
+  base units), `report.md`, `datasheet.md`, and the layout, DRC report,
+  extracted netlists, netgen report and post-layout bench of the run.
+- A run is written into a private folder first and moved into place only
+  when it completes, so a failed run never overwrites what an earlier run
+  wrote; a run that could not complete is kept beside it as `<name>.failed`.
 
 No GDS, waveform or extraction file is committed: each is made at run time.
 
-## The specification and the unmet list
+## Design files
 
-`tcl/spec.tcl` holds every binding row (1 to 6) and stretch row of the study
-brief as data: limit in base units, unit, sense (at most / at least),
+- `xschem/npvr.sch`, `npvr.sym`: the cell (kit symbols nfet_01v8 and
+  pfet_01v8); `npvr_dut.sym`: the same cell as a device under test whose
+  netlist is `.include dut.spice`, so that one bench runs the schematic view
+  or the extracted view with one port order (VDD VREF VSS);
+  `npvr_tb_tempco.sch`: the tempco bench.
+- `layout/npvr.tcl`: the Magic Tcl layout; `layout/drc.tcl`,
+  `layout/extract.tcl`: the DRC and extraction steps, one Magic process each.
+- `tcl/`: `common.tcl` (errors, options, kit and tool look-up, folders,
+  tool runners), `spec.tcl` (the specification as data and the judge),
+  `measure.tcl` (box-method coefficient, greatest, least, worst corner),
+  `bench.tcl`, `layout.tcl`, `drc.tcl`, `lvs.tcl` (extraction and LVS),
+  `signoff.tcl`, `unmet.tcl`, `backlog.tcl` (items of the brief that the
+  code alone cannot show as built).
+
+## Current figures
+
+From `tclsh clasp.tcl signoff npvr` run on 2026-12-17 (post-layout, the
+extracted netlist with parasitic capacitance; `docs/npvr.md` holds the
+datasheet and `reports/npvr-signoff.md` the steps of that run):
+
+| row | worst corner | figure | specification | status |
+|---|---|---|---|---|
+| 1 supply current at 1.8 V, -40 to 125 C | ff | 596 nA | at most 1 uA | met |
+| 2 box-method coefficient at 1.2 V, -40 to 125 C | ss | 60.4 ppm/C | at most 150 ppm/C | met |
+| 6 area (bounding box) | | 0.00136 mm2 | at most 0.012 mm2 | met |
+
+DRC 0 errors on the full deck; LVS: circuits match uniquely, no property
+errors, port order equal. Rows 3, 4 and 5 are not measured (their benches
+are not built).
+
+## The specification, the unmet list and the ledger
+
+`tcl/spec.tcl` holds every binding row (1 to 6) and stretch row of the
+study brief as data: limit in base units, unit, sense (at most / at least),
 supply, temperatures, corners (binding rows: tt ff ss sf fs, the kit's
 model-library section names), load and the step that measures the row.
-`tests/spec.test` reads the study brief at run time from the shared
-reference folder beside the repository and fails when any of these differs
-from it; the brief's text is not copied into the repository. No limit is
-ever revised.
+`tests/spec.test` reads the brief at run time and fails when any of these
+differs from it. No limit is ever revised.
 
-`tclsh clasp.tcl unmet` prints:
+`tclsh clasp.tcl unmet` prints (a) each binding row not met, with the figure
+of this build at its worst corner and the run that made it, or "not built"
+when no bench measures it yet, then the stretch rows; (b) each command,
+rival, bench, layout feature, planted fault, Monte Carlo run, proof item and
+next-release item of the brief not yet built; (c) the listed misses, tests
+that fail and stay in (`tests/listed-misses.txt`). `ledger/met-rows.csv`
+records each row once met; a ledger row that is missed, undecided or not
+measured makes `unmet` exit 1 and so fails CI.
 
-- (a) each binding row not met, per built rival, with the figure of this
-  build at its worst corner and the run that made it (read from
-  `<build>/<rival>/signoff/figures.csv`), or "not measured in this build", or
-  "not built" when no bench measures it yet; stretch rows are printed after
-  it and gate nothing;
-- (b) each command, rival, bench, layout feature, planted fault, Monte Carlo
-  run, proof item and next-release item of the brief not yet built (read from
-  the code where it can be: `clasp::commands`, `$clasp::rivals_built`,
-  `clasp::bench::names`, the patches in `tests/faults/`; the rest from
-  `tcl/backlog.tcl`);
-- (c) the listed misses: tests that fail and stay in
-  (`tests/listed-misses.txt`, one test name and its reason a line).
+## Tests and planted faults
 
-`ledger/met-rows.csv` (`rival,row,first_met_date,run`) records each binding
-row once it is met. A row in the ledger that is missed, undecided or not
-measured in the build makes `unmet` exit 1, and so fails CI. A figures file
-that cannot be read whole also exits 1; it is never read as empty. The list
-itself does not fail CI.
-
-## Tests
-
-- `tests/<area>.test`: tcltest files, each with its own build folder;
-  `tests/all.tcl` runs them (at most 4 at a time) and counts a file that
-  crashes or prints no tcltest summary as failed, a skipped test as failed,
-  and a test named in `tests/listed-misses.txt` that fails as a listed miss.
-- `tests/cases/`: inputs the project writes itself (hand-made figures files
-  and ledgers for the unmet tests); `tests/fixtures/`: files taken from
-  elsewhere.
-- `tests/faults/`: planted bugs, each a patch that says in its first lines
-  that it is a deliberate test bug; a test applies it to a copy of the sources
-  and must see its check fail. None is a switch in the product.
-- `tests/spec.test`, `tests/measure.test`, `tests/judge.test`: the
-  specification against the brief; the box-method coefficient, greatest,
-  least and worst-corner pick on unequal inputs in both orders and against
-  ngspice `.meas`; the judge just past and just inside each limit, each corner
-  alone past the limit, missing and extra corners.
-- `tests/unmet.test`, `tests/cli.test`: the unmet list and ledger; bad input
-  and a failed run that must overwrite nothing.
+- `tests/*.test` (tcltest, each with its own build folder) and
+  `tests/testlib.tcl` (shared procedures). Inputs the project writes itself
+  are in `tests/cases/`; `tests/fixtures/` is for files taken from elsewhere
+  (none yet).
+- `tests/faults/*.patch`: planted bugs, each a patch whose first lines say it
+  is a deliberate test bug, applied by a test to a copy of the sources, never
+  a switch in the product: the PTAT pair ratio set to 1 (row 2 must fail), a
+  spacing cut in the layout (DRC must fail), VREF shorted to a neighbour in
+  the layout (LVS must fail), the extraction's simulation netlist missing
+  (signoff must stop), and one patch per gate that makes the gate always
+  pass (`gate-*`, `measure-*`, `judge-*`), each of which must make the tests
+  that guard that gate fail.
+- LVS damage on copies of the extracted netlist: one device's W or L just
+  past netgen's tolerance in the kit's setup (and just inside, which passes),
+  two ports swapped in the `.subckt` line.
 
 ## CI
 
-`bash .ci/run` installs the packages (as `make setup`), runs the tests with
-HOME set to an empty folder, runs `signoff` for each built rival into a
+`bash .ci/run` installs the packages (as `make setup`), runs `make test`
+with HOME set to an empty folder, runs `signoff` for each built rival into a
 fresh build folder, prints the unmet list of that build, and ends with the
 tests' `N passed, N failed` line. It exits non-zero when a test failed, when
-`unmet` exited non-zero (a ledger row no longer met, a figures file that
-cannot be read) or when a step could not run. A signoff whose gates miss
-prints its verdicts and leaves its rows on the unmet list.
+`unmet` exited non-zero or when a step could not run.
 
 ## Not built
 
-The live list is `make unmet`. At the time of this draft it names: the
+The live list is `tclsh clasp.tcl unmet`. On 2026-12-17 it names: rows 3
+(line sensitivity), 4 (PSRR) and 5 (start-up) and the stretch rows; the
 commands `size`, `mc`, `compare`; the rivals anvr and npcvr; the benches
-`supply` (rows 3 and stretch row s4), `psrr` (row 4 and s5), `startup`
-(row 5); the area figure of row 6 in the signoff figures; the Monte Carlo
-rows; the layout features and planted faults the brief asks for that have
-no code yet; the worst-corner check against ngspice `.meas` over corners;
-the next-release items (smart temperature sensor, LEF and Verilog-A views,
-trimmed second-ring variant).
+`supply`, `psrr`, `startup`; the layout features common centroid, dummies,
+a guard ring around the cell and a check that it is closed; the planted
+faults start-up capacitor disconnected and guard-ring segment deleted (and,
+until their tests land, a device mis-sized and a net opened in the layout);
+the Monte Carlo runs (40 samples in CI, 300 in a make target); the start-up
+equilibrium proof; and the next-release items (smart temperature sensor,
+LEF and Verilog-A views, trimmed second-ring variant).
