@@ -57,9 +57,26 @@ proc clasp::run_main {proc argv} {
 
 # ---- options and numbers --------------------------------------------------
 # getopts: wraps cmdline::getoptions so that an unknown option or a missing
-# value is a one-line usage error.  optlist is in cmdline's format.
+# value is a one-line usage error naming the option.  optlist is in
+# cmdline's format.
 proc clasp::getopts {argsVar optlist usage} {
     upvar 1 $argsVar arglist
+    set names {}
+    set takes {}
+    foreach o $optlist {
+        lassign [split [lindex $o 0] .] n kind
+        lappend names $n
+        if {$kind eq "arg"} { lappend takes $n }
+    }
+    for {set i 0} {$i < [llength $arglist]} {incr i} {
+        set a [lindex $arglist $i]
+        if {[string index $a 0] ne "-" || [string is double -strict $a]} { break }
+        set n [string range $a 1 end]
+        if {$n ni $names} { usage_error "unknown option '$a' (usage: $usage)" }
+        if {$n ni $takes} { continue }
+        if {$i + 1 >= [llength $arglist]} { usage_error "option '$a' needs a value (usage: $usage)" }
+        incr i
+    }
     if {[catch {cmdline::getoptions arglist $optlist $usage} res]} {
         set first [lindex [split $res \n] 0]
         usage_error "$first (usage: $usage)"
