@@ -15,10 +15,19 @@ file mkdir $::env(CLASP_BUILD)
 source [file join $root tcl common.tcl]
 source [file join $root tcl spec.tcl]
 
-# The brief: env CLASP_BRIEF, else shared/references beside the repository.
+# The brief: env CLASP_BRIEF, else shared/references beside the repository,
+# else beside the repository this clone was made from (a local clone's
+# origin), where the reference documents sit by command.
 proc brief_path {} {
     if {[info exists ::env(CLASP_BRIEF)] && $::env(CLASP_BRIEF) ne ""} { return $::env(CLASP_BRIEF) }
-    return [file normalize [file join $::root .. shared references study-brief.md]]
+    set beside [file normalize [file join $::root .. shared references study-brief.md]]
+    if {[file readable $beside]} { return $beside }
+    if {![catch {exec git -C $::root remote get-url origin 2>/dev/null} origin]
+        && [file isdirectory $origin]} {
+        set p [file normalize [file join $origin .. shared references study-brief.md]]
+        if {[file readable $p]} { return $p }
+    }
+    return $beside
 }
 proc brief_text {} {
     set p [brief_path]
