@@ -44,9 +44,9 @@ proc clasp::backlog::items {} {
         {fault "one guard-ring segment deleted: the layout check must fail"
             {fault_present *guard*ring*}}
         {fault "key device mis-sized in the layout: a check must fail"
-            {fault_present *mis*size*}}
+            {expr {[fault_present layout-missized-device.patch] && [tests_match {test fault-missized-device-netgen-property-error}]}}}
         {fault "net opened in the layout: LVS must fail"
-            {fault_present *open*}}
+            {expr {[fault_present layout-open-net.patch] && [tests_match {test fault-open-net-lvs-fails}]}}}
         {fault "spacing cut in the layout: DRC must fail"
             {expr {[fault_present layout-spacing-cut.patch] && [tests_match {layout-spacing-cut}]}}}
         {fault "one device's W or L just past the LVS tolerance: LVS alone must fail"

@@ -20,8 +20,21 @@
 #             L=0.35, within 0.012 mm2) and short devices at the kit's
 #             minimum L=0.15 (never stacked: m cells side by side); damaged
 #             netlists and L under 0.15 stop the script
-#   fault-*   the planted fault tests/faults/layout-short-vref.patch (VREF
-#             shorted to the neighbouring track's net): LVS must fail
+#   fault-*   planted faults, each a patch of layout/npvr.tcl applied to a
+#             copy of the repository (the layout is drawn in the copy by
+#             `tclsh clasp.tcl layout npvr`):
+#             layout-short-vref.patch (VREF shorted to the neighbouring
+#             track's net): LVS must fail;
+#             layout-missized-device.patch (XM8 drawn with W 5 % over the
+#             schematic's): caught twice, by the device size check of
+#             clasp::lvs::extract (it stops) and by netgen (property error on
+#             XM8's W, on the netlist of Magic's LVS extraction step run
+#             directly); the same Magic step and netgen pass on the unpatched
+#             layout;
+#             layout-open-net.patch (one via1 on net n3 left out, n3 split in
+#             two): caught by netgen LVS alone (one net more in the layout);
+#             extraction's port and size checks and the full DRC (0 errors)
+#             do not catch it
 
 package require tcltest
 namespace import ::tcltest::*
@@ -282,5 +295,96 @@ test fault-short-vref-lvs-fails {the layout with VREF shorted to the neighbourin
     }]
     list [lindex $r 0] [string match "gate: LVS failed: *" $c] [expr {[llength $why] > 0}]
 } -result {0 1 1}
+
+# ---- planted faults drawn in a patched copy -----------------------------------------
+
+# fault_layout: the layout drawn by `tclsh clasp.tcl layout npvr` in a copy of
+# the repository with tests/faults/NAME.patch applied (drawn once per test
+# file); returns {exit-code layout-folder}.
+proc fault_layout {name} {
+    if {![info exists ::fault_layouts($name)]} {
+        testlib::patched_copy $name
+        set r [testlib::run_patched $name layout npvr]
+        set ::fault_layouts($name) [list [lindex $r 0] [file join [lindex $r 3] npvr layout]]
+    }
+    return $::fault_layouts($name)
+}
+
+# sch_size: W or L of a device in a schematic LVS netlist
+proc sch_size {netlist dev key} {
+    if {![regexp -line -nocase "^$dev\\s.*\\s$key=(\\S+)" [testlib::slurp $netlist] -> v]} {
+        error "no $key of $dev in $netlist"
+    }
+    return $v
+}
+
+# ---- planted fault: XM8 mis-sized (W 5 % over the schematic's) ------------------------
+
+test fault-missized-device-extract-stops {XM8 drawn with W 5 % over the schematic's: the device size check of clasp::lvs::extract stops on it} -body {
+    lassign [fault_layout layout-missized-device] code fdir
+    set sch [file join $fdir npvr.sch.spice]
+    set x [gate { clasp::lvs::extract npvr $fdir [file join $build fault-missized-ext] $sch }]
+    # the W the patch draws: the schematic's W x 1.05 on the 0.01 um grid
+    set want [expr {round([sch_size $sch XM8 W] * 105.0) / 100.0}]
+    set l [sch_size $sch XM8 L]
+    set got ""
+    regexp {layout w=(\S+) l=(\S+) matches no schematic device} $x -> got gotl
+    list $code [string match "gate: device size differs (sky130_fd_pr__nfet_01v8): layout w=* matches no schematic device within 1.0 % *" $x] \
+        [expr {$got ne "" && abs($got - $want) < 1e-9 && abs($gotl - $l) < 1e-9}]
+} -result {0 1 1}
+
+test fault-missized-device-netgen-property-error {XM8 drawn with W 5 % over the schematic's: netgen LVS of Magic's LVS netlist (extraction step run directly, without extract's size check) fails with a property error on XM8's W, the topology matching} -body {
+    lassign [fault_layout layout-missized-device] code fdir
+    set sch [file join $fdir npvr.sch.spice]
+    set work [file join $build fault-missized-magic]
+    set out [clasp::lvs::magic_step lvs npvr $fdir $work [file join $work npvr.lvs.spice]]
+    set c [clasp::lvs::compare $out $sch npvr [file join $build fault-missized-lvs]]
+    set rep [testlib::slurp [dict get $c report]]
+    set reasons [dict get $c reasons]
+    # netgen's line for the device: "w circuit1: <layout W>   circuit2: <schematic W>"
+    set w1 ""; set w2 ""
+    regexp {xm8/sky130_fd_pr__nfet_01v8\S* vs\. sky130_fd_pr__nfet_01v8:M8:\s*\n\s*w circuit1: (\S+)\s+circuit2: (\S+)} $rep -> w1 w2
+    set want [expr {round([sch_size $sch XM8 W] * 105.0) / 100.0}]
+    list $code [dict get $c verdict] \
+        [expr {"LVS JSON, cell npvr/npvr: property errors" in $reasons}] \
+        [regexp -line {^Netlists match uniquely with property errors\.} $rep] \
+        [expr {"LVS report holds 'Netlists do not match'" in $reasons}] \
+        [expr {$w1 ne "" && abs($w1 - $want) < 1e-9 && abs($w2 - [sch_size $sch XM8 W]) < 1e-9}] \
+        [string match "gate: LVS failed: *" [gate { clasp::lvs::gate $c }]]
+} -result {0 fail 1 1 0 1 1}
+
+test fault-missized-device-control {the same Magic extraction step and netgen run on the unpatched layout pass} -body {
+    set work [file join $build control-magic]
+    set out [clasp::lvs::magic_step lvs npvr [dict get $lay dir] $work [file join $work npvr.lvs.spice]]
+    set c [clasp::lvs::compare $out [dict get $lay netlist] npvr [file join $build control-lvs]]
+    list [dict get $c verdict] [dict get $c reasons]
+} -result {pass {}}
+
+# ---- planted fault: net n3 opened (one via1 left out) ---------------------------------
+
+test fault-open-net-lvs-fails {n3 opened in the layout: extraction's port and size checks pass, netgen LVS fails with a net mismatch (one net more in the layout)} -body {
+    lassign [fault_layout layout-open-net] code fdir
+    set sch [file join $fdir npvr.sch.spice]
+    # the patch prints the column whose via1 it left out
+    set cut [regexp -line {^CLASP-TEST-BUG: via1 left out on n3 at the [ds] column of \S+$} \
+        [testlib::slurp [file join $fdir magic-layout.log]]]
+    set e [clasp::lvs::extract npvr $fdir [file join $build fault-open-ext] $sch]
+    set c [clasp::lvs::compare [dict get $e lvs] $sch npvr [file join $build fault-open-lvs]]
+    set rep [testlib::slurp [dict get $c report]]
+    set reasons [dict get $c reasons]
+    set n1 0; set n2 0
+    regexp {Number of nets: (\d+) \*\*Mismatch\*\*\s*\|Number of nets: (\d+) \*\*Mismatch\*\*} $rep -> n1 n2
+    set nsch [llength [clasp::lvs::device_table [clasp::lvs::devices [testlib::slurp $sch] npvr]]]
+    list $code $cut [expr {[dict get $e ndev] == $nsch}] [dict get $c verdict] \
+        [expr {"LVS report holds 'Netlists do not match'" in $reasons}] \
+        [expr {$n1 == $n2 + 1}] \
+        [string match "gate: LVS failed: *" [gate { clasp::lvs::gate $c }]]
+} -result {0 1 1 fail 1 1 1}
+
+test fault-open-net-drc-zero {n3 opened in the layout: the full DRC still counts 0 errors (DRC does not catch it; LVS does)} -body {
+    lassign [fault_layout layout-open-net] code fdir
+    set d [clasp::drc::run npvr $fdir [file join $build fault-open-drc]]
+    list $code [dict get $d count] [gate { clasp::drc::gate $d }]
+} -result {0 0 pass}
 
 cleanupTests

@@ -136,7 +136,9 @@ measured makes `unmet` exit 1 and so fails CI.
   is a deliberate test bug, applied by a test to a copy of the sources, never
   a switch in the product: the PTAT pair ratio set to 1 (row 2 must fail), a
   spacing cut in the layout (DRC must fail), VREF shorted to a neighbour in
-  the layout (LVS must fail), the extraction's simulation netlist missing
+  the layout (LVS must fail), M8 drawn 5 % wider than the schematic (netgen
+  reports a property error; the extraction's own size check stops too), net
+  n3 opened in the layout (LVS fails, DRC stays 0), the extraction's simulation netlist missing
   (signoff must stop), and one patch per gate that makes the gate always
   pass (`gate-*`, `measure-*`, `judge-*`), each of which must make the tests
   that guard that gate fail.
@@ -159,8 +161,7 @@ The live list is `tclsh clasp.tcl unmet`. On 2026-12-17 it names: rows 3
 commands `size`, `mc`, `compare`; the rivals anvr and npcvr; the benches
 `supply`, `psrr`, `startup`; the layout features common centroid, dummies,
 a guard ring around the cell and a check that it is closed; the planted
-faults start-up capacitor disconnected and guard-ring segment deleted (and,
-until their tests land, a device mis-sized and a net opened in the layout);
+faults start-up capacitor disconnected and guard-ring segment deleted;
 the Monte Carlo runs (40 samples in CI, 300 in a make target); the start-up
 equilibrium proof; and the next-release items (smart temperature sensor,
 LEF and Verilog-A views, trimmed second-ring variant).
