@@ -96,7 +96,8 @@ No GDS, waveform or extraction file is committed: each is made at run time.
 
 From `tclsh clasp.tcl signoff npvr` run on 2026-12-17 (post-layout, the
 extracted netlist with parasitic capacitance; `docs/npvr.md` holds the
-datasheet and `reports/npvr-signoff.md` the steps of that run):
+datasheet, `reports/npvr-signoff.md` the steps of that run and
+`docs/npvr-sizing.md` how the sizes were chosen):
 
 | row | worst corner | figure | specification | status |
 |---|---|---|---|---|
