@@ -257,13 +257,14 @@ proc clasp::bench::worst_rows {figs} {
 }
 
 proc clasp::bench::write_csv {path res} {
+    package require csv
     set lines [list "rival,corner,vref_27_v,tc_ppm,isup_max_a,meas_vref_27_v,meas_tc_ppm,meas_isup_max_a,points,order,run,date"]
     dict for {c f} [dict get $res figures] {
-        lappend lines [join [list [dict get $res rival] $c \
+        lappend lines [csv::join [list [dict get $res rival] $c \
             [format %.6g [dict get $f vref_27]] [format %.6g [dict get $f tc_ppm]] \
             [format %.6g [dict get $f isup_max]] [dict get $f meas_vref_27] \
             [dict get $f meas_tc_ppm] [dict get $f meas_isup_max] [dict get $f points] \
-            [dict get $res sweep order] "\"[dict get $res run]\"" [dict get $res date]] ,]
+            [dict get $res sweep order] [dict get $res run] [dict get $res date]]]
     }
     clasp::write_file $path "[join $lines \n]\n"
 }
@@ -276,6 +277,14 @@ proc clasp::bench::rows_status {res} {
         dict set out $row [clasp::spec::judge_corners $row $per]
     }
     return $out
+}
+
+# verdict_text: a row's verdict, saying when it is undecided (a corner of the
+# row was not run).
+proc clasp::bench::verdict_text {j} {
+    set v [dict get $j verdict]
+    if {[dict get $j undecided]} { append v " (undecided: corners [join [dict get $j missing] {, }] not run)" }
+    return $v
 }
 
 proc clasp::bench::fmt_current {a} { return [format "%.4g nA" [expr {$a * 1e9}]] }
@@ -293,25 +302,30 @@ proc clasp::bench::table_text {res} {
         set r [clasp::spec::row $row]
         lassign [dict get $res worst $row] wc wv
         set shown [expr {$row == 1 ? [fmt_current $wv] : [format "%.1f ppm/C" $wv]}]
-        set v [dict get $status $row verdict]
-        if {[dict get $status $row undecided]} { append v " (undecided: corners [join [dict get $status $row missing] {, }] not run)" }
+        set v [verdict_text [dict get $status $row]]
         append out "row $row ([dict get $r title]): worst corner $wc, $shown; specification: [clasp::spec::limit_text $row]; $v\n"
+    }
+    return $out
+}
+
+# corner_table_md: the per-corner figures as a Markdown table.
+proc clasp::bench::corner_table_md {res} {
+    lassign [tempco_supplies] v2 v1
+    set out "| corner | VREF at 27 C (V) | box TC at $v2 V (ppm/C) | greatest I at $v1 V (nA) |\n|---|---|---|---|\n"
+    dict for {c f} [dict get $res figures] {
+        append out [format "| %s | %.4f | %.1f | %.4g |\n" $c [dict get $f vref_27] [dict get $f tc_ppm] [expr {[dict get $f isup_max]*1e9}]]
     }
     return $out
 }
 
 proc clasp::bench::table_md {res} {
     set out "# [dict get $res rival] tempco bench\n\nRun: `[dict get $res run]` on [dict get $res date]; DUT netlist `[file tail [dict get $res dut]]`.\n\n"
-    lassign [tempco_supplies] v2 v1
-    append out "| corner | VREF at 27 C (V) | box TC at $v2 V (ppm/C) | greatest I at $v1 V (nA) |\n|---|---|---|---|\n"
-    dict for {c f} [dict get $res figures] {
-        append out [format "| %s | %.4f | %.1f | %.4g |\n" $c [dict get $f vref_27] [dict get $f tc_ppm] [expr {[dict get $f isup_max]*1e9}]]
-    }
+    append out [corner_table_md $res]
     set status [rows_status $res]
     append out "\n| row | worst corner | worst figure | specification | status |\n|---|---|---|---|---|\n"
     foreach row {1 2} {
         lassign [dict get $res worst $row] wc wv
-        append out "| [dict get [clasp::spec::row $row] title] | $wc | [format %.4g $wv] [dict get [clasp::spec::row $row] unit] | [clasp::spec::limit_text $row] | [dict get $status $row verdict] |\n"
+        append out "| [dict get [clasp::spec::row $row] title] | $wc | [format %.4g $wv] [dict get [clasp::spec::row $row] unit] | [clasp::spec::limit_text $row] | [verdict_text [dict get $status $row]] |\n"
     }
     return $out
 }

@@ -205,10 +205,7 @@ proc clasp::signoff::report {rival steps bench run date lay} {
     }
     if {$bench ne ""} {
         append out "\n## Post-layout figures\n\n"
-        append out "| corner | VREF at 27 C (V) | box TC at [lindex [clasp::bench::tempco_supplies] 0] V (ppm/C) | greatest I at [lindex [clasp::bench::tempco_supplies] 1] V (nA) |\n|---|---|---|---|\n"
-        dict for {c f} [dict get $bench figures] {
-            append out [format "| %s | %.4f | %.1f | %.4g |\n" $c [dict get $f vref_27] [dict get $f tc_ppm] [expr {[dict get $f isup_max]*1e9}]]
-        }
+        append out [clasp::bench::corner_table_md $bench]
     }
     append out "\nNot run by this step: rows 3, 4 and 5 (their benches are not built yet; they stand on the unmet list) and the stretch rows.\n"
     return $out

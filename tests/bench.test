@@ -24,7 +24,7 @@ set build [testlib::fresh_build bench]
 source [file join $root tcl common.tcl]
 source [file join $root tcl bench.tcl]
 
-proc rel {a b} { expr {abs($a - $b) / max(abs($a), abs($b), 1e-30)} }
+namespace import testlib::rel
 
 # Run the bench twice on unequal sweeps, the corners in two orders.
 set up [testlib::clasp bench npvr tempco -tstep 5 -order up -corners {tt ff ss sf fs}]

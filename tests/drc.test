@@ -32,13 +32,7 @@ set cases [file join $root tests cases]
 
 # gate: runs script; returns "pass" or "gate: <message>" for a gate_fail;
 # any other error propagates (and fails the test).
-proc gate {script} {
-    if {[catch {uplevel 1 $script} msg opts]} {
-        if {[string match {CLASP GATE*} [dict get $opts -errorcode]]} { return "gate: $msg" }
-        return -options $opts $msg
-    }
-    return pass
-}
+namespace import testlib::gate
 proc case {name} { return [testlib::slurp [file join $::cases $name]] }
 
 # ---- parse -------------------------------------------------------------------

@@ -22,10 +22,7 @@ source [file join $root tcl spec.tcl]
 proc past {id}   { set r [clasp::spec::row $id]; expr {[dict get $r limit] * ([dict get $r sense] eq "max" ? 1.001 : 0.999)} }
 proc inside {id} { set r [clasp::spec::row $id]; expr {[dict get $r limit] * ([dict get $r sense] eq "max" ? 0.999 : 1.001)} }
 proc well {id}   { set r [clasp::spec::row $id]; expr {[dict get $r limit] * ([dict get $r sense] eq "max" ? 0.9 : 1.1)} }
-proc failcode {script} {
-    set c [catch {uplevel 1 $script} r o]
-    list $c [dict get $o -errorcode]
-}
+namespace import testlib::failcode
 proc table {id corner value} {
     set t {}
     foreach c [clasp::corners_all] { dict set t $c [expr {$c eq $corner ? $value : [well $id]}] }

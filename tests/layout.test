@@ -46,25 +46,8 @@ source [file join $root tcl layout.tcl]
 source [file join $root tcl drc.tcl]
 source [file join $root tcl lvs.tcl]
 
-proc gate {script} {
-    if {[catch {uplevel 1 $script} msg opts]} {
-        if {[string match {CLASP GATE*} [dict get $opts -errorcode]]} { return "gate: $msg" }
-        return -options $opts $msg
-    }
-    return pass
-}
+namespace import testlib::gate
 
-# plain_copy: an unpatched copy of the repository's sources, to be damaged by
-# a test; the driver run in it writes into this test's build folder.
-proc plain_copy {name} {
-    set dir [file join $::build copy-$name]
-    file delete -force $dir
-    file mkdir $dir
-    foreach item {clasp.tcl tcl xschem layout tests} {
-        file copy [file join $::root $item] [file join $dir $item]
-    }
-    return $dir
-}
 
 # ---- cli ---------------------------------------------------------------------
 
@@ -123,7 +106,7 @@ test cli-missing-tool {without magic and xschem on PATH: exit 2} -body {
 } -result {2 1}
 
 test cli-missing-schematic {a copy without xschem/npvr.sch: exit 2} -body {
-    set copy [plain_copy nosch]
+    set copy [testlib::copy_repo nosch]
     file delete [file join $copy xschem npvr.sch]
     lassign [testlib::clasp_in $copy layout npvr] code out err
     list $code [string match "clasp: file missing: *npvr.sch*" [string trim $err]]
@@ -131,7 +114,7 @@ test cli-missing-schematic {a copy without xschem/npvr.sch: exit 2} -body {
 
 test cli-failed-run-keeps-layout {a layout script that stops with an error exits 1 and the earlier layout stays} -body {
     set before [testlib::slurp [file join $final npvr.mag]]
-    set copy [plain_copy garbled]
+    set copy [testlib::copy_repo garbled]
     # garble the script: a device model it does not know
     testlib::edit [file join $copy layout npvr.tcl] "sky130_fd_pr__nfet_01v8 { set type n }" "nfet_garbled { set type n }"
     lassign [testlib::clasp_in $copy layout npvr] code out err

@@ -53,13 +53,7 @@ proc lvs_case {name} { return [slurp [file join $::cases $name]] }
 
 # gate: runs script; returns "pass" or "gate: <message>" for a gate_fail;
 # any other error propagates (and fails the test).
-proc gate {script} {
-    if {[catch {uplevel 1 $script} msg opts]} {
-        if {[string match {CLASP GATE*} [dict get $opts -errorcode]]} { return "gate: $msg" }
-        return -options $opts $msg
-    }
-    return pass
-}
+namespace import testlib::gate
 
 # The layout, its extraction and the schematic netlist, built once; a test
 # that needs them fails (never skips) when building them failed.

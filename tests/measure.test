@@ -33,10 +33,7 @@ proc curve {temps} {
     foreach t $temps { lappend out [expr {0.6 + 1e-3 * sin(($t + 40) / 165.0 * 6.283185307179586)}] }
     return $out
 }
-proc failcode {script} {
-    set c [catch {uplevel 1 $script} r o]
-    list $c [dict get $o -errorcode]
-}
+namespace import testlib::failcode
 
 # ---- greatest, least ----------------------------------------------------------
 test measure-greatest-1 {greatest and least on unequal values, extremes inside} -body {

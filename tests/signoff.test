@@ -31,7 +31,7 @@ proc status {steps name} {
     if {![dict exists $steps $name]} { return missing }
     return [lindex [dict get $steps $name] 0]
 }
-proc rel {a b} { expr {abs($a - $b) / max(abs($a), abs($b), 1e-30)} }
+namespace import testlib::rel
 
 # ---- the clean run --------------------------------------------------------
 set clean [testlib::copy_repo clean]

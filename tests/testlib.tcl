@@ -7,6 +7,7 @@ package require csv
 namespace eval testlib {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable build ""
+    namespace export gate failcode rel
 }
 
 # fresh_build: a new, empty build folder for one test file, set as
@@ -152,3 +153,22 @@ proc testlib::run_mutant {patch testfile} {
     foreach {- n} [regexp -all -inline -line {^==== (\S+) FAILED$} $log] { lappend failed $n }
     return [lsort -unique $failed]
 }
+
+# gate: runs script in the caller; "pass" when it returns, "gate: <message>"
+# when it fails a gate (errorcode CLASP GATE); any other error propagates.
+proc testlib::gate {script} {
+    if {[catch {uplevel 1 $script} msg opts]} {
+        if {[string match {CLASP GATE*} [dict get $opts -errorcode]]} { return "gate: $msg" }
+        return -options $opts $msg
+    }
+    return pass
+}
+
+# failcode: {code errorcode} of running script in the caller.
+proc testlib::failcode {script} {
+    set c [catch {uplevel 1 $script} r o]
+    list $c [dict get $o -errorcode]
+}
+
+# rel: relative difference of two numbers.
+proc testlib::rel {a b} { expr {abs($a - $b) / max(abs($a), abs($b), 1e-30)} }
