@@ -110,14 +110,13 @@ proc clasp::bench::tempco {rival corners dut outdir sweep run} {
     check_dut $rival $dut
     set tb [clasp::xschem_netlist [file join $clasp::root xschem ${rival}_tb_tempco.sch] \
         [file join $outdir netlist] tb_tempco.spice top]
-    set lib [clasp::kit_file libs.tech combined sky130.lib.spice]
     set jobs {}
     foreach c $corners {
         set d [file join $outdir $c]
         file mkdir $d
         file copy -force $tb [file join $d tb_tempco.spice]
         file copy -force $dut [file join $d dut.spice]
-        clasp::write_file [file join $d corner.spice] ".lib $lib $c\n"
+        clasp::write_file [file join $d corner.spice] [clasp::model_lines $c]
         lassign [tempco_supplies] vdd_tc vdd_current
         set sw ""
         foreach {k v} [list tsweep_start [dict get $sweep start] tsweep_stop [dict get $sweep stop] \

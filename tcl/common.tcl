@@ -315,6 +315,31 @@ proc clasp::magic_run {script logfile dir {envover {}} {limit_s 900}} {
     return $code
 }
 
+# ---- simulator options -----------------------------------------------------
+# Every ngspice run of CLASP loads the kit's models through model_lines, which
+# also sets the simulator's options explicitly.  ngspice's default gmin (1e-12
+# S across every junction) and abstol (1e-12 A) are as large as the branch
+# currents of a picoampere cell; at the values below a tenfold smaller gmin
+# moved no judged figure by more than 1 % of that figure (tests/gmin.test
+# re-runs a bench at gmin/10 and holds this).  The model library is
+# libs.tech/combined/sky130.lib.spice, the one the kit's xschemrc selects.
+namespace eval clasp {
+    variable sim_options [dict create gmin 1e-15 abstol 1e-15 reltol 1e-5]
+}
+
+# model_lines: the deck lines that load the kit's models at one section of
+# the library (a corner name, or a *_mm section for mismatch) and set the
+# simulator options above.
+proc clasp::model_lines {section} {
+    variable sim_options
+    set lib [kit_file libs.tech combined sky130.lib.spice]
+    set opts {}
+    dict for {k v} $sim_options { lappend opts $k=$v }
+    return ".lib $lib $section
+.option [join $opts { }]
+"
+}
+
 # .spiceinit for ngspice with the kit's combined models: the kit's spinit and
 # one thread per run.
 proc clasp::spiceinit {dir} {

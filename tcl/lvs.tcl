@@ -355,9 +355,8 @@ proc clasp::lvs::pex_op {spice cell outdir {supplies {VDD 1.8 VSS 0}}} {
     set spice [file normalize $spice]
     set ports [ports $spice $cell]
     file mkdir $outdir
-    set lib [clasp::kit_file libs.tech combined sky130.lib.spice]
     set deck "* operating point of $cell from [file tail $spice]\n"
-    append deck ".lib $lib tt\n.include $spice\n.temp 27\n"
+    append deck [clasp::model_lines tt] ".include $spice\n.temp 27\n"
     set nodes {}
     set i 0
     foreach p $ports {
