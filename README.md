@@ -94,20 +94,53 @@ No GDS, waveform or extraction file is committed: each is made at run time.
 
 ## Current figures
 
-From `tclsh clasp.tcl signoff npvr` run on 2026-12-17 (post-layout, the
-extracted netlist with parasitic capacitance; `docs/npvr.md` holds the
-datasheet, `reports/npvr-signoff.md` the steps of that run and
-`docs/npvr-sizing.md` how the sizes were chosen):
+From `tclsh clasp.tcl signoff npvr` run on 2026-12-17 with the simulator
+options below (post-layout, the extracted netlist with parasitic
+capacitance; `docs/npvr.md` holds the datasheet, `reports/npvr-signoff.md`
+the steps of that run and `docs/npvr-sizing.md` how the sizes were chosen).
+The run exits 1: row 2 is missed.
 
 | row | worst corner | figure | specification | status |
 |---|---|---|---|---|
 | 1 supply current at 1.8 V, -40 to 125 C | ff | 596 nA | at most 1 uA | met |
-| 2 box-method coefficient at 1.2 V, -40 to 125 C | ss | 60.4 ppm/C | at most 150 ppm/C | met |
+| 2 box-method coefficient at 1.2 V, -40 to 125 C | ss | 383.8 ppm/C (231.9 to 383.8 over the five corners) | at most 150 ppm/C | missed |
 | 6 area (bounding box) | | 0.00136 mm2 | at most 0.012 mm2 | met |
 
 DRC 0 errors on the full deck; LVS: circuits match uniquely, no property
 errors, port order equal. Rows 3, 4 and 5 are not measured (their benches
-are not built).
+are not built). The earlier signoff of the same day gave row 2 as 60.4
+ppm/C (ss), met; that figure rested on ngspice's default gmin, and row 2
+came out of the ledger (`ledger/notes.md`).
+
+### Model library and simulator options
+
+Every ngspice deck of CLASP loads the kit's
+`libs.tech/combined/sky130.lib.spice`, the model library that the kit's
+xschemrc selects, at the section of the corner (tt ff ss sf fs). The kit's
+`libs.tech/ngspice/sky130.lib.spice` gives other figures: for the npvr cell
+as landed, row 2 near 300 ppm/C at ff with ngspice's default gmin (a figure
+from issue 5; CLASP does not run that library).
+
+Every deck also sets `.option gmin=1e-15 abstol=1e-15 reltol=1e-5`
+(`clasp::sim_options` in `tcl/common.tcl`, written by `clasp::model_lines`).
+Why: ngspice's default gmin puts 1e-12 S across every junction and its
+default abstol is 1e-12 A, while at 1.2 V and -40 C the branches of npvr
+carry a few picoamperes; at the defaults the leak is as large as the signal
+and the box coefficient of row 2 rests on it. At gmin 1e-15 S a tenfold
+smaller gmin moves no judged figure by more than 1 % of that figure.
+`tests/gmin.test` holds this: it runs the tempco bench at five corners on
+the npvr schematic and on `tests/cases/npvr-thesis-form.spice` (npvr as
+landed on 2026-12-17) at the product's gmin and again at a tenth of it, and
+fails when the box coefficient at 1.2 V, the greatest supply current at 1.8
+V or VREF at 27 C moves by more than 1 % at any corner (largest move on
+2026-12-17: 0.21 %, box coefficient at sf). The planted bug
+`tests/faults/gmin-default.patch` (gmin back to 1e-12 S) must make it fail
+on the thesis-form cell (`tests/gates.test`); there the box coefficient
+moved by 7 to 36 % between 1e-12 and 1e-13 S. The test does not run the
+extracted view; a one-off re-run of this signoff's post-layout bench at
+1e-16 S (a script outside the repository, 2026-12-17) moved the box
+coefficient by at most 0.57 % (ss) and the current and VREF by under
+0.001 %.
 
 ## The specification, the unmet list and the ledger
 

@@ -54,6 +54,24 @@ parasitic capacitance), worst corners: row 1 596 nA (ff, limit 1 uA), row 2
 schematic view of the same sizes, `tclsh clasp.tcl bench npvr tempco` on the
 same day: row 2 worst 86.3 ppm/C (ss), row 1 worst 594 nA (ff).
 
+Note on gmin (2026-12-17): the figures above came from decks at ngspice's
+default options, gmin 1e-12 S and abstol 1e-12 A. At 1.2 V and -40 C this
+cell's branches carry a few picoamperes (an ngspice `.op` with gmin 1e-15
+S gave 1.8 to 7.4 pA per branch over the five corners), as much as the
+leak of the default gmin, so the box coefficient of row 2 rested on gmin.
+Every CLASP deck now sets `.option gmin=1e-15 abstol=1e-15 reltol=1e-5`,
+at which a tenfold smaller gmin moves no judged figure by more than 1 %
+(tests/gmin.test). With these options, on 2026-12-17:
+`tclsh clasp.tcl signoff npvr`, post-layout, worst corners: row 1 596.2 nA
+(ff, met), row 2 383.8 ppm/C (ss, 231.9 to 383.8 over the five corners,
+missed; limit 150 ppm/C), area 0.001362 mm2 (met);
+`tclsh clasp.tcl bench npvr tempco`, schematic: row 2 worst 107.7 ppm/C
+(ss; tt 65.2, ff 32.1, sf 72.1, fs 59.1), row 1 worst 593.7 nA (ff). The
+search scripts described above are not in the repository, so the options
+they ran at were not read here; the sizes were chosen on figures that the
+default gmin may have carried, and the post-layout coefficient (3.6 times
+the schematic's at ss) is not explained by this note.
+
 ## Open for later issues
 
 - The operating point rests on a unity-gain self-biased loop and on

@@ -4,9 +4,9 @@ Figures from `tclsh clasp.tcl signoff npvr` on 2026-12-17: post-layout (netlist 
 
 | Parameter | Conditions | Min | Typ | Max | Value | Status |
 |---|---|---|---|---|---|---|
-| VREF | 27 C, 1.2 V, tt | | | | 0.2384 V | no limit (reported) |
+| VREF | 27 C, 1.2 V, tt | | | | 0.2385 V | no limit (reported) |
 | Supply current | 1.8 V, -40..125 C, tt/ff/ss/sf/fs |  | | 1e-6 A | 5.962e-07 A (ff) | met |
-| Box-method temperature coefficient | 1.2 V, -40..125 C, tt/ff/ss/sf/fs |  | | 150 ppm/degC | 60.37 ppm/degC (ss) | met |
+| Box-method temperature coefficient | 1.2 V, -40..125 C, tt/ff/ss/sf/fs |  | | 150 ppm/degC | 383.8 ppm/degC (ss) | missed |
 | Line sensitivity | 1.0..1.8 V, 27 C, tt/ff/ss/sf/fs |  | | 2 %/V | not measured | unmet: not measured by this run |
 | PSRR | 1e6 Hz, load 4e-12 F, tt/ff/ss/sf/fs | 20 dB | |  | not measured | unmet: not measured by this run |
 | Start-up | 1.0 V, -40..125 C, tt/ff/ss/sf/fs |  | | 200e-6 s | not measured | unmet: not measured by this run |
