@@ -1,8 +1,9 @@
 # Items of the CLASP study brief that the code alone cannot show as built or
 # not: layout features, planted faults, Monte Carlo runs, proofs and the next
 # release.  `tclsh clasp.tcl unmet` prints each one whose test says it is not
-# built.  (Commands, rivals and benches are read from the code itself:
-# clasp::commands, $clasp::rivals_built, clasp::bench::names.)
+# built.  (Commands, rivals, rivals' layouts and benches are read from the
+# code itself: clasp::commands, $clasp::rivals_built, $clasp::rivals_layout,
+# clasp::bench::names.)
 #
 # Each item: {kind title test}.  test is a Tcl script run by tcl/unmet.tcl in
 # namespace clasp::unmet; it returns 1 when the item is built.  Helpers it may

@@ -8,9 +8,14 @@ package require cmdline
 
 namespace eval clasp {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # Rivals of the study brief; only those with a cell in xschem/ are built.
-    variable rivals_built {npvr}
-    variable rivals_all   {anvr npvr npcvr}
+    # Rivals of the study brief.  rivals_built: drawn in xschem (the cell
+    # xschem/<rival>.sch and its benches); bench and size take these.
+    # rivals_layout: those that also have a Magic layout (layout/<rival>.tcl);
+    # layout and signoff take only these.  What is missing stands on the
+    # unmet list.
+    variable rivals_built  {anvr npvr npcvr}
+    variable rivals_layout {npvr}
+    variable rivals_all    {anvr npvr npcvr}
     namespace eval cmd {}
 }
 
@@ -122,14 +127,24 @@ proc clasp::number {name value {min ""} {max ""}} {
     return $value
 }
 
-proc clasp::rival {name} {
+# rival: checks a rival's name for a command that needs its schematic (view
+# schematic: bench, size) or its layout as well (view layout: layout,
+# signoff); a rival or a layout that is not built is a usage error.
+proc clasp::rival {name {view schematic}} {
     variable rivals_built
+    variable rivals_layout
     variable rivals_all
-    if {$name in $rivals_built} { return $name }
-    if {$name in $rivals_all} {
+    if {$view ni {schematic layout}} { error "clasp::rival: bad view '$view'" }
+    if {$name ni $rivals_all} {
+        usage_error "unknown rival '$name' (known: [join $rivals_all {, }])"
+    }
+    if {$name ni $rivals_built} {
         usage_error "rival '$name' is not built yet (it stands on the unmet list)"
     }
-    usage_error "unknown rival '$name' (known: [join $rivals_all {, }])"
+    if {$view eq "layout" && $name ni $rivals_layout} {
+        usage_error "the layout of rival '$name' is not built yet (it stands on the unmet list)"
+    }
+    return $name
 }
 
 # The five process corners of the specification, by section name of the kit's

@@ -19,7 +19,7 @@ proc clasp::cmd::layout {args} {
     if {[llength $args] != 1} {
         clasp::usage_error "expected one rival, got [llength $args] arguments (usage: tclsh clasp.tcl $usage)"
     }
-    set rival [clasp::rival [lindex $args 0]]
+    set rival [clasp::rival [lindex $args 0] layout]
     foreach tool {xschem magic} { clasp::need_tool $tool }
     clasp::kit_root
     foreach f [list [file join $::clasp::root xschem $rival.sch] [file join $::clasp::root layout $rival.tcl]] {

@@ -25,7 +25,7 @@ namespace eval clasp::signoff {}
 proc clasp::cmd::signoff {args} {
     set usage "signoff <rival> ?-corners {tt ff ss sf fs}?"
     if {[llength $args] < 1} { clasp::usage_error "usage: tclsh clasp.tcl $usage" }
-    set rival [clasp::rival [lindex $args 0]]
+    set rival [clasp::rival [lindex $args 0] layout]
     set rest [lrange $args 1 end]
     set opts [clasp::getopts rest {
         {corners.arg {tt ff ss sf fs} "process corners of the post-layout bench"}

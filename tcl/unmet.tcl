@@ -1,14 +1,17 @@
 # tclsh clasp.tcl unmet ?-ledger FILE? ?-listed FILE?
 #
 # Prints the one list the CLASP study brief asks CI to print (section "CI"):
-#  (a) each binding row not met, per built rival, with the figure of this
-#      build at its worst corner and the run that made it, read from the
-#      figures files the signoff step writes
+#  (a) each binding row not met, per built rival (clasp::rivals_built), with
+#      the figure of this build at its worst corner and the run that made
+#      it, read from the figures files the signoff step writes
 #      (<build>/<rival>/signoff/figures.csv); a row with no figure is
-#      "not measured in this build", a row no bench measures yet "not built";
+#      "not measured in this build", a row no bench measures yet, or a row
+#      of a rival whose layout is not built (the rows are judged
+#      post-layout, on the signoff's figures), "not built" with the reason;
 #      stretch rows follow, printed only;
-#  (b) each command, rival, bench, layout feature, planted fault, Monte Carlo
-#      run, proof and next-release item of the brief not yet built;
+#  (b) each command, rival, rival's layout, bench, layout feature, planted
+#      fault, Monte Carlo run, proof and next-release item of the brief not
+#      yet built;
 #  (c) the listed misses: tests that fail and stay in (tests/listed-misses.txt).
 # Then it holds the ledger of rows once met (ledger/met-rows.csv): a row in it
 # that is missed, undecided or not measured in this build makes the command
@@ -201,6 +204,30 @@ proc clasp::unmet::not_built_why {id} {
     }
 }
 
+proc clasp::unmet::layout_built {rival} {
+    return [expr {$rival in $clasp::rivals_layout}]
+}
+
+# row_reason: why row id of rival has no figure in this build when it cannot
+# have one: "not built: ..." naming each part that is missing (the bench or
+# command that measures the row, the rival's layout, on which the signoff
+# measures every row); "" when the row could be measured.
+proc clasp::unmet::row_reason {rival id benches} {
+    set why {}
+    if {![row_built $id $benches]} {
+        lappend why [string range [not_built_why $id] [string length "not built: "] end]
+    }
+    if {![layout_built $rival]} {
+        if {[dict get [clasp::spec::row $id] kind] eq "binding"} {
+            lappend why "the layout of $rival is not built yet (binding rows are judged post-layout)"
+        } else {
+            lappend why "the layout of $rival is not built yet (its figures come from its signoff)"
+        }
+    }
+    if {[llength $why] == 0} { return "" }
+    return "not built: [join $why {; }]"
+}
+
 # ---- the command ------------------------------------------------------------------------
 proc clasp::cmd::unmet {args} {
     set opts [clasp::getopts args {
@@ -248,6 +275,7 @@ proc clasp::unmet::run {ledger_path listed_path} {
     puts "(a) binding rows not met (post-layout, all five corners; the specification's limits)"
     # status of each rival/row: met | missed | undecided | absent | garbled | notbuilt
     set status [dict create]
+    set reason [dict create]
     set nlisted 0
     set nmet 0
     foreach rv $rivals {
@@ -260,12 +288,14 @@ proc clasp::unmet::run {ledger_path listed_path} {
                 continue
             }
             if {![dict exists $figs $rv $id]} {
-                if {[row_built $id $benches]} {
+                set why [row_reason $rv $id $benches]
+                if {$why eq ""} {
                     dict set status $rv $id absent
                     puts "$head: not measured in this build"
                 } else {
                     dict set status $rv $id notbuilt
-                    puts "$head: [not_built_why $id]"
+                    dict set reason $rv $id $why
+                    puts "$head: $why"
                 }
                 incr nlisted
                 continue
@@ -309,7 +339,8 @@ proc clasp::unmet::run {ledger_path listed_path} {
             set head "  $rv row $id [dict get [clasp::spec::row $id] title] ([clasp::spec::limit_text $id])"
             if {[dict exists $bad $rv]} { puts "$head: figures file cannot be read"; continue }
             if {![dict exists $figs $rv $id]} {
-                puts "$head: [expr {[row_built $id $benches] ? "not measured in this build" : [not_built_why $id]}]"
+                set why [row_reason $rv $id $benches]
+                puts "$head: [expr {$why eq "" ? "not measured in this build" : $why}]"
                 continue
             }
             set values [dict create]
@@ -326,7 +357,11 @@ proc clasp::unmet::run {ledger_path listed_path} {
         if {![command_built $c]} { puts "  command $c: not built"; incr nb }
     }
     foreach rv $clasp::rivals_all {
-        if {$rv ni $clasp::rivals_built} { puts "  rival $rv: not built"; incr nb }
+        if {$rv ni $clasp::rivals_built} {
+            puts "  rival $rv: not built"; incr nb
+        } elseif {![layout_built $rv]} {
+            puts "  layout of $rv: not built"; incr nb
+        }
     }
     set titles [clasp::backlog::bench_titles]
     foreach b [clasp::spec::benches] {
@@ -366,9 +401,12 @@ proc clasp::unmet::run {ledger_path listed_path} {
         lassign $entry rv id date run
         set st [expr {[dict exists $status $rv $id] ? [dict get $status $rv $id] : "absent"}]
         if {$st eq "met"} continue
-        set why [dict get {missed "missed in this build" undecided "undecided in this build"
-            absent "not measured in this build" notbuilt "not measured in this build (its bench is not built)"
-            garbled "its figures file cannot be read"} $st]
+        if {$st eq "notbuilt"} {
+            set why "not measured in this build ([dict get $reason $rv $id])"
+        } else {
+            set why [dict get {missed "missed in this build" undecided "undecided in this build"
+                absent "not measured in this build" garbled "its figures file cannot be read"} $st]
+        }
         puts "  FAIL: $rv row $id was met on $date (run: $run) and is $why"
         lappend lost "$rv row $id"
     }

@@ -45,7 +45,19 @@ test cli-2 {unknown command: exit 2} -body { bad {frobnicate} {unknown command '
 test cli-3 {a command of the brief not built yet (size): exit 2} -body { bad {size npvr -vdd 1.2 -itotal 200n} {not built} } -result {2 1 1}
 test cli-4 {compare, not built yet: exit 2} -body { bad {compare} {not built} } -result {2 1 1}
 test cli-5 {unknown rival: exit 2} -body { bad {bench xyz tempco} {unknown rival 'xyz'} } -result {2 1 1}
-test cli-6 {rival not built (anvr): exit 2} -body { bad {bench anvr tempco} {rival 'anvr' is not built} } -result {2 1 1}
+test cli-6 {a rival whose layout is not built (layout anvr): exit 2, one line saying so} -body {
+    bad {layout anvr} {^clasp: the layout of rival 'anvr' is not built yet \(it stands on the unmet list\)\n?$}
+} -result {2 1 1}
+test cli-6b {signoff of a rival whose layout is not built (npcvr): exit 2, one line saying so} -body {
+    bad {signoff npcvr} {^clasp: the layout of rival 'npcvr' is not built yet \(it stands on the unmet list\)\n?$}
+} -result {2 1 1}
+test cli-6c {the layout check comes before the tools and the kit (signoff anvr with PDK=nokit)} -body {
+    bad {signoff anvr} {layout of rival 'anvr' is not built} {PDK nokit}
+} -result {2 1 1}
+test cli-6d {the rival lists: anvr, npvr, npcvr drawn; npvr alone laid out} -body {
+    source [file join $root tcl common.tcl]
+    list $clasp::rivals_built $clasp::rivals_layout $clasp::rivals_all
+} -result {{anvr npvr npcvr} npvr {anvr npvr npcvr}}
 test cli-7 {unknown option: exit 2 with the usage} -body { bad {bench npvr tempco -bogus 1} {usage} } -result {2 1 1}
 test cli-8 {bad number (-tstep abc): exit 2} -body { bad {bench npvr tempco -tstep abc} {abc} } -result {2 1 1}
 test cli-9 {unknown bench: exit 2} -body { bad {bench npvr nobench} {unknown bench 'nobench'} } -result {2 1 1}

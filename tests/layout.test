@@ -82,7 +82,8 @@ foreach {name args pattern} {
     unknown-option {layout -fast npvr}   {clasp: unknown option '-fast'*}
     extra-argument {layout npvr npvr}    {clasp: expected one rival, got 2 arguments*}
     no-rival       {layout}              {clasp: expected one rival, got 0 arguments*}
-    not-built      {layout anvr}         {clasp: rival 'anvr' is not built yet*}
+    not-built      {layout anvr}         {clasp: the layout of rival 'anvr' is not built yet (it stands on the unmet list)}
+    not-built-npcvr {layout npcvr}       {clasp: the layout of rival 'npcvr' is not built yet (it stands on the unmet list)}
 } {
     test cli-$name "bad input ($args): one line on stderr, exit 2" -body {
         lassign [testlib::clasp {*}$args] code out err

@@ -134,6 +134,7 @@ foreach {name argv} {
     norival   {signoff}
     rival     {signoff nosuchrival}
     planned   {signoff npcvr}
+    planned-anvr {signoff anvr}
     option    {signoff npvr -fast}
     corner    {signoff npvr -corners {tt zz}}
     extra     {signoff npvr tempco}

@@ -76,25 +76,25 @@ test unmet-1 {nothing measured, empty ledger: exit 0, rows listed as not measure
 test unmet-2 {met rows 1 and 2 are not in the list; the rest are} -body {
     lassign [unmet unmet-figures-met.csv unmet-ledger-empty.csv] code out err
     set a [section $out "(a)"]
-    list $code [regexp {row 1 } $a] [regexp {row 2 } $a] [regexp {row 3 } $a] [regexp {met in this build: 2} $a]
+    list $code [regexp {npvr row 1 } $a] [regexp {npvr row 2 } $a] [regexp {npvr row 3 } $a] [regexp {met in this build: 2} $a]
 } -result {0 0 0 1 1}
 
 test unmet-3 {a missed row is listed with its figure, its worst corner and its run} -body {
     lassign [unmet unmet-figures-missed-row2.csv unmet-ledger-empty.csv] code out err
     set a [section $out "(a)"]
-    list $code [regexp {npvr row 2 [^\n]*: missed at ss; best figure of this build 150.2 ppm/degC \(worst corner ss\), run: tclsh clasp.tcl signoff npvr \(2026-12-17\)} $a] [regexp {row 1 } $a]
+    list $code [regexp {npvr row 2 [^\n]*: missed at ss; best figure of this build 150.2 ppm/degC \(worst corner ss\), run: tclsh clasp.tcl signoff npvr \(2026-12-17\)} $a] [regexp {npvr row 1 } $a]
 } -result {0 1 0}
 
 test unmet-4 {row 1 just past 1 uA at ff alone is listed; just inside it is not} -body {
     lassign [unmet unmet-figures-missed-row1.csv unmet-ledger-empty.csv] c1 o1
     lassign [unmet unmet-figures-inside-row1.csv unmet-ledger-empty.csv] c2 o2
     list $c1 [regexp {npvr row 1 [^\n]*: missed at ff; best figure of this build 1.001e-06 A \(worst corner ff\)} $o1] \
-         $c2 [regexp {row 1 } [section $o2 "(a)"]]
+         $c2 [regexp {npvr row 1 } [section $o2 "(a)"]]
 } -result {0 1 0 0}
 
 test unmet-5 {row 2 just inside the limit at ss is met and not listed} -body {
     lassign [unmet unmet-figures-inside-row2.csv unmet-ledger-row2.csv] code out err
-    list $code [regexp {row 2 } [section $out "(a)"]] [regexp {still met} $out]
+    list $code [regexp {npvr row 2 } [section $out "(a)"]] [regexp {still met} $out]
 } -result {0 0 1}
 
 test unmet-6 {a row with a corner missing is listed as undecided} -body {
@@ -203,13 +203,57 @@ test unmet-opt-2 {an extra argument: exit 2, one line} -body {
 } -result {2 1}
 
 # ---- part (b) is read from the code ------------------------------------------------------------
-test unmet-b-1 {part (b) names the commands, rivals, benches and items not built} -body {
+test unmet-b-1 {part (b) names the commands, rivals' layouts, benches and items not built} -body {
     lassign [unmet "" unmet-ledger-empty.csv] code out err
     set b [section $out "(b)"]
-    list $code [regexp {command compare: not built} $b] [regexp {rival anvr: not built} $b] \
+    list $code [regexp {command compare: not built} $b] [regexp {layout of anvr: not built} $b] \
         [regexp {bench startup [^\n]*: not built} $b] [regexp {release: trimmed second-ring variant} $b] \
         [regexp {fault: start-up capacitor disconnected} $b]
 } -result {0 1 1 1 1 1}
+
+# ---- rivals drawn whose layout is not built (anvr, npcvr) ---------------------------------------
+test unmet-layout-1 {part (b): the layouts of anvr and npcvr are not built; no drawn rival is "not built"; npvr's layout is built} -body {
+    lassign [unmet "" unmet-ledger-empty.csv] code out err
+    set b [section $out "(b)"]
+    list $code [regexp -line {^  layout of anvr: not built$} $b] [regexp -line {^  layout of npcvr: not built$} $b] \
+        [regexp {rival (anvr|npvr|npcvr): not built} $b] [regexp {layout of npvr} $b]
+} -result {0 1 1 0 0}
+
+test unmet-layout-2 {part (a): each binding row of anvr and npcvr is printed as not built because the layout is not built, none dropped} -body {
+    lassign [unmet "" unmet-ledger-empty.csv] code out err
+    set a [section $out "(a)"]
+    set got {}
+    foreach rv {anvr npcvr} {
+        set hits 0
+        foreach id {1 2 3 4 5 6} {
+            if {[regexp -line "^  $rv row $id \[^\n\]*: not built: (\[^\n\]*; )?the layout of $rv is not built yet \\(binding rows are judged post-layout\\)$" $a]} { incr hits }
+        }
+        lappend got $rv $hits [llength [regexp -all -inline -line "^  $rv row " $a]]
+    }
+    list $code $got
+} -result {0 {anvr 6 6 npcvr 6 6}}
+
+test unmet-layout-3 {part (a): a row whose bench is not built either names both reasons (anvr row 3)} -body {
+    lassign [unmet "" unmet-ledger-empty.csv] code out err
+    regexp -line {^  anvr row 3 Line sensitivity [^\n]*: not built: no bench 'supply' measures it yet; the layout of anvr is not built yet} [section $out "(a)"]
+} -result 1
+
+test unmet-layout-4 {npvr's rows, its layout built, stay "not measured in this build" with no figures file} -body {
+    lassign [unmet "" unmet-ledger-empty.csv] code out err
+    set a [section $out "(a)"]
+    list [regexp -line {^  npvr row 1 [^\n]*: not measured in this build$} $a] [regexp {npvr row [0-9][^\n]*layout of} $a]
+} -result {1 0}
+
+test unmet-layout-5 {a ledger row of a rival whose layout is not built: exit 1, saying why} -body {
+    lassign [unmet "" unmet-ledger-anvr-row2.csv] code out err
+    list $code [regexp {FAIL: anvr row 2 was met on 2026-12-17 \(run: tclsh clasp.tcl signoff anvr\) and is not measured in this build \(not built: the layout of anvr is not built yet} $out] \
+        [regexp {rows once met are not met now: anvr row 2} $err]
+} -result {1 1 1}
+
+test unmet-layout-6 {a stretch row of a rival whose layout is not built says so} -body {
+    lassign [unmet "" unmet-ledger-empty.csv] code out err
+    regexp -line {^  npcvr row s5 PSRR at DC [^\n]*: not built: [^\n]*the layout of npcvr is not built yet} $out
+} -result 1
 
 # copy: a copy of the driver (clasp.tcl, tcl/, tests/faults, ledger, the
 # listed misses) in which the caller then changes what is built.
@@ -237,6 +281,29 @@ test unmet-b-3 {a bench named by clasp::bench::names takes its bench off part (b
     lassign [run [build ""] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]] $d] code out
     list $code [regexp {bench psrr} [section $out "(b)"]] [regexp {row 4 [^\n]*: not measured in this build} $out]
 } -result {0 0 1}
+
+# set_rivals: in a copy, sets the list of rivals named var in tcl/common.tcl
+proc set_rivals {d var value} {
+    set p [file join $d tcl common.tcl]
+    set f [open $p]; set t [read $f]; close $f
+    if {![regsub -line "^(\\s*variable $var\\s+)\\{\[^\}\]*\\}" $t "\\1{$value}" t]} { error "no variable $var in $p" }
+    set f [open $p w]; puts -nonewline $f $t; close $f
+}
+test unmet-layout-7 {a layout added to the list takes "layout of anvr" off part (b) and its rows become measurable} -body {
+    set d [copy]
+    set_rivals $d rivals_layout {anvr npvr}
+    lassign [run [build ""] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]] $d] code out
+    list $code [regexp {layout of anvr} [section $out "(b)"]] [regexp {layout of npcvr: not built} [section $out "(b)"]] \
+        [regexp -line {^  anvr row 2 [^\n]*: not measured in this build$} $out]
+} -result {0 0 1 1}
+
+test unmet-layout-8 {a rival taken off the drawn list is "rival ...: not built" in part (b), and its rows are not listed} -body {
+    set d [copy]
+    set_rivals $d rivals_built {anvr npvr}
+    lassign [run [build ""] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]] $d] code out
+    list $code [regexp -line {^  rival npcvr: not built$} [section $out "(b)"]] [regexp {layout of npcvr} $out] \
+        [regexp {npcvr row} [section $out "(a)"]] [regexp -line {^  layout of anvr: not built$} [section $out "(b)"]]
+} -result {0 1 0 0 1}
 
 test unmet-b-4 {a tcl/bench.tcl that cannot be read fails, never taken for no bench} -body {
     set d [copy]

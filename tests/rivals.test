@@ -1,0 +1,179 @@
+# Tests of the rivals anvr and npcvr drawn in xschem (xschem/anvr.sch,
+# xschem/npcvr.sch) and of their tempco benches:
+#  - each cell netlists in batch with no missing symbol, with the ports
+#    VDD VREF VSS in that order;
+#  - anvr's devices connect as in the thesis "The Design and Implementation
+#    of an Ultra Low Power and Small Area CMOS Voltage Reference Based on
+#    MOSFET Operated in Weak Inversion Region", section 3.2.2 (M3 and M1 form
+#    V_PTAT = VDD - V_GS3 at n1; M4, R1 and M2 form VREF);
+#  - npcvr holds npvr's transistors line for line, plus C1 (VDD to n3, about
+#    1 pF) and C2 (VREF to VSS, 4 pF within 1 %), both measured by ngspice
+#    .ac on the cell's own capacitor lines;
+#  - `bench anvr tempco` and `bench npcvr tempco` run at all five corners
+#    (one run each); every figure agrees with ngspice's own .meas of the same
+#    run within 0.1 %, and the worst corner of rows 1 and 2 is the corner an
+#    independent pick from the .meas figures gives;
+#  - VREF at 27 degC lies between 0.1 and 0.6 V at every corner and the
+#    supply current is positive (the cell has an operating point).
+#
+#   tclsh tests/rivals.test     (from the repository root)
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests testlib.tcl]
+set build [testlib::fresh_build rivals]
+source [file join $root tcl common.tcl]
+
+namespace import testlib::rel
+
+# ---- netlists -------------------------------------------------------------------
+# devices: the device lines of a netlist (continuation lines joined), as a
+# dict name -> {nodes... model params...} (the words of the line after the
+# name).
+proc devices {path} {
+    set text [string map [list "\n+" " "] [testlib::slurp $path]]
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([XxMmRrCc]\S*)\s+(.*)$} $line -> name rest]} {
+            dict set out [string toupper $name] [regexp -all -inline {\S+} $rest]
+        }
+    }
+    return $out
+}
+# pins: the first n words of a device line (its nodes) and its model
+proc pins {devs name n} {
+    set w [dict get $devs $name]
+    return [list {*}[lrange $w 0 [expr {$n - 1}]] [lindex $w $n]]
+}
+proc param {devs name key} {
+    foreach w [dict get $devs $name] {
+        if {[regexp -nocase "^$key=(\\S+)$" $w -> v]} { return $v }
+    }
+    error "$name has no $key"
+}
+
+set net [dict create]
+foreach rv {anvr npvr npcvr} {
+    dict set net $rv [clasp::xschem_netlist [file join $root xschem $rv.sch] \
+        [file join $build netlist] $rv.spice sim]
+}
+
+foreach rv {anvr npcvr} {
+    test rivals-$rv-netlist "$rv: the cell netlists with no missing symbol, ports VDD VREF VSS" -body {
+        set t [testlib::slurp [dict get $net $rv]]
+        list [string match *IS\ MISSING* $t] [regexp -line -nocase "^\\.subckt $rv VDD VREF VSS\\s*$" $t]
+    } -result {0 1}
+}
+
+test rivals-anvr-topology {anvr: M3 and M1 stacked from VDD to VSS through n1, M4 and R1 from VDD to VREF, M2 from VREF to VSS driven by n1} -body {
+    set d [devices [dict get $net anvr]]
+    set r1 [pins $d XR1 3]
+    list [lsort [dict keys $d]] [pins $d XM3 4] [pins $d XM1 4] [pins $d XM4 4] [pins $d XM2 4] \
+        [lsort [lrange $r1 0 1]] [lrange $r1 2 3]
+} -result {{XM1 XM2 XM3 XM4 XR1} {VDD VDD n1 VSS sky130_fd_pr__nfet_01v8} {n1 n1 VSS VSS sky130_fd_pr__nfet_01v8} {VDD VDD n4 VSS sky130_fd_pr__nfet_01v8} {VREF n1 VSS VSS sky130_fd_pr__nfet_01v8} {VREF n4} {VSS sky130_fd_pr__res_xhigh_po_0p35}}
+
+test rivals-npcvr-has-npvr {npcvr: npvr's eight transistors, line for line} -body {
+    set p [devices [dict get $net npvr]]
+    set c [devices [dict get $net npcvr]]
+    set bad {}
+    dict for {name words} $p {
+        if {![dict exists $c $name] || [dict get $c $name] ne $words} { lappend bad $name }
+    }
+    list [dict size $p] $bad [lsort [dict keys [dict filter $c key XC*]]]
+} -result {8 {} {XC1 XC2}}
+
+test rivals-npcvr-caps-nets {npcvr: C1 from VDD (top plate) to n3, C2 from VREF (top plate) to VSS} -body {
+    set c [devices [dict get $net npcvr]]
+    list [pins $c XC1 2] [pins $c XC2 2]
+} -result {{VDD n3 sky130_fd_pr__cap_mim_m3_1} {VREF VSS sky130_fd_pr__cap_mim_m3_1}}
+
+# The capacitance of C1 and C2 as ngspice gives it: the cell's own two
+# capacitor lines, each driven by an AC source of 1 V at 1 MHz, at tt; C is
+# |I| / (2 pi f).
+set capdir [file join $build caps]
+file mkdir $capdir
+set deck "* npcvr capacitors, ngspice .ac\n[clasp::model_lines tt]"
+set c [devices [dict get $net npcvr]]
+foreach name {XC1 XC2} node {a b} {
+    append deck "$name $node 0 [lrange [dict get $c $name] 2 end]\nV$node $node 0 dc 0 ac 1\n"
+}
+append deck ".control\nac lin 1 1e6 1e6\n"
+foreach node {a b} {
+    append deck "let c_$node = mag(i(v$node)) / (2 * pi * 1e6)\necho CLASP-CAP $node \$&c_$node\n"
+}
+append deck ".endc\n.end\n"
+testlib::write [file join $capdir caps.spice] $deck
+clasp::spiceinit $capdir
+set caplog [file join $capdir caps.log]
+set here [pwd]
+cd $capdir
+catch {exec [clasp::need_tool ngspice] -b caps.spice >& $caplog}
+cd $here
+proc cap {node} {
+    if {![regexp -line "^CLASP-CAP $node (\\S+)\\s*$" [testlib::slurp $::caplog] -> v]} {
+        error "ngspice printed no capacitance for $node (see $::caplog)"
+    }
+    return $v
+}
+test rivals-npcvr-c1 {npcvr: C1 is 1 pF within 5 % in ngspice} -body {
+    expr {[rel [cap a] 1e-12] <= 0.05 ? "ok" : "C1 = [cap a] F"}
+} -result ok
+test rivals-npcvr-c2 {npcvr: C2 is 4 pF within 1 % in ngspice} -body {
+    expr {[rel [cap b] 4e-12] <= 0.01 ? "ok" : "C2 = [cap b] F"}
+} -result ok
+test rivals-npcvr-c2-formula {npcvr: C2 from the netlist's W, L and m by 2 fF/um2 (W+0.15)(L+0.15) agrees with ngspice within 0.1 %} -body {
+    set W [param $c XC2 W]; set L [param $c XC2 L]; set m [param $c XC2 m]
+    set f [expr {2e-15 * ($W + 0.15) * ($L + 0.15) * $m}]
+    expr {[rel $f [cap b]] <= 1e-3 ? "ok" : "$f vs [cap b]"}
+} -result ok
+
+# ---- the tempco benches, one five-corner run per rival ------------------------------------
+proc meas_worst {csv key} {
+    set pairs {}
+    foreach r $csv { lappend pairs [list [dict get $r corner] [dict get $r $key]] }
+    return [lindex [lsort -real -decreasing -index 1 $pairs] 0 0]
+}
+foreach rv {anvr npcvr} {
+    set run($rv) [testlib::clasp bench $rv tempco -corners {tt ff ss sf fs}]
+    set fig [file join $build $rv bench tempco schematic figures.csv]
+    set csv($rv) [expr {[file exists $fig] ? [testlib::read_csv $fig] : {}}]
+
+    test rivals-$rv-bench-runs "bench $rv tempco completes" -body {
+        lindex $run($rv) 0
+    } -result 0
+    test rivals-$rv-bench-corners "bench $rv tempco: figures at the five corners, 34 points each" -body {
+        set got {}
+        foreach r $csv($rv) { lappend got [dict get $r corner] [dict get $r points] }
+        set got
+    } -result {tt 34 ff 34 ss 34 sf 34 fs 34}
+    foreach {fig meas} {tc_ppm meas_tc_ppm vref_27_v meas_vref_27_v isup_max_a meas_isup_max_a} {
+        test rivals-$rv-bench-$fig "bench $rv tempco: $fig agrees with ngspice .meas within 0.1 % at every corner" -body {
+            set bad {}
+            foreach r $csv($rv) {
+                if {[rel [dict get $r $fig] [dict get $r $meas]] > 1e-3} {
+                    lappend bad "[dict get $r corner]: [dict get $r $fig] vs [dict get $r $meas]"
+                }
+            }
+            list [llength $csv($rv)] $bad
+        } -result {5 {}}
+    }
+    test rivals-$rv-bench-worst-row1 "bench $rv: worst corner of row 1 is the greatest .meas current" -body {
+        regexp {row 1 \([^)]*\): worst corner (\S+),} [lindex $run($rv) 1] -> wc
+        expr {$wc eq [meas_worst $csv($rv) meas_isup_max_a] ? "same" : "$wc vs [meas_worst $csv($rv) meas_isup_max_a]"}
+    } -result same
+    test rivals-$rv-bench-worst-row2 "bench $rv: worst corner of row 2 is the greatest .meas coefficient" -body {
+        regexp {row 2 \([^)]*\): worst corner (\S+),} [lindex $run($rv) 1] -> wc
+        expr {$wc eq [meas_worst $csv($rv) meas_tc_ppm] ? "same" : "$wc vs [meas_worst $csv($rv) meas_tc_ppm]"}
+    } -result same
+    test rivals-$rv-operating-point "bench $rv: VREF at 27 degC between 0.1 and 0.6 V and a positive supply current at every corner" -body {
+        set bad {}
+        foreach r $csv($rv) {
+            set v [dict get $r vref_27_v]
+            if {$v < 0.1 || $v > 0.6 || [dict get $r isup_max_a] <= 0} { lappend bad "[dict get $r corner]: $v V" }
+        }
+        list [llength $csv($rv)] $bad
+    } -result {5 {}}
+}
+
+cleanupTests
