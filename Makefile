@@ -1,5 +1,8 @@
-# CLASP: make setup signoff (main job), make setup test (tests).
-.PHONY: setup test signoff unmet
+# CLASP: make setup study (main job), make setup test (tests).
+.PHONY: setup test study size signoff unmet
+
+RIVALS_DRAWN = anvr npvr npcvr
+RIVALS_LAID_OUT = npvr
 
 # Debian packages the driver and its tests use (shared with .ci/run)
 setup:
@@ -8,8 +11,19 @@ setup:
 test:
 	tclsh tests/all.tcl
 
+# the main job: hand analysis of every drawn rival, signoff of every rival
+# with a layout, then the unmet list; a step whose gates miss (exit 1) does
+# not stop the others
+study:
+	-$(MAKE) -s size
+	-$(MAKE) -s signoff
+	tclsh clasp.tcl unmet
+
+size:
+	@rc=0; for r in $(RIVALS_DRAWN); do tclsh clasp.tcl size $$r -vdd 1.2 -itotal 200n || rc=1; done; exit $$rc
+
 signoff:
-	tclsh clasp.tcl signoff npvr
+	@rc=0; for r in $(RIVALS_LAID_OUT); do tclsh clasp.tcl signoff $$r || rc=1; done; exit $$rc
 
 unmet:
 	tclsh clasp.tcl unmet

@@ -62,6 +62,8 @@ proc clasp::backlog::items {} {
             {tests_match {test bench-\$name-worst-row2}}}
         {proof "start-up bench shows by .op that the all-zero state is an equilibrium"
             {expr 0}}
+        {proof "anvr's temperature figures with res_xhigh_po's temperature coefficient (ngspice leaves it out of the combined library's behavioural resistor: size anvr prints both libraries' slopes)"
+            {expr 0}}
         {release "smart temperature sensor that compares V_PTAT with VREF (next release)"
             {expr 0}}
         {release "LEF and Verilog-A views of the chosen reference (next release)"

@@ -23,7 +23,7 @@ namespace eval clasp {
 # implements it; "" marks a command that is not built yet.
 proc clasp::commands {} {
     return [dict create \
-        size    "" \
+        size    size.tcl \
         bench   bench.tcl \
         mc      "" \
         layout  layout.tcl \
@@ -344,15 +344,16 @@ namespace eval clasp {
 
 # model_lines: the deck lines that load the kit's models at one section of
 # the library (a corner name, or a *_mm section for mismatch) and set the
-# simulator options above.
-proc clasp::model_lines {section} {
+# simulator options above.  library: combined (every bench and sign-off run)
+# or ngspice (libs.tech/ngspice/sky130.lib.spice, read only where `size`
+# prints what that library gives beside the combined one).
+proc clasp::model_lines {section {library combined}} {
     variable sim_options
-    set lib [kit_file libs.tech combined sky130.lib.spice]
+    if {$library ni {combined ngspice}} { error "model_lines: unknown library '$library'" }
+    set lib [kit_file libs.tech $library sky130.lib.spice]
     set opts {}
     dict for {k v} $sim_options { lappend opts $k=$v }
-    return ".lib $lib $section
-.option [join $opts { }]
-"
+    return ".lib $lib $section\n.option [join $opts { }]\n"
 }
 
 # .spiceinit for ngspice with the kit's combined models: the kit's spinit and

@@ -37,7 +37,7 @@
 namespace eval clasp::devparams {
     variable temps    {-40 27 125}
     variable vsb_grid {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
-    variable vgs_step 0.005
+    variable vgs_step 0.01
     variable vgs_out  {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8}
     variable vds_out  {0.05 1.8 0.05}
     # Boltzmann constant over the electron charge, V/K
@@ -499,15 +499,53 @@ proc clasp::devparams::readable {data ti vsb what} {
 proc clasp::devparams::passives {items corner dir} {
     variable temps
     file mkdir $dir
-    set d "* CLASP size: passives alone, section $corner\n"
-    append d [clasp::model_lines $corner]
+    set key [string map {" " _ "{" "" "}" ""} [join [lsort $items] ,]]
+    set cache [file join $dir passives2-[binary encode hex [string range $key 0 180]].txt]
+    if {[file exists $cache] && ![catch {clasp::read_file $cache} text] && ![catch {dict size $text}]} {
+        return $text
+    }
+    set out [dict create]
+    set libs combined
+    foreach it $items { if {[lindex $it 1] eq "res"} { set libs {combined ngspice}; break } }
+    foreach lib $libs {
+        set log [passives_run $items $corner $dir $lib]
+        set i 0
+        foreach it $items {
+            set name [lindex $it 0]
+            if {[lindex $it 1] eq "res"} {
+                set key [expr {$lib eq "combined" ? "r" : "r_ngspice"}]
+                for {set ti 0} {$ti < [llength $temps]} {incr ti} {
+                    if {![regexp -line "^CLASP-R $i $ti (\\S+)\\s*\$" $log -> cur] || ![string is double -strict $cur] || $cur == 0} {
+                        clasp::gate_fail "passive devices at $corner ($lib library): no current through $name at [lindex $temps $ti] C"
+                    }
+                    dict set out $name $key $ti [expr {1.0 / abs($cur)}]
+                }
+            } elseif {$lib eq "combined"} {
+                if {![regexp -line "^CLASP-C $i (\\S+)\\s*\$" $log -> cur] || ![string is double -strict $cur] || $cur == 0} {
+                    clasp::gate_fail "passive devices at $corner: no current through $name at 1 kHz"
+                }
+                dict set out $name c [expr {$cur / (2 * acos(-1) * 1000.0)}]
+            }
+            incr i
+        }
+    }
+    clasp::write_file $cache $out
+    return $out
+}
+
+# passives_run: one ngspice run of the passives alone with the kit's library
+# lib (combined, or ngspice for the resistors only); returns the log.
+proc clasp::devparams::passives_run {items corner dir lib} {
+    variable temps
+    set d "* CLASP size: passives alone, section $corner of the $lib library\n"
+    append d [clasp::model_lines $corner $lib]
     set i 0
     foreach it $items {
         set kind [lindex $it 1]
         if {$kind eq "res"} {
             lassign $it name kind model l mult
             append d "Vr$i r$i 0 dc 1\nXr$i r$i 0 0 $model L=$l mult=$mult m=$mult\n"
-        } else {
+        } elseif {$lib eq "combined"} {
             lassign $it name kind model w l mult
             append d "Vc$i c$i 0 dc 0 ac 1\nXc$i c$i 0 $model W=$w L=$l MF=$mult m=$mult\n"
         }
@@ -524,14 +562,16 @@ proc clasp::devparams::passives {items corner dir} {
         }
         incr ti
     }
-    append d "option temp=27\nac lin 1 1000 1000\n"
-    set i 0
-    foreach it $items {
-        if {[lindex $it 1] eq "cap"} { append d "let ic$i = mag(i(vc$i))\necho CLASP-C $i \$&ic$i\n" }
-        incr i
+    if {$lib eq "combined"} {
+        append d "option temp=27\nac lin 1 1000 1000\n"
+        set i 0
+        foreach it $items {
+            if {[lindex $it 1] eq "cap"} { append d "let ic$i = mag(i(vc$i))\necho CLASP-C $i \$&ic$i\n" }
+            incr i
+        }
     }
     append d "echo CLASP-PASSIVES-DONE\n.endc\n.end\n"
-    set run [file join $dir passives[pid]]
+    set run [file join $dir passives-$lib[pid]]
     file delete -force $run
     file mkdir $run
     clasp::write_file [file join $run passives.cir] $d
@@ -539,29 +579,10 @@ proc clasp::devparams::passives {items corner dir} {
     set code [clasp::run_tool [list [clasp::need_tool ngspice] -b passives.cir] [file join $run ngspice.log] $run {} 300]
     set log [clasp::read_file [file join $run ngspice.log]]
     if {$code != 0 || ![string match *CLASP-PASSIVES-DONE* $log]} {
-        clasp::gate_fail "passive devices at $corner: ngspice did not finish (exit $code, see [file join $run ngspice.log])"
-    }
-    set out [dict create]
-    set i 0
-    foreach it $items {
-        set name [lindex $it 0]
-        if {[lindex $it 1] eq "res"} {
-            for {set ti 0} {$ti < [llength $temps]} {incr ti} {
-                if {![regexp -line "^CLASP-R $i $ti (\\S+)\\s*\$" $log -> cur] || ![string is double -strict $cur] || $cur == 0} {
-                    clasp::gate_fail "passive devices at $corner: no current through $name at [lindex $temps $ti] C"
-                }
-                dict set out $name r $ti [expr {1.0 / abs($cur)}]
-            }
-        } else {
-            if {![regexp -line "^CLASP-C $i (\\S+)\\s*\$" $log -> cur] || ![string is double -strict $cur] || $cur == 0} {
-                clasp::gate_fail "passive devices at $corner: no current through $name at 1 kHz"
-            }
-            dict set out $name c [expr {$cur / (2 * acos(-1) * 1000.0)}]
-        }
-        incr i
+        clasp::gate_fail "passive devices at $corner ($lib library): ngspice did not finish (exit $code, see [file join $run ngspice.log])"
     }
     file delete -force $run
-    return $out
+    return $log
 }
 
 # early: Early voltage I / gds of a unit at current cur (A) and V_DS vds

@@ -432,6 +432,10 @@ proc clasp::size::analyse {rival ctx vdd {strict 1}} {
         set r1 [dict get $ctx passives R1 r 0]
         set r2 [dict get $ctx passives R1 r 2]
         dict set p dR [expr {($r2 - $r1) / double($t2 - $t1)}]
+        if {[dict exists $ctx passives R1 r_ngspice]} {
+            set q [dict get $ctx passives R1 r_ngspice]
+            dict set res r_ngspice [list [dict get $q 1] [expr {([dict get $q 2] - [dict get $q 0]) / double($t2 - $t1)}]]
+        }
         dict set res slopes [clasp::weakinv::anvr_slopes $p $op $tc0]
         dict set res gain [dict create gain [clasp::weakinv::anvr_gain $p $op $tc0]]
     } else {
@@ -473,11 +477,14 @@ proc clasp::size::unit {wt} {
     set m [expr {int(ceil($wt / $w_max - 1e-9))}]
     if {$m < 1} { set m 1 }
     set limited ""
-    if {$m > $m_max} { set m $m_max; set limited "at the limit of $m_max units of $w_max um" }
+    if {$wt >= $w_max * $m_max * 0.999} { set m $m_max; set wt [expr {min($wt, $w_max * $m_max)}]; set limited "at the limit of $m_max units of $w_max um" }
     set w [expr {$wt / $m}]
     if {$w > $w_max} { set w $w_max }
     if {$w < $w_min} { set w $w_min; set limited "at the least width $w_min um" }
-    set w [expr {round($w * 100) / 100.0}]
+    # three significant digits, so that passes that move a width by less
+    # than that find its sweeps in the cache
+    set w [format %.3g $w]
+    if {$w < $w_min} { set w $w_min }
     return [list $w $m $limited]
 }
 
@@ -539,17 +546,32 @@ proc clasp::size::size_rival {rival devs vdd itotal corner cachedir} {
             set rest [expr {[dict get $sl vref_slope] - [dict get $sl out_ptat]}]
             set want [expr {exp(-$rest / $coef)}]
             set have [expr {[dict get $p M7 is] / [dict get $p M8 is]}]
-            # the ratio moved by M8 alone, then both scaled to itotal/3
-            set sizes [scale_width $sizes M8 [expr {$have / $want}]]
-            set ko [expr {$itotal / 3.0 / $io}]
-            foreach n {M7 M8} { set sizes [scale_width $sizes $n $ko] }
+            # M7 and M8 scaled by a7 and a8 so that Is7/Is8 becomes want and
+            # the pair carries itotal/3: the pair's current goes as
+            # (a7^n7 a8^n8)^(1/(n7+n8)) (stack_current)
+            set q [expr {$want / $have}]
+            set M [expr {$n7 + $n8}]
+            set a8 [expr {$itotal / 3.0 / $io * pow($q, -$n7 / $M)}]
+            set w8 [expr {[dict get $sizes M8 w] * [dict get $sizes M8 m]}]
+            set w8max [expr {$clasp::size::w_max * $clasp::size::m_max}]
+            if {$w8 * $a8 > $w8max} {
+                # M8 at its limit: the current is kept, the ratio is not
+                set a8 [expr {$w8max / $w8}]
+                set a7 [expr {pow(pow($itotal / 3.0 / $io, $M) / pow($a8, $n8), 1.0 / $n7)}]
+                set pair_note "the ratio Is7/Is8 that makes (3-25) zero needs M8 beyond the size limits; M8 is at its limit and M7 carries the pair's current"
+            } else {
+                set a7 [expr {$a8 * $q}]
+            }
+            set sizes [scale_width $sizes M8 $a8]
+            set sizes [scale_width $sizes M7 $a7]
+            if {[info exists pair_note]} { dict set sizes M8 limited $pair_note; unset pair_note }
         }
         if {[sizes_close $old $sizes]} {
             # one more load at the final sizes
             set ctx [load $rival $sizes $devs $corner $cachedir]
             set notes {}
             dict for {n s} $sizes {
-                if {[dict get $s limited] ne ""} { lappend notes "$n [dict get $s limited]" }
+                if {[dict get $s limited] ne ""} { lappend notes "$n: [dict get $s limited]" }
             }
             return [list $sizes $ctx $notes]
         }
@@ -582,7 +604,7 @@ proc clasp::size::sizes_close {a b} {
         foreach k {w l m} {
             if {![dict exists $s $k]} continue
             set x [dict get $o $k]; set y [dict get $s $k]
-            if {abs($x - $y) > 0.01 * max(abs($x), abs($y)) + 0.005} { return 0 }
+            if {abs($x - $y) > 0.02 * max(abs($x), abs($y)) + 0.005} { return 0 }
         }
     }
     return 1
@@ -839,7 +861,12 @@ proc clasp::size::report_text {rival vdd itotal corner devs sizes notes a imp ro
             [expr {[dict exists $d va] ? [format "  V_A %.3g V" [dict get $d va]] : ""}]]
     }
     if {[dict exists $p R]} {
-        append out [format "  R1 %.4g ohm at 27 C, dR/dT %.4g ohm/K (the thesis takes R constant)\n" [dict get $p R] [dict get $p dR]]
+        append out [format "  R1 %.4g ohm at 27 C, dR/dT %.4g ohm/K (%.0f ppm/K; the thesis takes R constant)\n" [dict get $p R] [dict get $p dR] \
+            [expr {[dict get $p dR] / [dict get $p R] * 1e6}]]
+        if {[dict exists $a r_ngspice]} {
+            lassign [dict get $a r_ngspice] r0 slope
+            append out [format "     the same resistor in libs.tech/ngspice/sky130.lib.spice: %.4g ohm at 27 C, %.0f ppm/K.  ngspice runs the\n     combined library's res_xhigh_po as a behavioural resistor and leaves out the temperature coefficients of\n     its .model line: every temperature figure of this rival from the combined library lacks the resistor's slope\n" $r0 [expr {$slope / $r0 * 1e6}]]
+        }
     }
     append out "\n" [terms_text $rival $a $vdd]
     append out "\nwhat the analysis implies for the specification's rows\n"
@@ -857,21 +884,20 @@ proc clasp::size::report_text {rival vdd itotal corner devs sizes notes a imp ro
 proc clasp::size::terms_text {rival a vdd} {
     set op [dict get $a op]
     set sl [dict get $a slopes]
-    set mv {x} 
     set out "equations at 27 C (each term in mV; each device's own n, reducing to the thesis's form with one n)\n"
     if {$rival eq "anvr"} {
         append out [format "  (3-10) V_GS1 = V_PTAT = %.2f  = n1/(n1+n3) VDD %.2f + PTAT n1n3/(n1+n3) V_T ln(Is3/Is1) %.2f + thresholds n3/N Vth1 - n1/N Vth3 %.2f\n" \
             [expr {[dict get $op vgs1]*1e3}] [expr {[dict get $op t_vdd]*1e3}] [expr {[dict get $op t_ptat]*1e3}] [expr {[dict get $op t_vth]*1e3}]]
         append out [format "         (3-10) as printed, -(Vth1 - Vth3)/2, gives %.2f\n" [expr {[dict get $op vgs1_printed]*1e3}]]
-        append out [format "  (3-13) VREF = %.2f  = VDD terms %.2f + PTAT %.2f + thresholds %.2f - I_D2 R %.2f\n" \
+        append out [format "  (3-13) VREF = %.2f  = VDD terms %.2f + PTAT %.2f + thresholds %.2f + resistor (-I_D2 R) %.2f\n" \
             [expr {[dict get $op vref]*1e3}] [expr {[dict get $op r_vdd]*1e3}] [expr {[dict get $op r_ptat]*1e3}] \
-            [expr {[dict get $op r_vth]*1e3}] [expr {-[dict get $op r_res]*1e3}]]
+            [expr {[dict get $op r_vth]*1e3}] [expr {[dict get $op r_res]*1e3}]]
         append out [format "  branch currents I_D1 %.4g nA, I_D2 %.4g nA\n" [expr {[dict get $op i1]*1e9}] [expr {[dict get $op i2]*1e9}]]
         append out [format "  slope of V_PTAT (3-10): %.4f mV/K = PTAT %.4f + thresholds %.4f\n" \
             [expr {[dict get $sl ptat_slope]*1e3}] [expr {[dict get $sl ptat_term]*1e3}] [expr {[dict get $sl vth_term]*1e3}]]
-        append out [format "  (3-14) dVREF/dT = %.4f mV/K = PTAT %.4f + thresholds %.4f - R dI_D2/dT %.4f - I_D2 dR/dT %.4f\n" \
+        append out [format "  (3-14) dVREF/dT = %.4f mV/K = PTAT %.4f + thresholds %.4f + resistor (-R dI_D2/dT) %.4f + resistor's own slope (-I_D2 dR/dT) %.4f\n" \
             [expr {[dict get $sl vref_slope]*1e3}] [expr {[dict get $sl vref_ptat]*1e3}] [expr {[dict get $sl vref_vth]*1e3}] \
-            [expr {-[dict get $sl vref_res]*1e3}] [expr {-[dict get $sl vref_dr]*1e3}]]
+            [expr {[dict get $sl vref_res]*1e3}] [expr {[dict get $sl vref_dr]*1e3}]]
         append out [format "  supply gain from (3-10) and (3-13): %.4f V/V\n" [dict get $a gain gain]]
     } else {
         append out [format "  (3-19) V_G3 = V_PTAT = %.2f  = (1 - n6/N) VDD %.2f + PTAT (n6/N) V_T (n1 ln(Is6/Is1) + n3 ln(Is6/Is3)) %.2f + thresholds %.2f\n" \

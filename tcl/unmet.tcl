@@ -23,10 +23,12 @@ package require csv
 
 source [file join [file dirname [file normalize [info script]]] spec.tcl]
 source [file join [file dirname [file normalize [info script]]] backlog.tcl]
+source [file join [file dirname [file normalize [info script]]] size.tcl]
 
 namespace eval clasp::unmet {
     variable figures_header {rival row corner value unit verdict run date}
     variable ledger_header {rival row first_met_date run}
+    variable crosscheck_header {rival quantity hand ngspice difference verdict run date}
 }
 
 # ---- reading CSV files ----------------------------------------------------------
@@ -93,6 +95,45 @@ proc clasp::unmet::read_figures {path rival} {
         if {![iso_date $date]} { error "$where: date '$date' is not an ISO date" }
         if {[dict exists $out $row $corner]} { error "$where: second figure for row $row at $corner" }
         dict set out $row $corner [dict create value $value run $run date $date]
+    }
+    return $out
+}
+
+# read_crosscheck: the cross-check table that `size` writes
+# (<build>/<rival>/size/crosscheck.csv), checked line by line: each of the
+# four quantities once, finite figures, a difference that is the figures'
+# and a verdict that is the 20 % limit's.  Returns a list of
+# {quantity hand ngspice difference verdict run date}.
+proc clasp::unmet::read_crosscheck {path rival} {
+    variable crosscheck_header
+    set want {}
+    foreach {k label scale unit} [clasp::size::quantities] { lappend want $k }
+    set out {}
+    set seen {}
+    foreach item [csv_rows $path $crosscheck_header] {
+        lassign $item n fields
+        lassign $fields rv q hand sim diff verdict run date
+        set where "$path line $n"
+        if {$rv ne $rival} { error "$where: rival '$rv' in the results of $rival" }
+        if {$q ni $want} { error "$where: unknown quantity '$q'" }
+        if {$q in $seen} { error "$where: quantity $q twice" }
+        lappend seen $q
+        foreach v [list $hand $sim $diff] {
+            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+                error "$where: '$v' is not a finite number"
+            }
+        }
+        if {$verdict ni {pass miss}} { error "$where: verdict '$verdict' is neither pass nor miss" }
+        if {[catch {clasp::size::compare $q $hand $sim} cmp]} { error "$where: $cmp" }
+        lassign $cmp d v
+        if {abs($d - $diff) > 1e-3} { error "$where: difference $diff is not that of the figures ([format %.4f $d])" }
+        if {$v ne $verdict} { error "$where: verdict '$verdict' disagrees with the 20 % limit" }
+        if {[string trim $run] eq ""} { error "$where: no run" }
+        if {![iso_date $date]} { error "$where: date '$date' is not an ISO date" }
+        lappend out [list $q $hand $sim $diff $verdict $run $date]
+    }
+    foreach q $want {
+        if {$q ni $seen} { error "$path: no line for $q" }
     }
     return $out
 }
@@ -331,6 +372,30 @@ proc clasp::unmet::run {ledger_path listed_path} {
     }
     if {[llength $rivals] == 0} { puts "  (no rival is built)" }
     puts "  binding rows met in this build: $nmet; listed above: $nlisted"
+
+    puts ""
+    puts "hand analysis against ngspice (size: each quantity within 20 %, the study brief's limit)"
+    foreach rv $clasp::rivals_built {
+        set path [file join $build $rv size crosscheck.csv]
+        if {![file exists $path]} {
+            puts "  $rv: size not run in this build"
+            continue
+        }
+        if {[catch {read_crosscheck $path $rv} rows]} {
+            lappend problems "size results of $rv cannot be read: $rows"
+            puts "  $rv: size results cannot be read: $rows"
+            continue
+        }
+        set misses 0
+        foreach r $rows {
+            lassign $r q hand sim diff verdict run date
+            if {$verdict eq "miss"} {
+                incr misses
+                puts "  $rv $q: hand [format %.4g $hand], ngspice [format %.4g $sim], difference [format %.1f [expr {$diff * 100}]] %: miss (run: $run, $date)"
+            }
+        }
+        if {$misses == 0} { puts "  $rv: every quantity within 20 % (run: [lindex $rows 0 5], [lindex $rows 0 6])" }
+    }
 
     puts ""
     puts "stretch rows (measured and printed, gate nothing)"

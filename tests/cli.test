@@ -42,7 +42,7 @@ proc bad {argv re {envover {}}} {
 
 test cli-1 {no arguments: usage, exit 2} -body { bad {} {usage} } -result {2 1 1}
 test cli-2 {unknown command: exit 2} -body { bad {frobnicate} {unknown command 'frobnicate'} } -result {2 1 1}
-test cli-3 {a command of the brief not built yet (size): exit 2} -body { bad {size npvr -vdd 1.2 -itotal 200n} {not built} } -result {2 1 1}
+test cli-3 {a command of the brief not built yet (mc): exit 2} -body { bad {mc npcvr -vdd 1.0 -runs 40 -seed 7} {not built} } -result {2 1 1}
 test cli-4 {compare, not built yet: exit 2} -body { bad {compare} {not built} } -result {2 1 1}
 test cli-5 {unknown rival: exit 2} -body { bad {bench xyz tempco} {unknown rival 'xyz'} } -result {2 1 1}
 test cli-6 {a rival whose layout is not built (layout anvr): exit 2, one line saying so} -body {

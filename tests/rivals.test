@@ -6,7 +6,7 @@
 #    of an Ultra Low Power and Small Area CMOS Voltage Reference Based on
 #    MOSFET Operated in Weak Inversion Region", section 3.2.2 (M3 and M1 form
 #    V_PTAT = VDD - V_GS3 at n1; M4, R1 and M2 form VREF);
-#  - npcvr holds npvr's transistors line for line, plus C1 (VDD to n3, about
+#  - npcvr holds npvr's transistors on the same nodes (its sizes come from size), plus C1 (VDD to n3, about
 #    1 pF) and C2 (VREF to VSS, 4 pF within 1 %), both measured by ngspice
 #    .ac on the cell's own capacitor lines;
 #  - `bench anvr tempco` and `bench npcvr tempco` run at all five corners
@@ -73,12 +73,12 @@ test rivals-anvr-topology {anvr: M3 and M1 stacked from VDD to VSS through n1, M
         [lsort [lrange $r1 0 1]] [lrange $r1 2 3]
 } -result {{XM1 XM2 XM3 XM4 XR1} {VDD VDD n1 VSS sky130_fd_pr__nfet_01v8} {n1 n1 VSS VSS sky130_fd_pr__nfet_01v8} {VDD VDD n4 VSS sky130_fd_pr__nfet_01v8} {VREF n1 VSS VSS sky130_fd_pr__nfet_01v8} {VREF n4} {VSS sky130_fd_pr__res_xhigh_po_0p35}}
 
-test rivals-npcvr-has-npvr {npcvr: npvr's eight transistors, line for line} -body {
+test rivals-npcvr-has-npvr {npcvr: npvr's eight transistors, each on the same nodes with the same model (npcvr's sizes are its own, from size)} -body {
     set p [devices [dict get $net npvr]]
     set c [devices [dict get $net npcvr]]
     set bad {}
     dict for {name words} $p {
-        if {![dict exists $c $name] || [dict get $c $name] ne $words} { lappend bad $name }
+        if {![dict exists $c $name] || [pins $c $name 4] ne [pins $p $name 4]} { lappend bad $name }
     }
     list [dict size $p] $bad [lsort [dict keys [dict filter $c key XC*]]]
 } -result {8 {} {XC1 XC2}}

@@ -292,6 +292,32 @@ test spec-garbled-8 {a brief with a changed start-up temperature gives a differe
     join [differences [parse_brief $t]] \n
 } -match glob -result {*row 5: temps*}
 
+# ---- size: the cross-check tolerance and the supply and current of the
+# brief's example, against the brief's section on what stands behind `size`
+source [file join $root tcl size.tcl]
+proc size_terms {text} {
+    if {![regexp {Each comparison must agree within (\d+)%} $text -> pct]} { error "no size tolerance found in the brief" }
+    if {![regexp {clasp\.tcl size (\S+) -vdd (\S+) -itotal (\S+)} $text -> rv vdd it]} { error "no size example found in the brief" }
+    return [dict create tolerance [expr {$pct / 100.0}] vdd $vdd itotal $it]
+}
+test spec-size-tolerance {the cross-check tolerance of size is the brief's} -body {
+    set b [size_terms [brief_text]]
+    expr {abs($clasp::size::tolerance - [dict get $b tolerance]) < 1e-12 ? "same" : "code $clasp::size::tolerance, brief [dict get $b tolerance]"}
+} -result same
+test spec-size-defaults {size's default -vdd and -itotal are those of the brief's example} -body {
+    set b [size_terms [brief_text]]
+    set f [open [file join $root tcl size.tcl]]; set t [read $f]; close $f
+    set ob [format %c 123]
+    list [expr {[string first "${ob}vdd.arg [dict get $b vdd] " $t] >= 0}] [expr {[string first "${ob}itotal.arg [dict get $b itotal] " $t] >= 0}]
+} -result {1 1}
+test spec-size-garbled {a brief with another tolerance gives a difference} -body {
+    set b [size_terms [string map {"within 20%" "within 25%"} [brief_text]]]
+    expr {abs($clasp::size::tolerance - [dict get $b tolerance]) < 1e-12}
+} -result 0
+test spec-size-missing {a brief without the tolerance fails, never passes} -body {
+    catch {size_terms [string map {"within 20%" "closely"} [brief_text]]}
+} -result 1
+
 set failed $::tcltest::numTests(Failed)
 file delete -force $::env(CLASP_BUILD)
 cleanupTests

@@ -312,6 +312,48 @@ test unmet-b-4 {a tcl/bench.tcl that cannot be read fails, never taken for no be
     list $code [regexp {bench.tcl could not be read} $err]
 } -result {1 1}
 
+# ---- the hand analysis against ngspice (size's crosscheck.csv) -----------------------
+# sized: a build folder holding crosscheck file $case for npvr
+proc sized {case} {
+    set b [build ""]
+    file mkdir [file join $b npvr size]
+    file copy [file join $::cases $case] [file join $b npvr size crosscheck.csv]
+    return $b
+}
+proc size_section {out} { section $out "hand analysis against ngspice" }
+test unmet-size-1 {no size run in the build: each rival with a schematic says so} -body {
+    lassign [run [build ""] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]]] code out
+    set s [size_section $out]
+    list $code [regexp -line {^  npvr: size not run in this build$} $s] [regexp -line {^  anvr: size not run in this build$} $s]
+} -result {0 1 1}
+test unmet-size-2 {every quantity within 20 %: one line saying so, with the run} -body {
+    lassign [run [sized unmet-size-pass.csv] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]]] code out
+    list $code [regexp -line {^  npvr: every quantity within 20 % \(run: tclsh clasp.tcl size npvr} [size_section $out]]
+} -result {0 1}
+test unmet-size-3 {the gain just past 20 % stands on the list with both figures and its run; the others do not} -body {
+    lassign [run [sized unmet-size-gain-miss.csv] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]]] code out
+    set s [size_section $out]
+    list $code [regexp -line {^  npvr gain: hand 0.3759, ngspice 0.3132, difference 20.0 %: miss \(run: tclsh clasp.tcl size npvr} $s] \
+        [regexp {npvr (ptat_slope|isup|vref):} $s]
+} -result {0 1 0}
+test unmet-size-4 {the gain just inside 20 % is not listed} -body {
+    lassign [run [sized unmet-size-gain-inside.csv] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]]] code out
+    list $code [regexp {npvr gain:} [size_section $out]]
+} -result {0 0}
+foreach {name case re} {
+    verdict unmet-size-verdict-wrong.csv {disagrees with the 20 % limit}
+    nan unmet-size-nan.csv {is not a finite number}
+    missing unmet-size-missing-quantity.csv {no line for vref}
+    unknown unmet-size-unknown-quantity.csv {unknown quantity 'vrefx'}
+    diff unmet-size-diff-wrong.csv {is not that of the figures}
+    header unmet-size-header-only.csv {no line for}
+} {
+    test unmet-size-garbled-$name "a size table that cannot be read ($name) fails the list, never reads as passed" -body {
+        lassign [run [sized $case] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]]] code out err
+        list $code [regexp -- $re $out] [regexp {size results of npvr cannot be read} $err] [regexp {npvr: every quantity} $out]
+    } -result {1 1 1 0}
+}
+
 set failed $::tcltest::numTests(Failed)
 file delete -force $tmp
 cleanupTests
