@@ -9,12 +9,15 @@ parasitic capacitance, the benches re-run on the extracted netlist) and held
 against one specification: the CLASP study brief, section "binding and
 stretch rows of the specification".
 
-Built so far: the rival npvr (the resistorless NMOS/PMOS reference with a
-double mirror of the thesis "The Design and Implementation of an Ultra Low
-Power and Small Area CMOS Voltage Reference Based on MOSFET Operated in Weak
-Inversion Region", section 3.3), sized by hand for 1.2 V, taken end to end
-through `bench`, `layout` and `signoff`. What is not built yet is printed by
-`tclsh clasp.tcl unmet` and listed at the end of this page.
+The three rivals come from the thesis "The Design and Implementation of an
+Ultra Low Power and Small Area CMOS Voltage Reference Based on MOSFET
+Operated in Weak Inversion Region", chapter 3: anvr (section 3.2), npvr
+(section 3.3) and npcvr (section 3.4). Built so far: all three drawn in
+xschem and analysed by hand (`size`: the thesis's weak-inversion equations
+on device parameters swept from the kit, held against ngspice within 20 %);
+the tempco bench for all three; npvr taken end to end through `layout` and
+`signoff`. What is not built yet is printed by `tclsh clasp.tcl unmet` and
+listed at the end of this page.
 
 ## Set up and run
 
@@ -22,9 +25,11 @@ On a fresh machine of this project's kind (the EDA tools xschem, ngspice,
 Magic and netgen on PATH, the kit at `$PDK_ROOT/sky130A`, default
 `PDK_ROOT=/opt/pdk`), from the repository root:
 
-Main job (layout, DRC, extraction, LVS and the post-layout benches of npvr):
+Main job (the hand analysis of every drawn rival; layout, DRC, extraction,
+LVS and the post-layout benches of every rival with a layout; the unmet
+list):
 
-    make setup signoff
+    make setup study
 
 Tests:
 
@@ -46,11 +51,12 @@ Tcl file in `tcl/`).
 
 | command | what it does | state |
 |---|---|---|
-| `bench <rival> tempco ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up\|down?` | the xschem bench `xschem/<rival>_tb_tempco.sch`, netlisted in batch, one ngspice process (one model load, one thread) per corner, corners in parallel: VREF at 27 C and the box-method coefficient at 1.2 V (row 2), the greatest supply current at 1.8 V (row 1), -40 to 125 C; worst corner of each row; `figures.csv` and a Markdown table | built (npvr) |
+| `size <rival> ?-vdd 1.2? ?-itotal 200n? ?-corner tt?` | the hand analysis (`docs/size.md`): each device of the schematic swept alone in ngspice at the corner and at -40, 27 and 125 C for its slope factor, threshold and its temperature slope, specific current and Early voltage; the thesis's equations (each term printed); W and m of each device (and R1's length) for the branch currents to sum to -itotal at -vdd and 27 C with the temperature slope of VREF zero, beside the schematic's; what the analysis implies for rows 1, 3, 4, 5; the slope of V_PTAT, the supply gain, the supply current and VREF held against ngspice on the sized netlist, each within 20 %, else a miss and exit 1 | built (anvr, npvr, npcvr) |
+| `bench <rival> tempco ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up\|down?` | the xschem bench `xschem/<rival>_tb_tempco.sch`, netlisted in batch, one ngspice process (one model load, one thread) per corner, corners in parallel: VREF at 27 C and the box-method coefficient at 1.2 V (row 2), the greatest supply current at 1.8 V (row 1), -40 to 125 C; worst corner of each row; `figures.csv` and a Markdown table | built (anvr, npvr, npcvr) |
 | `layout <rival>` | `layout/<rival>.tcl` in Magic draws the cell from the sizes in the schematic's netlist and writes `.mag` and GDS into the build folder | built (npvr) |
 | `signoff <rival> ?-corners {...}?` | layout; Magic's full DRC deck (zero errors); extraction (LVS netlist, and a netlist with parasitic capacitance); netgen LVS with the kit's setup, inside a parent cell so the port order is compared; the tempco bench on the extracted netlist at all five corners; rows 1, 2 and 6 judged; a report in `reports/<rival>-signoff.md` and a datasheet in `docs/<rival>.md` | built (npvr) |
 | `unmet` | the one list: binding rows not met, items of the study brief not built, listed test misses; checks the ledger of rows once met | built |
-| `size`, `mc`, `compare` | hand analysis, Monte Carlo, the three-way table | not built |
+| `mc`, `compare` | Monte Carlo, the three-way table | not built |
 
 The shell splits `-corners {tt ff ss sf fs}` into words; the driver joins
 them back. Exit codes: 0 done and every gate of the step passed; 1 a gate
@@ -63,6 +69,11 @@ that is not found, e.g. `PDK=nokit`). Each error is one line on stderr.
 Every run writes under the build folder: `build/` in the repository (git
 ignores it), or the folder named by `CLASP_BUILD`.
 
+- `<build>/<rival>/size/`: `report.md` (the printed analysis),
+  `crosscheck.csv` (`rival,quantity,hand,ngspice,difference,verdict,run,date`),
+  `sizes.csv` (schematic and sized W, L, m), `sized.spice`, the ngspice
+  folder of the cross-check; `<build>/size/params/<corner>/` caches the
+  device sweeps.
 - `<build>/<rival>/bench/tempco/schematic/`: one folder per corner (the
   ngspice deck, its log, the sweep data), `figures.csv`, `tempco.md`.
 - `<build>/<rival>/layout/`: the `.mag` cells, the GDS, the Magic log.
@@ -78,16 +89,21 @@ No GDS, waveform or extraction file is committed: each is made at run time.
 
 ## Design files
 
-- `xschem/npvr.sch`, `npvr.sym`: the cell (kit symbols nfet_01v8 and
-  pfet_01v8); `npvr_dut.sym`: the same cell as a device under test whose
-  netlist is `.include dut.spice`, so that one bench runs the schematic view
-  or the extracted view with one port order (VDD VREF VSS);
-  `npvr_tb_tempco.sch`: the tempco bench.
+- `xschem/<rival>.sch`, `<rival>.sym`: the cells (kit symbols nfet_01v8,
+  pfet_01v8, res_xhigh_po_0p35 in anvr, cap_mim_m3_1 in npcvr);
+  `<rival>_dut.sym`: the same cell as a device under test whose netlist is
+  `.include dut.spice`, so that one bench runs the schematic view or the
+  extracted view with one port order (VDD VREF VSS);
+  `<rival>_tb_tempco.sch`: the tempco bench. anvr and npcvr hold the sizes
+  of `size` for 1.2 V (`docs/anvr-sizing.md`, `docs/npcvr-sizing.md`); npvr
+  holds a hand search's sizes (`docs/npvr-sizing.md`).
 - `layout/npvr.tcl`: the Magic Tcl layout; `layout/drc.tcl`,
   `layout/extract.tcl`: the DRC and extraction steps, one Magic process each.
 - `tcl/`: `common.tcl` (errors, options, kit and tool look-up, folders,
   tool runners), `spec.tcl` (the specification as data and the judge),
   `measure.tcl` (box-method coefficient, greatest, least, worst corner),
+  `size.tcl` (the hand analysis), `devparams.tcl` (device sweeps and their
+  reading), `weakinv.tcl` (the thesis's equations),
   `bench.tcl`, `layout.tcl`, `drc.tcl`, `lvs.tcl` (extraction and LVS),
   `signoff.tcl`, `unmet.tcl`, `backlog.tcl` (items of the brief that the
   code alone cannot show as built).
@@ -119,7 +135,16 @@ Every ngspice deck of CLASP loads the kit's
 xschemrc selects, at the section of the corner (tt ff ss sf fs). The kit's
 `libs.tech/ngspice/sky130.lib.spice` gives other figures: for the npvr cell
 as landed, row 2 near 300 ppm/C at ff with ngspice's default gmin (a figure
-from issue 5; CLASP does not run that library).
+from issue 5; CLASP runs that library only where `size anvr` prints the
+resistor's slope beside the combined library's).
+
+The combined library writes res_xhigh_po's body as a behavioural resistor
+whose temperature coefficients stand on a `.model` line; ngspice leaves
+them out. Measured by `tclsh clasp.tcl size anvr` on 2026-12-17: R1 of
+anvr moves by -3 ppm/K in the combined library and by -1371 ppm/K in
+`libs.tech/ngspice/sky130.lib.spice`. Every temperature figure of anvr from
+the combined library lacks the resistor's slope; the unmet list carries
+this as an item not built.
 
 Every deck also sets `.option gmin=1e-15 abstol=1e-15 reltol=1e-5`
 (`clasp::sim_options` in `tcl/common.tcl`, written by `clasp::model_lines`).
@@ -158,7 +183,11 @@ rival, bench, layout feature, planted fault, Monte Carlo run, proof item and
 next-release item of the brief not yet built; (c) the listed misses, tests
 that fail and stay in (`tests/listed-misses.txt`). `ledger/met-rows.csv`
 records each row once met; a ledger row that is missed, undecided or not
-measured makes `unmet` exit 1 and so fails CI.
+measured makes `unmet` exit 1 and so fails CI. Between (a) and the stretch
+rows the list prints the hand analysis of each drawn rival: every quantity
+of `size`'s cross-check that differs from ngspice by more than 20 %, with
+both figures and the run, or a line saying each is within 20 %; a table
+that cannot be read whole makes `unmet` exit 1.
 
 ## Tests and planted faults
 
@@ -175,7 +204,11 @@ measured makes `unmet` exit 1 and so fails CI.
   n3 opened in the layout (LVS fails, DRC stays 0), the extraction's simulation netlist missing
   (signoff must stop), and one patch per gate that makes the gate always
   pass (`gate-*`, `measure-*`, `judge-*`), each of which must make the tests
-  that guard that gate fail.
+  that guard that gate fail; gmin set back to ngspice's default (the gmin
+  check of `tests/gmin.test` must fail on `tests/cases/npvr-thesis-form.spice`);
+  and for `size` the PTAT term of the slope taken twice, the supply gain read
+  as VDD/VREF, the threshold slope's sign flipped (each makes `size npvr`
+  exit 1 with that quantity alone as the miss).
 - LVS damage on copies of the extracted netlist: one device's W or L just
   past netgen's tolerance in the kit's setup (and just inside, which passes),
   two ports swapped in the `.subckt` line.
@@ -183,19 +216,25 @@ measured makes `unmet` exit 1 and so fails CI.
 ## CI
 
 `bash .ci/run` installs the packages (as `make setup`), runs `make test`
-with HOME set to an empty folder, runs `signoff` for each built rival into a
+with HOME set to an empty folder, runs `size <rival> -vdd 1.2 -itotal 200n`
+for each drawn rival and `signoff` for each rival with a layout into a
 fresh build folder, prints the unmet list of that build, and ends with the
 tests' `N passed, N failed` line. It exits non-zero when a test failed, when
-`unmet` exited non-zero or when a step could not run.
+`unmet` exited non-zero or when a step could not run (a size or signoff
+whose gates miss exits 1 and stands on the unmet list).
 
 ## Not built
 
-The live list is `tclsh clasp.tcl unmet`. On 2026-12-17 it names: rows 3
-(line sensitivity), 4 (PSRR) and 5 (start-up) and the stretch rows; the
-commands `size`, `mc`, `compare`; the rivals anvr and npcvr; the benches
-`supply`, `psrr`, `startup`; the layout features common centroid, dummies,
-a guard ring around the cell and a check that it is closed; the planted
-faults start-up capacitor disconnected and guard-ring segment deleted;
-the Monte Carlo runs (40 samples in CI, 300 in a make target); the start-up
-equilibrium proof; and the next-release items (smart temperature sensor,
-LEF and Verilog-A views, trimmed second-ring variant).
+The live list is `tclsh clasp.tcl unmet`. On 2026-12-17 it names: every
+binding row of anvr and npcvr (their layouts are not built) and rows 2 to 5
+of npvr (row 2 missed post-layout, rows 3, 4 and 5 with no bench yet), and
+the stretch rows; the commands `mc` and `compare`; the layouts of anvr and
+npcvr; the benches `supply`, `psrr`, `startup`; the layout features common
+centroid, dummies, a guard ring around the cell and a check that it is
+closed; the planted faults start-up capacitor disconnected and guard-ring
+segment deleted; the Monte Carlo runs (40 samples in CI, 300 in a make
+target); the start-up equilibrium proof; anvr's temperature figures with
+the resistor's temperature coefficient; and the next-release items (smart
+temperature sensor, LEF and Verilog-A views, trimmed second-ring variant).
+The hand analysis of the three rivals lies within 20 % of ngspice in every
+quantity (`size` at 1.2 V, 200 nA, tt, 2026-12-17).
