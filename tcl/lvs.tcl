@@ -90,10 +90,29 @@ proc clasp::lvs::ports {path cell} {
     return [dict get $subs $cell ports]
 }
 
+# card_words: the words of a SPICE card, a quoted expression ('...', as
+# xschem writes ad and as) kept whole.
+proc clasp::lvs::card_words {card} {
+    set out {}
+    set cur ""
+    set q 0
+    foreach ch [split $card ""] {
+        if {$ch eq "'"} { set q [expr {!$q}]; append cur $ch; continue }
+        if {!$q && [string is space $ch]} {
+            if {$cur ne ""} { lappend out $cur; set cur "" }
+            continue
+        }
+        append cur $ch
+    }
+    if {$q} { clasp::gate_fail "unbalanced quote in SPICE card: '$card'" }
+    if {$cur ne ""} { lappend out $cur }
+    return $out
+}
+
 # instance: splits an X card into {name nodes ref params}; params is a dict
-# with lower-case keys.
+# with lower-case keys (a value may be a quoted expression).
 proc clasp::lvs::instance {card} {
-    set words [regexp -all -inline {\S+} $card]
+    set words [card_words $card]
     set params [dict create]
     set pos {}
     foreach w [lrange $words 1 end] {

@@ -128,7 +128,7 @@ proc clasp::size::devices {spice rival} {
     if {![dict exists $subs $rival]} { clasp::gate_fail "no .subckt $rival in [file tail $spice]" }
     set out [dict create]
     foreach card [dict get $subs $rival cards] {
-        lassign [instance $card] name nodes ref params
+        lassign [clasp::lvs::instance $card] name nodes ref params
         set name [string toupper [string range $name 1 end]]
         set d [dict create nodes $nodes model $ref params $params]
         set m 1
@@ -169,42 +169,6 @@ proc clasp::size::devices {spice rival} {
     return $out
 }
 
-# words: the words of a SPICE card, a quoted expression ('...') kept whole.
-proc clasp::size::words {card} {
-    set out {}
-    set cur ""
-    set q 0
-    foreach ch [split $card ""] {
-        if {$ch eq "'"} { set q [expr {!$q}]; append cur $ch; continue }
-        if {!$q && [string is space $ch]} {
-            if {$cur ne ""} { lappend out $cur; set cur "" }
-            continue
-        }
-        append cur $ch
-    }
-    if {$q} { clasp::gate_fail "unbalanced quote in SPICE card: '$card'" }
-    if {$cur ne ""} { lappend out $cur }
-    return $out
-}
-
-# instance: an X card as {name nodes ref params}, params with lower-case
-# keys (a parameter's value may be a quoted expression).
-proc clasp::size::instance {card} {
-    set w [words $card]
-    set params [dict create]
-    set pos {}
-    foreach x [lrange $w 1 end] {
-        if {[regexp {^([^=]+)=(.*)$} $x -> k v]} {
-            dict set params [string tolower $k] $v
-        } else {
-            if {[dict size $params] > 0} { clasp::gate_fail "unparsed SPICE card (node after a parameter): '$card'" }
-            lappend pos $x
-        }
-    }
-    if {[llength $pos] < 2} { clasp::gate_fail "unparsed SPICE card: '$card'" }
-    return [list [lindex $w 0] [lrange $pos 0 end-1] [lindex $pos end] $params]
-}
-
 # check_layout: the devices the rival's equations name are all there, of
 # the right kind.
 proc clasp::size::check_devices {rival devs} {
@@ -235,7 +199,7 @@ proc clasp::size::resize {text sizes} {
     foreach c $cards {
         if {[regexp -nocase {^\s*x(\S+)\s} $c -> name] && [dict exists $sizes [string toupper $name]]} {
             set s [dict get $sizes [string toupper $name]]
-            set words [words $c]
+            set words [clasp::lvs::card_words $c]
             set new {}
             foreach w $words {
                 if {[regexp -nocase {^(w|l|m|mult|mf)=} $w -> k]} {

@@ -32,7 +32,10 @@ The method of `tclsh clasp.tcl size`; the runs of each rival are in
    takes them (section 3.2.1 for anvr, 3.3.1 for npvr), and one device sets
    the PTAT ratio so that the temperature slope of VREF, (3-14) or (3-25),
    is zero (M4 for anvr, the ratio Is7/Is8 of M7 and M8 for npvr and
-   npcvr). A device at a size limit is named in a note.
+   npcvr). A device at a size limit is named in a note. The limits are
+   the project's: units from 0.42 um (the kit's least width) to 20 um wide
+   (the widest unit the layout script has drawn), at most 40 units, and a
+   resistor from 0.5 to 200 um long; lengths are the schematic's.
 4. What the analysis implies for rows 1, 3, 4 and 5 of the specification,
    beside each row's limit.
 5. The cross-check: ngspice on the sized netlist, .op at -40, 27 and 125 C
