@@ -44,8 +44,8 @@ namespace eval clasp::size {
     variable r_lmin 0.5
     variable r_lmax 200.0
     variable r_mult_max 20
-    # the devices each rival's equations name, with their roles
-    variable layout {
+    # the devices each rival's equations name, by kind
+    variable roles {
         anvr  {mos {M1 M2 M3 M4} res {R1} cap {}}
         npvr  {mos {M1 M2 M3 M4 M5 M6 M7 M8} res {} cap {}}
         npcvr {mos {M1 M2 M3 M4 M5 M6 M7 M8} res {} cap {C1 C2}}
@@ -169,12 +169,12 @@ proc clasp::size::devices {spice rival} {
     return $out
 }
 
-# check_layout: the devices the rival's equations name are all there, of
+# check_devices: the devices the rival's equations name are all there, of
 # the right kind.
 proc clasp::size::check_devices {rival devs} {
-    variable layout
+    variable roles
     foreach kind {mos res cap} {
-        foreach n [dict get $layout $rival $kind] {
+        foreach n [dict get $roles $rival $kind] {
             if {![dict exists $devs $n]} { clasp::gate_fail "$rival: the schematic has no $n (the equations need it)" }
             if {[dict get $devs $n kind] ne $kind} { clasp::gate_fail "$rival: $n is not a [dict get {mos transistor res resistor cap capacitor} $kind]" }
         }
