@@ -39,7 +39,7 @@ proc clasp::backlog::items {} {
         {fault "PTAT pair ratio set to 1: the temperature-coefficient row must fail"
             {expr {[fault_present npvr-ptat-ratio-1.patch] && [tests_match {npvr-ptat-ratio-1}]}}}
         {fault "start-up capacitor disconnected: the start-up row must fail at some corner"
-            {fault_present *start*cap*}}
+            {expr {[fault_present npcvr-startup-cap-open.patch] && [tests_match {npcvr-startup-cap-open}]}}}
         {fault "VREF shorted to a neighbouring net in the layout: LVS must fail"
             {expr {[fault_present layout-short-vref.patch] && [tests_match {layout-short-vref}]}}}
         {fault "one guard-ring segment deleted: the layout check must fail"
@@ -61,7 +61,7 @@ proc clasp::backlog::items {} {
         {proof "worst-corner selection checked against ngspice .meas over the corners"
             {tests_match {test bench-\$name-worst-row2}}}
         {proof "start-up bench shows by .op that the all-zero state is an equilibrium"
-            {expr 0}}
+            {tests_match {test startup-equilibrium-}}}
         {proof "anvr's temperature figures with res_xhigh_po's temperature coefficient (ngspice leaves it out of the combined library's behavioural resistor: size anvr prints both libraries' slopes)"
             {expr 0}}
         {release "smart temperature sensor that compares V_PTAT with VREF (next release)"

@@ -1,21 +1,42 @@
 # bench: xschem test benches netlisted in batch and run by ngspice on the
 # kit's combined sky130.lib.spice, one ngspice process (one model load, one
-# thread) per corner, corners in parallel.
+# thread) per corner (per corner and temperature for start-up), at most
+# CLASP_JOBS (default 5) at once.
 #
-#   tclsh clasp.tcl bench <rival> tempco ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up|down?
+#   tclsh clasp.tcl bench <rival> <bench> ?-corners {tt ff ss sf fs}? ?options?
+#   tclsh clasp.tcl bench <name> <bench> -dut FILE ?-cell CELL? ?-corners ...? ?options?
 #
-# The bench schematic xschem/<rival>_tb_<bench>.sch instantiates
-# <rival>_dut.sym, whose netlist is `.include dut.spice`: the same bench runs
-# the schematic view (netlisted from xschem/<rival>.sch) or the extracted view
-# (from signoff), with one port order.
+# Benches: tempco (rows 1 and 2), supply (row 3, stretch row s4), psrr (row
+# 4, stretch row s5), startup (row 5, with the equilibrium proof); each is
+# xschem/tb_<bench>.sch.  Every bench instantiates xschem/dut.sym, whose
+# netlist is `.include dut.spice`: CLASP writes dut.spice for each run as a
+# wrapper `.subckt dut VDD VREF VSS` around the cell under test, so one bench
+# runs a rival's schematic view (netlisted from xschem/<rival>.sch), its
+# extracted view (from signoff) or a netlist of the user's own (-dut FILE,
+# -cell CELL, schematic view only), always with the port order VDD VREF VSS.
+#
+# Results go to <build>/<name>/bench/<bench>/<view> (view: schematic for a
+# rival, dut for -dut): figures.csv (the bench's figures and ngspice's own
+# .meas of the same runs), rows.csv (each row the bench measures, per
+# corner, judged against the specification) and <bench>.md.  A run that
+# cannot complete is kept in <view>.failed and overwrites nothing.  The exit
+# code is 0 when the bench ran and every figure was read; the rows' verdicts
+# are printed (the rows gate the design post-layout, in signoff).
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] spec.tcl]
+if {[info commands ::clasp::lvs::subckts] eq ""} {
+    source [file join [file dirname [info script]] lvs.tcl]
+}
 
 namespace eval clasp::bench {}
 
-# Benches built so far (the unmet list names the others of the study brief).
-proc clasp::bench::names {} { return {tempco} }
+# The benches, in the order of the rows they measure.
+proc clasp::bench::names {} { return {tempco supply psrr startup} }
+
+foreach clasp::bench::f {bench_supply bench_psrr bench_startup} {
+    source [file join [file dirname [info script]] $clasp::bench::f.tcl]
+}
 
 # The temperature sweep and supplies of rows 1 and 2, taken from the
 # specification (tcl/spec.tcl): row 2 at its supply, row 1 at its own.
@@ -29,44 +50,123 @@ proc clasp::bench::tempco_supplies {} {
     return [list [dict get [clasp::spec::row 2] supply] [dict get [clasp::spec::row 1] supply]]
 }
 
+# options of each bench beside -corners, -dut and -cell (clasp::getopts form)
+proc clasp::bench::options {bench} {
+    switch -- $bench {
+        tempco {
+            return {
+                {tstep.arg 5 "temperature step, degC"}
+                {order.arg up "sweep order: up (-40 to 125) or down (125 to -40)"}
+            }
+        }
+        supply  { return [supply::options] }
+        psrr    { return [psrr::options] }
+        startup { return [startup::options] }
+    }
+    error "no bench $bench"
+}
+
+proc clasp::bench::usage {} {
+    return "bench <rival> <bench> ?-corners {tt ff ss sf fs}? ?options? | bench <name> <bench> -dut FILE ?-cell CELL? ?options? (benches: [join [names] {, }]; tempco: -tstep 5 -order up|down; supply: -vstep 0.01 -order up|down; psrr: -ppd 10; startup: -tmax 0.5u)"
+}
+
 proc clasp::cmd::bench {args} {
-    set usage "bench <rival> <bench> ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up|down?"
+    set usage [clasp::bench::usage]
     if {[llength $args] < 2} { clasp::usage_error "usage: tclsh clasp.tcl $usage" }
-    set rival [clasp::rival [lindex $args 0]]
+    set name [lindex $args 0]
     set bench [lindex $args 1]
     if {$bench ni [clasp::bench::names]} {
-        set planned {supply psrr startup}
-        if {$bench in $planned} {
-            clasp::usage_error "bench '$bench' is not built yet (it stands on the unmet list)"
-        }
         clasp::usage_error "unknown bench '$bench' (known: [join [clasp::bench::names] {, }])"
     }
     set rest [lrange $args 2 end]
-    set opts [clasp::getopts rest {
-        {corners.arg {tt ff ss sf fs} "process corners"}
-        {tstep.arg 5 "temperature step, degC"}
-        {order.arg up "sweep order: up (-40 to 125) or down (125 to -40)"}
-    } $usage]
+    set optlist [list \
+        {corners.arg {tt ff ss sf fs} "process corners"} \
+        {dut.arg "" "SPICE netlist of a reference of the user's own (schematic view)"} \
+        {cell.arg "" "its subcircuit, ports VDD VREF VSS (default: the name)"} \
+        {*}[clasp::bench::options $bench]]
+    set opts [clasp::getopts rest $optlist $usage]
     if {[llength $rest] > 0} { clasp::usage_error "unexpected argument '[lindex $rest 0]' (usage: $usage)" }
     set corners [clasp::corners [dict get $opts corners]]
-    set sweep [clasp::bench::sweep [dict get $opts tstep] [dict get $opts order]]
+    set params [clasp::bench::params $bench $opts]
+    set dutfile [dict get $opts dut]
+    set cell [dict get $opts cell]
+    if {$dutfile eq ""} {
+        if {$cell ne ""} { clasp::usage_error "-cell needs -dut FILE" }
+        set rival [clasp::rival $name]
+        set cell $rival
+        set view schematic
+    } else {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            clasp::usage_error "bad name '$name' (letters, digits and _, a letter first)"
+        }
+        if {![file isfile $dutfile]} { clasp::usage_error "missing file: $dutfile" }
+        set dutfile [file normalize $dutfile]
+        if {$cell eq ""} { set cell $name }
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} { clasp::usage_error "bad cell name '$cell'" }
+        set view dut
+    }
+    clasp::need_tool ngspice
+    clasp::need_tool xschem
+    clasp::kit_root
 
-    set final [file join [clasp::build_dir] $rival bench $bench schematic]
+    set run "tclsh clasp.tcl bench $name $bench"
+    if {$view eq "dut"} { append run " -dut [file tail $dutfile] -cell $cell" }
+    append run " -corners {$corners}[dict get $params run]"
+    set final [file join [clasp::build_dir] $name bench $bench $view]
     set stage [clasp::stage_dir $final]
-    set dut [clasp::xschem_netlist [file join $clasp::root xschem $rival.sch] \
-        [file join $stage netlist] $rival.spice sim]
-    set run "tclsh clasp.tcl bench $rival $bench -corners {$corners} -tstep [dict get $sweep step] -order [dict get $sweep order]"
-    if {[catch {clasp::bench::tempco $rival $corners $dut $stage $sweep $run} res opts2]} {
+    set code [catch {
+        if {$view eq "schematic"} {
+            set dutfile [clasp::xschem_netlist [file join $clasp::root xschem $name.sch] \
+                [file join $stage netlist] $name.spice sim]
+        }
+        clasp::bench::run_bench $bench $name $cell $dutfile $corners $stage $params $run
+    } res opts2]
+    if {$code} {
         # keep the failed run's folder for reading, beside the last good one
         file delete -force $final.failed
         file rename -force $stage $final.failed
+        if {[dict get $opts2 -errorcode] ne "NONE" && [lrange [dict get $opts2 -errorcode] 0 1] eq {CLASP GATE}} {
+            set last [expr {[file exists $final] ? "the last complete run is kept in $final" : "no complete run yet"}]
+            clasp::gate_fail "$res (this run: $final.failed; $last)"
+        }
         return -options $opts2 $res
     }
     clasp::publish $stage $final
-    puts [clasp::bench::table_text $res]
+    puts [clasp::bench::text $res]
     puts "figures: [file join $final figures.csv]"
-    puts "table:   [file join $final tempco.md]"
+    puts "rows:    [file join $final rows.csv]"
+    puts "table:   [file join $final $bench.md]"
     return 0
+}
+
+# params: a bench's validated options as a dict, with "run": the options as
+# they are written into the run's command line.
+proc clasp::bench::params {bench opts} {
+    switch -- $bench {
+        tempco {
+            set sweep [sweep [dict get $opts tstep] [dict get $opts order]]
+            dict set sweep run " -tstep [dict get $sweep step] -order [dict get $sweep order]"
+            return $sweep
+        }
+        supply  { return [supply::params $opts] }
+        psrr    { return [psrr::params $opts] }
+        startup { return [startup::params $opts] }
+    }
+}
+
+# run_bench: one bench on the cell `cell` of netlist dut, results in outdir;
+# returns the bench's result dict (rival, bench, corners, figures, rows, run,
+# date, dut, ...).  rows.csv and <bench>.md are written for every bench.
+proc clasp::bench::run_bench {bench name cell dut corners outdir params run} {
+    if {$bench eq "tempco"} {
+        set res [tempco $name $corners $dut $outdir $params $run $cell]
+    } else {
+        set res [${bench}::run $name $cell $dut $corners $outdir $params $run]
+    }
+    dict set res bench $bench
+    dict set res dir $outdir
+    write_rows [file join $outdir rows.csv] $res
+    return $res
 }
 
 # sweep: validated temperature sweep -40..125 degC; the step must divide the
@@ -87,54 +187,198 @@ proc clasp::bench::sweep {step order} {
         points [expr {int(round($n)) + 1}]]
 }
 
-# check_dut: the DUT netlist must define .subckt <rival> VDD VREF VSS, the
-# port order of the bench.
-proc clasp::bench::check_dut {rival dut} {
-    set text [clasp::read_file $dut]
-    set ports ""
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$rival\\s+(.*)$" $line -> ports]} { break }
+# ---- the device under test -----------------------------------------------------
+# check_cell: the netlist must define .subckt <cell> with the ports VDD VREF
+# VSS in that order (the bench's port order).  Returns the subcircuit
+# (clasp::lvs::subckts form: ports, cards).
+proc clasp::bench::check_cell {cell dut} {
+    if {![file isfile $dut]} { clasp::gate_fail "missing DUT netlist: $dut" }
+    if {[catch {clasp::lvs::subckts [clasp::read_file $dut]} subs]} {
+        clasp::gate_fail "DUT netlist $dut cannot be read: [lindex [split $subs \n] 0]"
     }
-    if {$ports eq ""} { clasp::gate_fail "DUT netlist $dut has no .subckt $rival" }
-    set ports [string toupper [string trim $ports]]
+    set found ""
+    dict for {n d} $subs { if {[string equal -nocase $n $cell]} { set found $n } }
+    if {$found eq ""} { clasp::gate_fail "DUT netlist $dut has no .subckt $cell" }
+    set ports [string toupper [join [dict get $subs $found ports]]]
     if {$ports ne "VDD VREF VSS"} {
         clasp::gate_fail "DUT netlist $dut has ports '$ports', the bench needs 'VDD VREF VSS'"
     }
+    return [dict get $subs $found]
+}
+proc clasp::bench::check_dut {rival dut} { check_cell $rival $dut; return }
+
+# dut_files: writes into folder dir the cell's netlist (cell.spice, a copy of
+# dut) and the wrapper dut.spice that the bench's dut.sym includes.
+proc clasp::bench::dut_files {cell dut dir} {
+    file copy -force $dut [file join $dir cell.spice]
+    clasp::write_file [file join $dir dut.spice] \
+"* device under test of this run: cell $cell of [file tail $dut] (copied to cell.spice)
+.include cell.spice
+.subckt dut VDD VREF VSS
+xcell VDD VREF VSS $cell
+.ends dut
+"
 }
 
-# tempco: runs the tempco bench at each corner with the given DUT netlist in
-# folder outdir; returns a dict with per-corner figures and writes
-# figures.csv and tempco.md into outdir.
-proc clasp::bench::tempco {rival corners dut outdir sweep run} {
+# spice_params: .param and .csparam lines (the control block reads the
+# latter as vectors) for a dict name -> value.
+proc clasp::bench::spice_params {d} {
+    set out ""
+    dict for {k v} $d { append out ".param $k=$v\n.csparam $k=$k\n" }
+    return $out
+}
+
+# prepare_jobs: one run folder per job.  jobs: list of {name corner files}
+# where files is a dict filename -> text; each folder gets the bench netlist,
+# the cell and its wrapper, the corner's model lines and a .spiceinit.
+# Returns the flat list run_parallel takes.
+proc clasp::bench::prepare_jobs {bench cell dut outdir jobs} {
     set ngspice [clasp::need_tool ngspice]
-    check_dut $rival $dut
-    set tb [clasp::xschem_netlist [file join $clasp::root xschem ${rival}_tb_tempco.sch] \
-        [file join $outdir netlist] tb_tempco.spice top]
+    set tb [clasp::xschem_netlist [file join $clasp::root xschem tb_$bench.sch] \
+        [file join $outdir netlist] tb_$bench.spice top]
+    set out {}
+    foreach j $jobs {
+        lassign $j name corner files
+        set d [file join $outdir $name]
+        file mkdir $d
+        file copy -force $tb [file join $d tb_$bench.spice]
+        dut_files $cell $dut $d
+        clasp::write_file [file join $d corner.spice] [clasp::model_lines $corner]
+        dict for {fn text} $files { clasp::write_file [file join $d $fn] $text }
+        clasp::spiceinit $d
+        lappend out $name [list $ngspice -b tb_$bench.spice] $d
+    }
+    return $out
+}
+
+# finished: the log of one job must exist, hold the bench's end mark, and
+# ngspice must have exited 0; returns the log text.
+proc clasp::bench::finished {dir code what} {
+    set logf [file join $dir ngspice.log]
+    if {![file exists $logf]} { clasp::gate_fail "$what: ngspice wrote no log" }
+    set log [clasp::read_file $logf]
+    if {$code != 0 || ![string match *CLASP-BENCH-DONE* $log]} {
+        clasp::gate_fail "$what: ngspice did not finish the bench (exit $code, see $logf)"
+    }
+    return $log
+}
+
+# read_columns: an ngspice wrdata file with ncol columns a line, every
+# value a finite number; returns a list of rows (each a list of numbers).
+proc clasp::bench::read_columns {path ncol} {
+    set text [clasp::read_file $path]
+    set rows {}
+    set n 0
+    foreach line [split [string trim $text] \n] {
+        incr n
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != $ncol} { clasp::gate_fail "[file tail $path] line $n: unparsed line '$line'" }
+        foreach v $f {
+            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+                clasp::gate_fail "[file tail $path] line $n: unparsed value '$v'"
+            }
+        }
+        lappend rows $f
+    }
+    if {[llength $rows] == 0} { clasp::gate_fail "[file tail $path]: no data" }
+    return $rows
+}
+
+# need_meas: the values of the named CLASP-MEAS entries of a log ("key name"
+# pairs); a missing one fails.
+proc clasp::bench::need_meas {meas keys what} {
+    set out {}
+    foreach k $keys {
+        if {![dict exists $meas $k]} { clasp::gate_fail "$what: ngspice .meas '$k' missing" }
+        lappend out [dict get $meas $k]
+    }
+    return $out
+}
+
+# ---- rows ----------------------------------------------------------------------
+# rows_of: the rows a bench measures, in the specification's order.
+proc clasp::bench::rows_of {bench} {
+    set out {}
+    foreach id [clasp::spec::rows] {
+        if {[dict get [clasp::spec::row $id] bench] eq $bench} { lappend out $id }
+    }
+    return $out
+}
+
+# write_rows: rows.csv of a bench run: one line per row and corner, in the
+# format of the sign-off's figures file (rival,row,corner,value,unit,
+# verdict,run,date).
+proc clasp::bench::write_rows {path res} {
+    package require csv
+    set lines [list "rival,row,corner,value,unit,verdict,run,date"]
+    dict for {id per} [dict get $res rows] {
+        dict for {c v} $per {
+            set shown [expr {[string is double -strict $v] ? [format %.6g $v] : $v}]
+            lappend lines [csv::join [list [dict get $res rival] $id $c $shown \
+                [dict get [clasp::spec::row $id] unit] [clasp::spec::judge $id $v] \
+                [dict get $res run] [dict get $res date]]]
+        }
+    }
+    clasp::write_file $path "[join $lines \n]\n"
+}
+
+# rows_text: each row of a result, its worst corner and verdict.
+proc clasp::bench::rows_text {res} {
+    set out ""
+    dict for {id per} [dict get $res rows] {
+        set r [clasp::spec::row $id]
+        set j [clasp::spec::judge_table $id $per]
+        set v [verdict_text $j]
+        if {[dict get $r kind] eq "stretch"} { append v " (stretch row: gates nothing)" }
+        append out "row $id ([dict get $r title]): worst corner [dict get $j worst_corner], [clasp::spec::figure_text $id [dict get $j worst_value]]; specification: [clasp::spec::limit_text $id]; $v\n"
+    }
+    return $out
+}
+
+proc clasp::bench::rows_md {res} {
+    set out "| row | worst corner | worst figure | specification | status |\n|---|---|---|---|---|\n"
+    dict for {id per} [dict get $res rows] {
+        set r [clasp::spec::row $id]
+        set j [clasp::spec::judge_table $id $per]
+        set title [dict get $r title]
+        if {[dict get $r kind] eq "stretch"} { append title " (stretch)" }
+        append out "| $title | [dict get $j worst_corner] | [clasp::spec::figure_text $id [dict get $j worst_value]] | [clasp::spec::limit_text $id] | [verdict_text $j] |\n"
+    }
+    return $out
+}
+
+# text: what `bench` prints for a result.
+proc clasp::bench::text {res} {
+    if {[dict get $res bench] eq "tempco"} { return [table_text $res] }
+    return [[dict get $res bench]::table_text $res]
+}
+
+# tempco: runs the tempco bench at each corner on cell `cell` (default: the
+# rival's name) of the DUT netlist dut, in folder outdir; returns a dict with
+# per-corner figures and writes figures.csv and tempco.md into outdir.
+proc clasp::bench::tempco {rival corners dut outdir sweep run {cell ""}} {
+    if {$cell eq ""} { set cell $rival }
+    check_cell $cell $dut
+    lassign [tempco_supplies] vdd_tc vdd_current
     set jobs {}
     foreach c $corners {
-        set d [file join $outdir $c]
-        file mkdir $d
-        file copy -force $tb [file join $d tb_tempco.spice]
-        file copy -force $dut [file join $d dut.spice]
-        clasp::write_file [file join $d corner.spice] [clasp::model_lines $c]
-        lassign [tempco_supplies] vdd_tc vdd_current
-        set sw ""
-        foreach {k v} [list tsweep_start [dict get $sweep start] tsweep_stop [dict get $sweep stop] \
-                           tsweep_step [dict get $sweep signed] vdd_tc $vdd_tc vdd_current $vdd_current] {
-            append sw ".param $k=$v\n.csparam $k=$k\n"
-        }
-        clasp::write_file [file join $d sweep.spice] $sw
-        clasp::spiceinit $d
-        lappend jobs $c [list $ngspice -b tb_tempco.spice] $d
+        set sw [spice_params [dict create tsweep_start [dict get $sweep start] tsweep_stop [dict get $sweep stop] \
+            tsweep_step [dict get $sweep signed] vdd_tc $vdd_tc vdd_current $vdd_current]]
+        lappend jobs [list $c $c [dict create sweep.spice $sw]]
     }
-    set codes [run_parallel $jobs]
+    set codes [run_parallel [prepare_jobs tempco $cell $dut $outdir $jobs]]
     set figs [dict create]
     foreach c $corners {
         dict set figs $c [corner_figures [file join $outdir $c] [dict get $codes $c] $sweep]
     }
     set res [dict create rival $rival corners $corners figures $figs run $run \
-        date [clasp::today] dut $dut sweep $sweep]
+        date [clasp::today] dut $dut sweep $sweep cell $cell bench tempco]
     dict set res worst [worst_rows $figs]
+    set rows [dict create]
+    foreach {row key} {1 isup_max 2 tc_ppm} {
+        dict for {c f} $figs { dict set rows $row $c [dict get $f $key] }
+    }
+    dict set res rows $rows
     write_csv [file join $outdir figures.csv] $res
     clasp::write_file [file join $outdir tempco.md] [table_md $res]
     return $res
@@ -217,13 +461,8 @@ proc clasp::bench::read_meas {log} {
 # the greatest supply current at the supply of row 1 over the sweep; keeps
 # ngspice's own .meas of the same runs for the tests to compare.
 proc clasp::bench::corner_figures {dir code sweep} {
-    set logf [file join $dir ngspice.log]
     set c [file tail $dir]
-    if {![file exists $logf]} { clasp::gate_fail "corner $c: ngspice wrote no log" }
-    set log [clasp::read_file $logf]
-    if {$code != 0 || ![string match *CLASP-BENCH-DONE* $log]} {
-        clasp::gate_fail "corner $c: ngspice did not finish the bench (exit $code, see $logf)"
-    }
+    set log [finished $dir $code "corner $c"]
     set n [dict get $sweep points]
     lassign [read_wrdata [file join $dir tempco_1v2.txt] $n] t12 v12 i12
     lassign [read_wrdata [file join $dir tempco_1v8.txt] $n] t18 v18 i18

@@ -5,14 +5,15 @@
 # Steps, each with its own verdict: layout (Magic Tcl, GDS at run time);
 # DRC (Magic's full deck, zero errors); extraction (Magic, one process per
 # netlist: LVS netlist and a netlist with parasitic capacitance); LVS (netgen
-# with the kit's setup, port order seen through a parent cell); the tempco
-# bench re-run on the extracted netlist at every corner; rows 1 and 2 of the
-# specification judged on the post-layout figures; row 6 (area) judged on
-# the bounding box of the layout.
+# with the kit's setup, port order seen through a parent cell); every bench
+# (tempco, supply, psrr, startup: tcl/bench.tcl) re-run on the extracted
+# netlist at every corner; rows 1 to 5 of the specification judged on the
+# post-layout figures, the stretch rows s4 and s5 recorded; row 6 (area)
+# judged on the bounding box of the layout.
 #
 # A run in which every step reached a verdict is published to
 # <build>/<rival>/signoff (figures.csv, steps.csv, report.md) and its report is
-# copied to reports/<rival>-signoff.md; a run in which a step could not run is
+# copied to reports/<rival>-signoff.md and its datasheet to docs/<rival>.md; a run in which a step could not run is
 # kept in <build>/<rival>/signoff.failed and overwrites nothing.  The exit code
 # is 0 only when every step passed.
 
@@ -77,7 +78,7 @@ proc clasp::signoff::step {name body} {
 proc clasp::signoff::flow {rival corners stage run} {
     set steps [dict create]
     set date [clasp::today]
-    set lay ""; set ext ""; set bench ""
+    set lay ""; set ext ""; set benches [dict create]
 
     step layout {
         set lay [clasp::layout::build $rival [file join $stage layout]]
@@ -103,47 +104,51 @@ proc clasp::signoff::flow {rival corners stage run} {
                 list fail [join [dict get $l reasons] "; "]
             }
         }
-        step bench {
-            set sweep [clasp::bench::sweep 5 up]
-            set bench [clasp::bench::tempco $rival $corners [dict get $ext pex] \
-                [file join $stage bench] $sweep $run]
-            list pass "tempco on the extracted netlist, [llength $corners] corners"
+        # every bench re-run on the extracted netlist with parasitic capacitance
+        foreach b [clasp::bench::names] {
+            step "bench $b" {
+                set params [clasp::bench::params $b [signoff_bench_options $b]]
+                set r [clasp::bench::run_bench $b $rival $rival [dict get $ext pex] $corners \
+                    [file join $stage bench $b] $params $run]
+                dict set benches $b $r
+                list pass "$b on the extracted netlist, [llength $corners] corners"
+            }
         }
     }
-    set figs {}
-    # row 6: area of the cell's bounding box (the whole cell, devices and any
-    # capacitor); one figure, the same at every corner of the row
+    # the figures of each row, per corner: row 6 from the layout's bounding
+    # box (the whole cell, devices and any capacitor; one figure, the same at
+    # every corner of the row), rows 1 to 5 and the stretch rows s4 and s5
+    # from the post-layout benches
+    set tables [dict create]
     if {$lay ne ""} {
         set area [dict get $lay area_mm2]
-        set per [dict create]
-        foreach c [dict get [clasp::spec::row 6] corners] { dict set per $c $area }
-        step "row 6" {
-            set j [clasp::spec::judge_corners 6 $per]
-            list [dict get $j verdict] "bounding box [clasp::spec::figure_text 6 $area], specification [clasp::spec::limit_text 6]"
-        }
-        dict for {c v} $per {
-            lappend figs [list $rival 6 $c $v mm2 [clasp::spec::judge 6 $v] $run $date]
-        }
+        foreach c [dict get [clasp::spec::row 6] corners] { dict set tables 6 $c $area }
     }
-    if {$bench ne ""} {
-        foreach {row key} {1 isup_max 2 tc_ppm} {
-            set per [dict create]
-            dict for {c f} [dict get $bench figures] { dict set per $c [dict get $f $key] }
+    dict for {b r} $benches {
+        dict for {row per} [dict get $r rows] { dict set tables $row $per }
+    }
+    # each binding row is a step; every figure goes to figures.csv
+    set figs {}
+    foreach row [clasp::spec::rows] {
+        if {![dict exists $tables $row]} continue
+        set per [dict get $tables $row]
+        if {[dict get [clasp::spec::row $row] kind] eq "binding"} {
             step "row $row" {
                 set j [clasp::spec::judge_corners $row $per]
                 set detail "worst [dict get $j worst_corner] [clasp::spec::figure_text $row [dict get $j worst_value]], specification [clasp::spec::limit_text $row]"
+                if {$row == 6} { set detail "bounding box $detail" }
                 if {[llength [dict get $j failing]]} { append detail "; failing: [join [dict get $j failing] {, }]" }
                 if {[dict get $j undecided]} { append detail "; undecided: not every corner of the row was run" }
                 list [dict get $j verdict] $detail
             }
-            dict for {c v} $per {
-                lappend figs [list $rival $row $c $v [dict get [clasp::spec::row $row] unit] \
-                    [clasp::spec::judge $row $v] $run $date]
-            }
+        }
+        dict for {c v} $per {
+            lappend figs [list $rival $row $c $v [dict get [clasp::spec::row $row] unit] \
+                [clasp::spec::judge $row $v] $run $date]
         }
     }
     # every step of the flow must have reached a verdict
-    set expected {layout drc extraction lvs bench {row 1} {row 2} {row 6}}
+    set expected [expected_steps]
     set complete 1
     set failed {}
     foreach s $expected {
@@ -156,11 +161,30 @@ proc clasp::signoff::flow {rival corners stage run} {
     }
     write_steps [file join $stage steps.csv] $steps
     write_figures [file join $stage figures.csv] $figs
-    set text [text $rival $steps $bench $run $date]
-    clasp::write_file [file join $stage report.md] [report $rival $steps $bench $run $date $lay]
-    clasp::write_file [file join $stage datasheet.md] [datasheet $rival $figs $bench $run $date]
+    set text [text $rival $steps $benches $run $date]
+    clasp::write_file [file join $stage report.md] [report $rival $steps $benches $run $date $lay]
+    clasp::write_file [file join $stage datasheet.md] [datasheet $rival $figs $benches $run $date]
     return [dict create complete $complete passed [expr {[llength $failed] == 0}] \
         failed $failed steps $steps text $text]
+}
+
+# expected_steps: every step of a signoff, in order: the layout, its checks,
+# one step per bench re-run on the extracted netlist, one per binding row.
+proc clasp::signoff::expected_steps {} {
+    set out {layout drc extraction lvs}
+    foreach b [clasp::bench::names] { lappend out "bench $b" }
+    foreach row [clasp::spec::rows binding] { lappend out "row $row" }
+    return $out
+}
+
+# signoff_bench_options: the options each bench runs with in signoff (each
+# bench's defaults).
+proc clasp::signoff::signoff_bench_options {bench} {
+    set d [dict create]
+    foreach o [clasp::bench::options $bench] {
+        dict set d [lindex [split [lindex $o 0] .] 0] [lindex $o 1]
+    }
+    return $d
 }
 
 proc clasp::signoff::csv_line {fields} {
@@ -177,48 +201,69 @@ proc clasp::signoff::write_steps {path steps} {
 proc clasp::signoff::write_figures {path figs} {
     set lines [list "rival,row,corner,value,unit,verdict,run,date"]
     foreach f $figs {
-        lset f 3 [format %.6g [lindex $f 3]]
+        if {[string is double -strict [lindex $f 3]]} { lset f 3 [format %.6g [lindex $f 3]] }
         lappend lines [csv_line $f]
     }
     clasp::write_file $path "[join $lines \n]\n"
 }
 
-proc clasp::signoff::text {rival steps bench run date} {
+proc clasp::signoff::text {rival steps benches run date} {
     set out "signoff $rival ($run, $date)\n"
     dict for {s vd} $steps {
         lassign $vd v d
-        append out [format "  %-11s %-5s %s\n" $s [string toupper $v] $d]
+        append out [format "  %-14s %-5s %s\n" $s [string toupper $v] $d]
     }
-    if {$bench ne ""} {
+    if {[dict size $benches]} {
         append out "post-layout figures (extracted netlist with parasitic capacitance):\n"
-        append out [clasp::bench::table_text $bench]
+        dict for {b r} $benches { append out [clasp::bench::text $r] }
     }
     return $out
 }
 
-proc clasp::signoff::report {rival steps bench run date lay} {
-    set out "# $rival signoff report\n\nMade by `$run` on $date. The layout was drawn by layout/$rival.tcl at run time; the figures below come from the tempco bench run on the netlist that Magic extracted from it, with parasitic capacitance.\n\n"
+proc clasp::signoff::report {rival steps benches run date lay} {
+    set out "# $rival signoff report\n\nMade by `$run` on $date. The layout was drawn by layout/$rival.tcl at run time; the figures below come from the benches ([join [clasp::bench::names] {, }]) run on the netlist that Magic extracted from it, with parasitic capacitance.\n\n"
     append out "| step | status | detail |\n|---|---|---|\n"
     dict for {s vd} $steps {
         lassign $vd v d
         append out "| $s | $v | [string map {| /} $d] |\n"
     }
-    if {$bench ne ""} {
-        append out "\n## Post-layout figures\n\n"
-        append out [clasp::bench::corner_table_md $bench]
+    if {[dict size $benches]} {
+        append out "\n## Post-layout figures\n"
+        dict for {b r} $benches {
+            # each bench's own Markdown table, its title one level down
+            set md [clasp::read_file [file join [dict get $r dir] $b.md]]
+            append out "\n#[string trimleft $md]"
+        }
     }
-    append out "\nNot run by this step: rows 3, 4 and 5 (their benches are not built yet; they stand on the unmet list) and the stretch rows.\n"
+    append out "\nNot run by this step: the Monte Carlo stretch rows (s1 to s3; the mc command is not built yet, it stands on the unmet list).\n"
     return $out
+}
+
+# conditions: a row's conditions as the datasheet prints them.
+proc clasp::signoff::conditions {id} {
+    set r [clasp::spec::row $id]
+    set cond {}
+    if {[dict get $r supply] ne ""} { lappend cond "[join [dict get $r supply] ..] V" }
+    if {[dict get $r bench] eq "psrr"} {
+        lappend cond "VDD [join $clasp::spec::psrr_supplies /] V (the project's), $clasp::spec::psrr_temp C"
+    }
+    if {[dict get $r temps] ne ""} { lappend cond "[join [dict get $r temps] ..] C" }
+    if {[dict get $r freq] ne ""} {
+        lappend cond [expr {[dict get $r freq] == 0 ? "read at $clasp::spec::psrr_dc_freq Hz" : "[dict get $r freq] Hz"}]
+    }
+    if {[dict get $r load] ne ""} { lappend cond "load [dict get $r load] F" }
+    if {[llength [dict get $r corners]]} { lappend cond [join [dict get $r corners] /] }
+    return [join $cond {, }]
 }
 
 # datasheet: one table per rival, Parameter / conditions / Min, Typ, Max
 # limit / value / status, from this run's post-layout figures; each row that
 # this run did not measure says why.
-proc clasp::signoff::datasheet {rival figs bench run date} {
+proc clasp::signoff::datasheet {rival figs benches run date} {
     set out "# $rival datasheet\n\nFigures from `$run` on $date: post-layout (netlist extracted from the layout with parasitic capacitance), each at the worst of the corners named. Limits are the specification's (CLASP study brief, binding and stretch rows of the specification).\n\n"
     append out "| Parameter | Conditions | Min | Typ | Max | Value | Status |\n|---|---|---|---|---|---|---|\n"
-    if {$bench ne "" && [dict exists $bench figures tt]} {
-        set v [dict get $bench figures tt vref_27]
+    if {[dict exists $benches tempco figures tt]} {
+        set v [dict get $benches tempco figures tt vref_27]
         append out [format "| VREF | 27 C, %s V, tt | | | | %.4f V | no limit (reported) |\n" \
             [lindex [clasp::bench::tempco_supplies] 0] $v]
     }
@@ -226,12 +271,6 @@ proc clasp::signoff::datasheet {rival figs bench run date} {
         set r [clasp::spec::row $id]
         set lim "[dict get $r limit] [dict get $r unit]"
         lassign [expr {[dict get $r sense] eq "min" ? [list $lim ""] : [list "" $lim]}] mn mx
-        set cond {}
-        if {[dict get $r supply] ne ""} { lappend cond "[join [dict get $r supply] ..] V" }
-        if {[dict get $r temps] ne ""} { lappend cond "[join [dict get $r temps] ..] C" }
-        if {[dict get $r freq] ne ""} { lappend cond "[dict get $r freq] Hz" }
-        if {[dict get $r load] ne ""} { lappend cond "load [dict get $r load] F" }
-        if {[llength [dict get $r corners]]} { lappend cond [join [dict get $r corners] /] }
         set per [dict create]
         foreach f $figs {
             if {[lindex $f 1] eq $id} { dict set per [lindex $f 2] [lindex $f 3] }
@@ -242,13 +281,14 @@ proc clasp::signoff::datasheet {rival figs bench run date} {
             set value "not measured"
             set status [expr {[dict get $r kind] eq "stretch" ? "not measured (stretch row: gates nothing)" : "unmet: not measured by this run"}]
         } else {
-            set j [clasp::spec::judge_corners $id $per]
+            set j [clasp::spec::judge_table $id $per]
             set value [clasp::spec::figure_text $id [dict get $j worst_value]]
             if {[llength [lsort -unique [dict values $per]]] > 1} { append value " ([dict get $j worst_corner])" }
             set status [expr {[dict get $j verdict] eq "pass" ? "met" : "missed"}]
+            if {[dict get $r kind] eq "stretch"} { append status " (stretch row: gates nothing)" }
         }
-        append out "| $title | [join $cond {, }] | $mn | | $mx | $value | $status |\n"
+        append out "| $title | [conditions $id] | $mn | | $mx | $value | $status |\n"
     }
-    append out "\nRows not measured by this run stand on the unmet list (`tclsh clasp.tcl unmet`) with the reason: their bench or command is not built yet.\n"
+    append out "\nRows not measured by this run stand on the unmet list (`tclsh clasp.tcl unmet`) with the reason: the Monte Carlo rows' command (mc) is not built yet.\n"
     return $out
 }

@@ -96,6 +96,62 @@ clasp::spec::Def s4 kind stretch title "Operation at 0.8 V" \
 clasp::spec::Def s5 kind stretch title "PSRR at DC" \
     limit 10 unit dB sense min freq 0 step bench bench psrr
 
+# ---- the project's conditions where the brief states none -------------------
+# These are CLASP's own choices, not the brief's; tests/spec.test holds that
+# the brief states none of them (so that none hides a limit of the brief).
+namespace eval clasp::spec {
+    # Row 4 and stretch row s5 (PSRR): the brief names no supply.  The PSRR
+    # bench runs at each of these supplies, at 27 degC; a row's figure at a
+    # corner is the least PSRR over them.
+    variable psrr_supplies {1.0 1.2 1.8}
+    variable psrr_temp 27
+    # Stretch row s5 "PSRR at DC" is read at 1 Hz, the first point of the AC
+    # sweep (the cells have no pole below 1 Hz worth naming: the bench
+    # prints the 1 Hz and the 10 Hz figures side by side).
+    variable psrr_dc_freq 1
+    # The supply sweep runs VDD from 0 to 1.8 V (the brief's bench text).
+    variable supply_sweep {0 1.8}
+    # Start-up, the equilibrium proof: the all-zero state (every node of the
+    # cell but VDD and VSS held at 0 V by a source, VDD at row 5's supply) is
+    # an equilibrium when every holding source carries less than this
+    # fraction of the cell's operating supply current (from the .op of the
+    # free cell at the same supply and temperature).
+    variable equilibrium_fraction 0.01
+    # The start-up transient runs to 400 us, twice row 5's limit, so that a
+    # cell that is late shows how late.
+    variable startup_stop 400e-6
+    # A start-up figure that is not a time: VREF not within the settling band
+    # of row 5 by the end of the transient.  It is a miss, never a number.
+    variable no_start "does not start"
+}
+
+# line_sensitivity: row 3's figure, in %/V, from VREF at the ends of the
+# row's supply range (lo = 1.0 V, hi = 1.8 V) and at its middle (1.4 V):
+#   LS = |VREF(hi) - VREF(lo)| / VREF((lo + hi) / 2) / (hi - lo) * 100 %/V
+# The magnitude is taken: a VREF that falls with the supply is as far off as
+# one that rises.
+proc clasp::spec::line_sensitivity {vref_lo vref_mid vref_hi} {
+    lassign [dict get [row 3] supply] lo hi
+    foreach v [list $vref_lo $vref_mid $vref_hi] { finite 3 $v }
+    if {$vref_mid <= 0} { clasp::gate_fail "row 3: VREF at the middle of the supply range is $vref_mid V" }
+    return [expr {abs($vref_hi - $vref_lo) / $vref_mid / ($hi - $lo) * 100.0}]
+}
+
+# Stretch row s4, "Operation at 0.8 V", as CLASP reads it: the figure is the
+# least supply V_op of the supply sweep such that at every sweep point v from
+# V_op up to 1.8 V, VREF(v) lies within row 3's limit of VREF(1.8 V):
+#   |VREF(v) - VREF(1.8)| <= 2 %/V * (1.8 V - v) * VREF(1.4 V)
+# i.e. the line sensitivity from any supply in [V_op, 1.8 V] up to 1.8 V
+# stays within row 3's limit.  Met when V_op is at most 0.8 V.  (The
+# computation is clasp::bench::supply::operating_supply.)
+
+# is_no_start: whether value is the "does not start" word for a row that
+# may carry it (a row with a settling band: row 5).
+proc clasp::spec::is_no_start {id value} {
+    variable no_start
+    return [expr {$value eq $no_start && [dict get [row $id] settle] ne ""}]
+}
+
 # ---- access ---------------------------------------------------------------
 # rows ?kind?: row ids in the brief's order, all or of one kind.
 proc clasp::spec::rows {{kind ""}} {
@@ -137,13 +193,19 @@ proc clasp::spec::limit_text {id} {
 }
 
 proc clasp::spec::figure_text {id value} {
+    if {[is_no_start $id $value]} { return $value }
     return "[format %.4g $value] [dict get [row $id] unit]"
 }
 
 # ---- the judge --------------------------------------------------------------
 # finite: a figure must be a finite number; anything else cannot be judged,
-# and that is a failure (never a pass, never a zero).
+# and that is a failure (never a pass, never a zero).  The one word allowed
+# is "does not start" for row 5 (a miss).
 proc clasp::spec::finite {id value} {
+    set base [lindex [split $id] 0]
+    if {[dict exists [set [namespace current]::rows] $base] && [is_no_start $base $value]} {
+        return $value
+    }
     if {![string is double -strict $value] || [string match -nocase *nan* $value]
         || [string match -nocase *inf* $value]} {
         clasp::gate_fail "row $id: figure '$value' is not a finite number"
@@ -156,12 +218,42 @@ proc clasp::spec::finite {id value} {
 proc clasp::spec::judge {id value} {
     set r [row $id]
     finite $id $value
+    if {[is_no_start $id $value]} { return fail }
     set limit [dict get $r limit]
     switch -- [dict get $r sense] {
         max { return [expr {$value <= $limit ? "pass" : "fail"}] }
         min { return [expr {$value >= $limit ? "pass" : "fail"}] }
     }
     error "row $id: bad sense '[dict get $r sense]'"
+}
+
+# worst_of: the worst entry of a dict item -> figure for row id: a "does not
+# start" (the first in the dict's order) before any number, else
+# clasp::measure::worst by the row's sense.  Returns {item value}.
+proc clasp::spec::worst_of {id figs} {
+    set numbers [dict create]
+    dict for {k v} $figs {
+        if {[is_no_start $id $v]} { return [list $k $v] }
+        dict set numbers $k $v
+    }
+    return [clasp::measure::worst $numbers [dict get [row $id] sense]]
+}
+
+# judge_table: a row's verdict over a table corner -> figure.  A row with
+# corners (every binding row) is judged by judge_corners; a stretch row,
+# which the brief judges at no named corner, by its worst figure over the
+# corners given, in the same result form (never undecided).
+proc clasp::spec::judge_table {id figs} {
+    if {[llength [dict get [row $id] corners]]} { return [judge_corners $id $figs] }
+    if {[dict size $figs] == 0} { clasp::gate_fail "row $id: no figures" }
+    set failing {}
+    dict for {c v} $figs {
+        finite "$id ($c)" $v
+        if {[judge $id $v] eq "fail"} { lappend failing $c }
+    }
+    lassign [worst_of $id $figs] wc wv
+    return [dict create verdict [expr {[llength $failing] ? "fail" : "pass"}] undecided 0 \
+        missing {} extra {} worst_corner $wc worst_value $wv failing $failing]
 }
 
 # judge_corners: figs is a dict corner -> figure.  The verdict is fail when
@@ -207,7 +299,7 @@ proc clasp::spec::judge_corners {id figs} {
     set wc ""
     set wv ""
     if {[dict size $have] > 0} {
-        lassign [clasp::measure::worst $have [dict get $r sense]] wc wv
+        lassign [worst_of $id $have] wc wv
         # the worst corner must fail exactly when some corner fails
         if {([judge $id $wv] eq "fail") != ([llength $failing] > 0)} {
             clasp::gate_fail "row $id: worst corner $wc ($wv) disagrees with the per-corner verdicts (failing: $failing)"

@@ -81,8 +81,7 @@ proc clasp::unmet::read_figures {path rival} {
         if {$rv ne $rival} { error "$where: rival '$rv' in the figures of $rival" }
         if {$row ni [clasp::spec::rows]} { error "$where: unknown row '$row'" }
         if {![regexp {^[A-Za-z0-9_]+$} $corner]} { error "$where: bad corner '$corner'" }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
+        if {[catch {clasp::spec::finite $row $value}]} {
             error "$where: figure '$value' is not a finite number"
         }
         set want [dict get [clasp::spec::row $row] unit]
@@ -97,6 +96,33 @@ proc clasp::unmet::read_figures {path rival} {
         dict set out $row $corner [dict create value $value run $run date $date]
     }
     return $out
+}
+
+# schematic_figures: the rows that the benches of this build measured on a
+# rival's schematic (<build>/<rival>/bench/<bench>/schematic/rows.csv, the
+# format of the figures file), merged: dict row -> corner -> {value run
+# date}.  A file that cannot be read is an error.
+proc clasp::unmet::schematic_figures {build rival} {
+    set out [dict create]
+    foreach b [bench_names] {
+        set path [file join $build $rival bench $b schematic rows.csv]
+        if {![file exists $path]} continue
+        dict for {row per} [read_figures $path $rival] { dict set out $row $per }
+    }
+    return $out
+}
+
+# schematic_text: ", schematic figure of this build: ..." for a row, or "".
+proc clasp::unmet::schematic_text {sch id} {
+    if {![dict exists $sch $id]} { return "" }
+    set values [dict create]
+    dict for {c d} [dict get $sch $id] { dict set values $c [dict get $d value] }
+    set j [clasp::spec::judge_table $id $values]
+    set wc [dict get $j worst_corner]
+    set d [dict get $sch $id $wc]
+    set v [expr {[dict get $j verdict] eq "pass" ? "met" : "missed"}]
+    if {[dict get $j undecided]} { set v "undecided" }
+    return "; schematic level in this build: [clasp::spec::figure_text $id [dict get $j worst_value]] (worst corner $wc), $v, run: [dict get $d run] ([dict get $d date])"
 }
 
 # read_crosscheck: the cross-check table that `size` writes
@@ -310,6 +336,16 @@ proc clasp::unmet::run {ledger_path listed_path} {
         }
     }
 
+    # figures the benches measured on each rival's schematic in this build
+    set schem [dict create]
+    foreach rv $rivals {
+        if {[catch {schematic_figures $build $rv} res]} {
+            lappend problems "schematic bench figures of $rv cannot be read: $res"
+        } else {
+            dict set schem $rv $res
+        }
+    }
+
     puts "CLASP unmet list"
     puts "build folder: $build"
     puts ""
@@ -336,7 +372,9 @@ proc clasp::unmet::run {ledger_path listed_path} {
                 } else {
                     dict set status $rv $id notbuilt
                     dict set reason $rv $id $why
-                    puts "$head: $why"
+                    set st ""
+                    if {[dict exists $schem $rv]} { set st [schematic_text [dict get $schem $rv] $id] }
+                    puts "$head: $why$st"
                 }
                 incr nlisted
                 continue
@@ -405,12 +443,14 @@ proc clasp::unmet::run {ledger_path listed_path} {
             if {[dict exists $bad $rv]} { puts "$head: figures file cannot be read"; continue }
             if {![dict exists $figs $rv $id]} {
                 set why [row_reason $rv $id $benches]
-                puts "$head: [expr {$why eq "" ? "not measured in this build" : $why}]"
+                set st ""
+                if {[dict exists $schem $rv]} { set st [schematic_text [dict get $schem $rv] $id] }
+                puts "$head: [expr {$why eq "" ? "not measured in this build" : $why}]$st"
                 continue
             }
             set values [dict create]
             dict for {c d} [dict get $figs $rv $id] { dict set values $c [dict get $d value] }
-            lassign [clasp::measure::worst $values [dict get [clasp::spec::row $id] sense]] wc wv
+            lassign [clasp::spec::worst_of $id $values] wc wv
             puts "$head: [clasp::spec::figure_text $id $wv] at $wc, [expr {[clasp::spec::judge $id $wv] eq "pass" ? "met" : "missed"}]"
         }
     }

@@ -1,7 +1,7 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist npvr"
+format="@name @pinlist dut"
 template="name=x1"
 spice_sym_def=".include dut.spice"
 }
@@ -18,7 +18,7 @@ L 4 -80 20 -60 20 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=VDD dir=inout}
 B 5 77.5 -2.5 82.5 2.5 {name=VREF dir=inout}
 B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
-T {npvr (DUT)} -30 -10 0 0 0.25 0.25 {}
+T {device under test} -50 -10 0 0 0.2 0.2 {}
 T {@name} -20 -60 0 0 0.2 0.2 {}
 T {VDD} -55 -27 0 0 0.15 0.15 {}
 T {VREF} 25 -7 0 0 0.15 0.15 {}

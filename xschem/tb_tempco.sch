@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {npcvr tempco bench: VREF and supply current over the temperature sweep of rows 1 and 2} -200 -300 0 0 0.4 0.4 {}
-T {The cell comes in through npcvr_dut.sym as dut.spice (schematic or extracted view, same port order VDD VREF VSS).} -200 -260 0 0 0.3 0.3 {}
+T {tempco bench: VREF and supply current over the temperature sweep of rows 1 and 2} -200 -300 0 0 0.4 0.4 {}
+T {The cell comes in through dut.sym as dut.spice, written by CLASP for each run: a rival's schematic or extracted view, or a netlist of the user's own; ports VDD VREF VSS.} -200 -260 0 0 0.3 0.3 {}
 T {corner.spice holds the kit library line of one corner; sweep.spice the sweep and the two supplies, from the specification.} -200 -230 0 0 0.3 0.3 {}
-C {npcvr_dut.sym} 200 0 0 0 {name=x1}
+C {dut.sym} 200 0 0 0 {name=x1}
 C {lab_pin.sym} 120 -20 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 2 0 {name=l3 sig_type=std_logic lab=VREF}
 C {gnd.sym} 120 20 0 0 {name=l1 lab=GND}
