@@ -247,7 +247,9 @@ proc clasp::signoff::conditions {id} {
     if {[dict get $r bench] eq "psrr"} {
         lappend cond "VDD [join $clasp::spec::psrr_supplies /] V (the project's), $clasp::spec::psrr_temp C"
     }
-    if {[dict get $r temps] ne ""} { lappend cond "[join [dict get $r temps] ..] C" }
+    if {[dict get $r temps] ne ""} {
+        lappend cond "[join [dict get $r temps] [expr {[dict get $r temp_kind] eq "points" ? " and " : ".."}]] C"
+    }
     if {[dict get $r freq] ne ""} {
         lappend cond [expr {[dict get $r freq] == 0 ? "read at $clasp::spec::psrr_dc_freq Hz" : "[dict get $r freq] Hz"}]
     }

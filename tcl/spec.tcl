@@ -106,8 +106,10 @@ namespace eval clasp::spec {
     variable psrr_supplies {1.0 1.2 1.8}
     variable psrr_temp 27
     # Stretch row s5 "PSRR at DC" is read at 1 Hz, the first point of the AC
-    # sweep (the cells have no pole below 1 Hz worth naming: the bench
-    # prints the 1 Hz and the 10 Hz figures side by side).
+    # sweep.  Read against a sweep from 1e-4 Hz on the npvr schematic (tt,
+    # 1.0 V, 2026-12-17): 10.14 dB at 1e-4 Hz, 10.19 dB at 1 Hz, 13.3 dB at
+    # 10 Hz; the bench prints the 10 Hz figure beside the 1 Hz one, so a
+    # pole that comes down towards 1 Hz shows.
     variable psrr_dc_freq 1
     # The supply sweep runs VDD from 0 to 1.8 V (the brief's bench text).
     variable supply_sweep {0 1.8}

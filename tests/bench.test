@@ -144,7 +144,8 @@ foreach {name argv} {
     corner-twice {bench npvr tempco -corners {tt tt}}
     option      {bench npvr tempco -vdd 1.2}
     bench       {bench npvr nosuchbench}
-    planned     {bench npvr psrr}
+    other-bench-option {bench npvr tempco -vstep 0.01}
+    cell-without-dut {bench npvr tempco -cell npvr}
     rival       {bench nosuchrival tempco}
 } {
     test bench-badinput-$name "bad input ($name): one line on stderr, exit 2" -body {

@@ -2,9 +2,12 @@
 # copy of the repository (so its report lands in the copy) with its own
 # build folder:
 #  - the clean run: every step reaches its verdict; DRC 0 errors, LVS clean,
-#    extraction, the post-layout tempco bench at all five corners; rows 1
-#    and 2 judged on the post-layout figures; the report names the command
-#    and the date; the post-layout figures agree with ngspice's own .meas;
+#    extraction, every bench (tempco, supply, psrr, startup) re-run on the
+#    extracted netlist at all five corners; rows 1 to 6 judged on the
+#    post-layout figures (rows 1, 4 and 6 met; row 2 a listed miss; rows 3
+#    and 5 judged and missed: they stand on the unmet list); the report
+#    names the command and the date; the post-layout figures agree with
+#    ngspice's own .meas;
 #  - planted faults in copies, each of which signoff must catch with the
 #    step that guards it: a spacing cut in the layout (DRC), VREF shorted to
 #    a neighbour in the layout (LVS), the extraction's simulation netlist
@@ -41,7 +44,7 @@ lassign [testlib::clasp_in $clean signoff npvr] code out err
 set sdir [file join $build clean npvr signoff]
 set st [steps $sdir]
 
-foreach s {layout drc extraction lvs bench {row 1} {row 6}} {
+foreach s {layout drc extraction lvs {bench tempco} {bench supply} {bench psrr} {bench startup} {row 1} {row 4} {row 6}} {
     test signoff-clean-[string map {{ } -} $s] "clean run: step $s passes" -body {
         status $st $s
     } -result pass
@@ -49,6 +52,11 @@ foreach s {layout drc extraction lvs bench {row 1} {row 6}} {
 test signoff-clean-row-2 {clean run: row 2 passes on the post-layout figures} -body {
     status $st {row 2}
 } -result pass
+foreach s {{row 3} {row 5}} {
+    test signoff-clean-judged-[string map {{ } -} $s] "clean run: $s is judged on the post-layout figures (pass or fail, never an error)" -body {
+        expr {[status $st $s] in {pass fail}}
+    } -result 1
+}
 test signoff-clean-exit {clean run: exit 0 exactly when every step passed} -body {
     set allpass 1
     dict for {s vd} $st { if {[lindex $vd 0] ne "pass"} { set allpass 0 } }
@@ -66,26 +74,50 @@ test signoff-clean-report {the report names the command and the date} -body {
     list [string match "*`tclsh clasp.tcl signoff npvr`*" $r] \
          [string match "*[clock format [clock seconds] -format %Y-%m-%d]*" $r]
 } -result {1 1}
-test signoff-clean-figures {figures.csv holds rows 1, 2 and 6 at all five corners} -body {
+test signoff-clean-figures {figures.csv holds rows 1 to 6 and the stretch rows s4 and s5 at all five corners} -body {
     set have {}
     foreach r [testlib::read_csv [file join $sdir figures.csv]] {
         lappend have "[dict get $r row]/[dict get $r corner]"
     }
-    lsort $have
-} -result [lsort {1/tt 1/ff 1/ss 1/sf 1/fs 2/tt 2/ff 2/ss 2/sf 2/fs 6/tt 6/ff 6/ss 6/sf 6/fs}]
-test signoff-clean-meas {post-layout figures agree with ngspice .meas on the same runs} -body {
+    set want {}
+    foreach row {1 2 3 4 5 6 s4 s5} { foreach c {tt ff ss sf fs} { lappend want $row/$c } }
+    expr {[lsort $have] eq [lsort $want] ? "all" : [lsort $have]}
+} -result all
+test signoff-clean-meas {post-layout figures agree with ngspice .meas on the same runs (tempco, supply, psrr; start-up times where the cell starts)} -body {
     set bad {}
-    foreach r [testlib::read_csv [file join $sdir bench figures.csv]] {
-        foreach {a b} {tc_ppm meas_tc_ppm isup_max_a meas_isup_max_a vref_27_v meas_vref_27_v} {
-            if {[rel [dict get $r $a] [dict get $r $b]] > 1e-3} { lappend bad "[dict get $r corner] $a" }
+    foreach {b pairs} {
+        tempco {tc_ppm meas_tc_ppm isup_max_a meas_isup_max_a vref_27_v meas_vref_27_v}
+        supply {ls_pct_per_v meas_ls_pct_per_v vref_1v0_v meas_vref_1v0_v vref_1v8_v meas_vref_1v8_v}
+    } {
+        foreach r [testlib::read_csv [file join $sdir bench $b figures.csv]] {
+            foreach {a m} $pairs {
+                if {[rel [dict get $r $a] [dict get $r $m]] > 1e-3} { lappend bad "$b [dict get $r corner] $a" }
+            }
         }
     }
-    set bad
-} -result {}
-test signoff-clean-dut {the post-layout bench ran on the extracted netlist} -body {
-    set d [testlib::slurp [file join $sdir bench tt dut.spice]]
-    list [string match "*NGSPICE file created from*" $d] [regexp {\nC\d+ } $d]
-} -result {1 1}
+    set n 0
+    foreach r [testlib::read_csv [file join $sdir bench psrr figures.csv]] {
+        incr n
+        foreach {a m} {psrr_1mhz_db meas_psrr_1mhz_db psrr_1hz_db meas_psrr_1hz_db} {
+            if {abs([dict get $r $a] - [dict get $r $m]) > 0.05} { lappend bad "psrr [dict get $r corner] [dict get $r vdd_v] $a" }
+        }
+    }
+    foreach r [testlib::read_csv [file join $sdir bench startup figures.csv]] {
+        set t [dict get $r startup_s]
+        if {[string is double -strict $t] && [rel $t [dict get $r meas_startup_s]] > 1e-2} {
+            lappend bad "startup [dict get $r corner] [dict get $r temp_c]"
+        }
+    }
+    list $n $bad
+} -result {15 {}}
+test signoff-clean-dut {the post-layout benches ran on the extracted netlist} -body {
+    set ok {}
+    foreach b {tempco supply psrr startup} {
+        set d [testlib::slurp [file join $sdir bench $b [expr {$b eq "startup" ? "tt_m40" : "tt"}] cell.spice]]
+        lappend ok [expr {[string match "*NGSPICE file created from*" $d] && [regexp {\nC\d+ } $d]}]
+    }
+    set ok
+} -result {1 1 1 1}
 
 # Row 6: the area Magic reports is held against the bounding box KLayout
 # reads from the GDS of the same run (klayout.db in the kit tools' Python).
@@ -123,8 +155,8 @@ set ::env(CLASP_BUILD) [file join $build clean]
 lassign [testlib::clasp_in $ncopy signoff npvr] ncode nout nerr
 set nst [steps [file join $build clean npvr signoff.failed]]
 test signoff-fault-no-pex {extraction netlist missing: extraction fails, no LVS or bench on it, exit 1} -body {
-    list $ncode [status $nst extraction] [status $nst lvs] [status $nst bench]
-} -result {1 error error error}
+    list $ncode [status $nst extraction] [status $nst lvs] [status $nst {bench tempco}] [status $nst {bench startup}]
+} -result {1 error error error error}
 test signoff-fault-no-pex-kept {extraction netlist missing: the last complete results stay in place} -body {
     expr {[testlib::slurp [file join $sdir figures.csv]] eq $before && $before ne ""}
 } -result 1

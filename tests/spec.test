@@ -320,5 +320,36 @@ test spec-size-missing {a brief without the tolerance fails, never passes} -body
 
 set failed $::tcltest::numTests(Failed)
 file delete -force $::env(CLASP_BUILD)
+
+# ---- the project's conditions where the brief states none -------------------
+test spec-project-psrr-supplies {row 4 and s5 state no supply in the brief, so the PSRR supplies are the project's: three supplies within the 1.8 V devices' range, the ends of row 3's range among them} -body {
+    set b [parse_brief [brief_text]]
+    list [dict get $b binding 4 supply] [dict get $b stretch s5 supply] \
+        [llength $clasp::spec::psrr_supplies] \
+        [expr {[lsearch -real $clasp::spec::psrr_supplies 1.0] >= 0 && [lsearch -real $clasp::spec::psrr_supplies 1.8] >= 0}] \
+        [expr {[clasp::measure::greatest $clasp::spec::psrr_supplies] <= 1.8 && [clasp::measure::least $clasp::spec::psrr_supplies] > 0}]
+} -result {{} {} 3 1 1}
+test spec-project-supply-sweep {the supply sweep runs over the brief's "supply sweep from 0 to 1.8 V" and covers row 3's range} -body {
+    if {![regexp {supply sweep from ([0-9.]+) to ([0-9.]+) V} [brief_text] -> a b]} { error "no supply sweep in the brief" }
+    lassign [dict get [clasp::spec::row 3] supply] lo hi
+    list [same $clasp::spec::supply_sweep [list $a $b]] [expr {$lo >= $a && $hi <= $b}]
+} -result {1 1}
+test spec-project-psrr-temp {the PSRR bench's temperature is row 3's (27 C), the brief's one stated room temperature} -body {
+    same $clasp::spec::psrr_temp [dict get [clasp::spec::row 3] temps]
+} -result 1
+test spec-project-startup {the start-up transient runs past row 5's limit and the equilibrium fraction is a fraction} -body {
+    list [expr {$clasp::spec::startup_stop > [dict get [clasp::spec::row 5] limit]}] \
+        [expr {$clasp::spec::equilibrium_fraction > 0 && $clasp::spec::equilibrium_fraction < 1}] \
+        [expr {$clasp::spec::psrr_dc_freq > 0 && $clasp::spec::psrr_dc_freq < [dict get [clasp::spec::row 4] freq]}]
+} -result {1 1 1}
+test spec-line-sensitivity-formula {row 3's formula on hand figures: |0.5 - 0.4| / 0.45 / 0.8 V = 27.78 %/V, and the sign of the change does not matter} -body {
+    list [format %.4f [clasp::spec::line_sensitivity 0.4 0.45 0.5]] [format %.4f [clasp::spec::line_sensitivity 0.5 0.45 0.4]]
+} -result {27.7778 27.7778}
+test spec-no-start {"does not start" is a miss for row 5 and not a figure of any other row} -body {
+    list [clasp::spec::judge 5 $clasp::spec::no_start] \
+        [catch {clasp::spec::judge 3 $clasp::spec::no_start}] \
+        [clasp::spec::figure_text 5 $clasp::spec::no_start]
+} -result {fail 1 {does not start}}
+
 cleanupTests
 exit [expr {$failed > 0}]

@@ -66,12 +66,13 @@ proc section {text start} {
 proc lines1 {text} { llength [lsearch -all -inline -not [split [string trimright $text \n] \n] {}] }
 
 # ---- plain runs -------------------------------------------------------------------------
-test unmet-1 {nothing measured, empty ledger: exit 0, rows listed as not measured or not built} -body {
+test unmet-1 {nothing measured, empty ledger: exit 0, rows listed as not measured (npvr, every bench built) or not built (anvr's layout)} -body {
     lassign [unmet "" unmet-ledger-empty.csv] code out err
     set a [section $out "(a)"]
     list $code [regexp {npvr row 2 Box-method temperature coefficient \(at most 150 ppm/degC\): not measured in this build} $a] \
-        [regexp {npvr row 3 [^\n]*: not built} $a] [regexp {npvr row 4 [^\n]*: not built} $a]
-} -result {0 1 1 1}
+        [regexp {npvr row 3 [^\n]*: not measured in this build} $a] [regexp {npvr row 5 [^\n]*: not measured in this build} $a] \
+        [regexp {anvr row 5 [^\n]*: not built: the layout of anvr} $a]
+} -result {0 1 1 1 1}
 
 test unmet-2 {met rows 1 and 2 are not in the list; the rest are} -body {
     lassign [unmet unmet-figures-met.csv unmet-ledger-empty.csv] code out err
@@ -207,7 +208,7 @@ test unmet-b-1 {part (b) names the commands, rivals' layouts, benches and items 
     lassign [unmet "" unmet-ledger-empty.csv] code out err
     set b [section $out "(b)"]
     list $code [regexp {command compare: not built} $b] [regexp {layout of anvr: not built} $b] \
-        [regexp {bench startup [^\n]*: not built} $b] [regexp {release: trimmed second-ring variant} $b] \
+        [regexp {command mc: not built} $b] [regexp {release: trimmed second-ring variant} $b] \
         [regexp {fault: start-up capacitor disconnected} $b]
 } -result {0 1 1 1 1 1}
 
@@ -232,11 +233,6 @@ test unmet-layout-2 {part (a): each binding row of anvr and npcvr is printed as 
     }
     list $code $got
 } -result {0 {anvr 6 6 npcvr 6 6}}
-
-test unmet-layout-3 {part (a): a row whose bench is not built either names both reasons (anvr row 3)} -body {
-    lassign [unmet "" unmet-ledger-empty.csv] code out err
-    regexp -line {^  anvr row 3 Line sensitivity [^\n]*: not built: no bench 'supply' measures it yet; the layout of anvr is not built yet} [section $out "(a)"]
-} -result 1
 
 test unmet-layout-4 {npvr's rows, its layout built, stay "not measured in this build" with no figures file} -body {
     lassign [unmet "" unmet-ledger-empty.csv] code out err
@@ -267,8 +263,11 @@ proc copy {} {
 test unmet-b-2 {a planted-fault patch present in tests/faults/ takes its item off part (b)} -body {
     set d [copy]
     set empty [file join $::cases unmet-ledger-empty.csv]
+    # the item is built when its patch is in tests/faults/ and a test names it
+    file delete [file join $d tests faults npcvr-startup-cap-open.patch]
     lassign [run [build ""] [list unmet -ledger $empty] $d] c1 o1
-    set f [open [file join $d tests faults startup-cap-disconnected.patch] w]; puts $f "test patch"; close $f
+    set f [open [file join $d tests faults npcvr-startup-cap-open.patch] w]; puts $f "test patch"; close $f
+    set f [open [file join $d tests planted-name.test] w]; puts $f "# npcvr-startup-cap-open"; close $f
     lassign [run [build ""] [list unmet -ledger $empty] $d] c2 o2
     list $c1 [regexp {fault: start-up capacitor disconnected} $o1] $c2 [regexp {fault: start-up capacitor disconnected} $o2]
 } -result {0 1 0 0}
@@ -281,6 +280,15 @@ test unmet-b-3 {a bench named by clasp::bench::names takes its bench off part (b
     lassign [run [build ""] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]] $d] code out
     list $code [regexp {bench psrr} [section $out "(b)"]] [regexp {row 4 [^\n]*: not measured in this build} $out]
 } -result {0 0 1}
+
+test unmet-layout-3 {part (a): a row whose bench is not built either names both reasons (anvr row 3, in a copy whose bench.tcl builds tempco alone)} -body {
+    set d [copy]
+    set f [open [file join $d tcl bench.tcl] w]
+    puts $f {namespace eval clasp::bench {}; proc clasp::bench::names {} { return {tempco} }}
+    close $f
+    lassign [run [build ""] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]] $d] code out
+    regexp -line {^  anvr row 3 Line sensitivity [^\n]*: not built: no bench 'supply' measures it yet; the layout of anvr is not built yet} [section $out "(a)"]
+} -result 1
 
 # set_rivals: in a copy, sets the list of rivals named var in tcl/common.tcl
 proc set_rivals {d var value} {

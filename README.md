@@ -15,7 +15,8 @@ Operated in Weak Inversion Region", chapter 3: anvr (section 3.2), npvr
 (section 3.3) and npcvr (section 3.4). Built so far: all three drawn in
 xschem and analysed by hand (`size`: the thesis's weak-inversion equations
 on device parameters swept from the kit, held against ngspice within 20 %);
-the tempco bench for all three; npvr taken end to end through `layout` and
+every bench (tempco, supply, PSRR, start-up) for all three and for a netlist
+of the user's own; npvr taken end to end through `layout` and
 `signoff`. What is not built yet is printed by `tclsh clasp.tcl unmet` and
 listed at the end of this page.
 
@@ -25,9 +26,9 @@ On a fresh machine of this project's kind (the EDA tools xschem, ngspice,
 Magic and netgen on PATH, the kit at `$PDK_ROOT/sky130A`, default
 `PDK_ROOT=/opt/pdk`), from the repository root:
 
-Main job (the hand analysis of every drawn rival; layout, DRC, extraction,
-LVS and the post-layout benches of every rival with a layout; the unmet
-list):
+Main job (the hand analysis and every bench of every drawn rival; layout,
+DRC, extraction, LVS and the post-layout benches of every rival with a
+layout; the unmet list):
 
     make setup study
 
@@ -52,14 +53,20 @@ Tcl file in `tcl/`).
 | command | what it does | state |
 |---|---|---|
 | `size <rival> ?-vdd 1.2? ?-itotal 200n? ?-corner tt?` | the hand analysis (`docs/size.md`): each device of the schematic swept alone in ngspice at the corner and at -40, 27 and 125 C for its slope factor, threshold and its temperature slope, specific current and Early voltage; the thesis's equations (each term printed); W and m of each device (and R1's length) for the branch currents to sum to -itotal at -vdd and 27 C with the temperature slope of VREF zero, beside the schematic's; what the analysis implies for rows 1, 3, 4, 5; the slope of V_PTAT, the supply gain, the supply current and VREF held against ngspice on the sized netlist, each within 20 %, else a miss and exit 1 | built (anvr, npvr, npcvr) |
-| `bench <rival> tempco ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up\|down?` | the xschem bench `xschem/<rival>_tb_tempco.sch`, netlisted in batch, one ngspice process (one model load, one thread) per corner, corners in parallel: VREF at 27 C and the box-method coefficient at 1.2 V (row 2), the greatest supply current at 1.8 V (row 1), -40 to 125 C; worst corner of each row; `figures.csv` and a Markdown table | built (anvr, npvr, npcvr) |
+| `bench <rival> tempco ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up\|down?` | the xschem bench `xschem/tb_tempco.sch`, netlisted in batch, one ngspice process (one model load, one thread) per corner, corners in parallel: VREF at 27 C and the box-method coefficient at 1.2 V (row 2), the greatest supply current at 1.8 V (row 1), -40 to 125 C; worst corner of each row | built (anvr, npvr, npcvr) |
+| `bench <rival> supply ?-vstep 0.01? ?-order up\|down?` | `xschem/tb_supply.sch`: VDD swept 0 to 1.8 V at 27 C per corner; row 3, line sensitivity = \|VREF(1.8) - VREF(1.0)\| / VREF(1.4) / 0.8 V in %/V; stretch row on 0.8 V operation, read as the least supply from which VREF stays within row 3's limit of VREF(1.8) up to 1.8 V (both in `tcl/spec.tcl`) | built (anvr, npvr, npcvr) |
+| `bench <rival> psrr ?-ppd 10?` | `xschem/tb_psrr.sch`: 1 V of AC on VDD, 4 pF on VREF, 1 Hz to 1 MHz at VDD 1.0, 1.2 and 1.8 V (the project's supplies: the brief names none) and 27 C per corner; row 4 = least PSRR at 1 MHz over the supplies, stretch row on PSRR at DC = least at 1 Hz | built (anvr, npvr, npcvr) |
+| `bench <rival> startup ?-tmax 0.5u?` | `xschem/tb_startup.sch` at 1.0 V, -40 and 125 C, per corner: the equilibrium proof (every node but VDD and VSS of a copy of the cell held at 0 V: the all-zero state is an equilibrium when every holding source carries under 1 % of the operating current), the final value from a separate .op at 1.0 V, the transient from all nodes at 0 V with VDD ramped 0 to 1.0 V in 10 us to 400 us; row 5 = time after which VREF stays within 1 % of the final value, or "does not start" (a miss) | built (anvr, npvr, npcvr) |
+| `bench <name> <bench> -dut FILE ?-cell CELL? ...` | any bench on a SPICE netlist of the user's own whose subcircuit (default: the name) has ports VDD VREF VSS, schematic view; judged against the same rows; results in `<build>/<name>/bench/<bench>/dut/` | built |
 | `layout <rival>` | `layout/<rival>.tcl` in Magic draws the cell from the sizes in the schematic's netlist and writes `.mag` and GDS into the build folder | built (npvr) |
-| `signoff <rival> ?-corners {...}?` | layout; Magic's full DRC deck (zero errors); extraction (LVS netlist, and a netlist with parasitic capacitance); netgen LVS with the kit's setup, inside a parent cell so the port order is compared; the tempco bench on the extracted netlist at all five corners; rows 1, 2 and 6 judged; a report in `reports/<rival>-signoff.md` and a datasheet in `docs/<rival>.md` | built (npvr) |
+| `signoff <rival> ?-corners {...}?` | layout; Magic's full DRC deck (zero errors); extraction (LVS netlist, and a netlist with parasitic capacitance); netgen LVS with the kit's setup, inside a parent cell so the port order is compared; every bench (tempco, supply, psrr, startup) on the extracted netlist at all five corners; rows 1 to 6 judged, stretch rows s4 and s5 recorded; a report in `reports/<rival>-signoff.md` and a datasheet in `docs/<rival>.md` | built (npvr) |
 | `unmet` | the one list: binding rows not met, items of the study brief not built, listed test misses; checks the ledger of rows once met | built |
 | `mc`, `compare` | Monte Carlo, the three-way table | not built |
 
 The shell splits `-corners {tt ff ss sf fs}` into words; the driver joins
-them back. Exit codes: 0 done and every gate of the step passed; 1 a gate
+them back. `bench` exits 0 once the bench ran and every figure was read, and
+prints each row's verdict at each corner (the rows gate the design
+post-layout, in `signoff`). Exit codes: 0 done and every gate of the step passed; 1 a gate
 missed or a step could not run to its end; 2 bad input (unknown command,
 rival, bench, corner or option, a bad number, a missing tool or file, a kit
 that is not found, e.g. `PDK=nokit`). Each error is one line on stderr.
@@ -74,13 +81,19 @@ ignores it), or the folder named by `CLASP_BUILD`.
   `sizes.csv` (schematic and sized W, L, m), `sized.spice`, the ngspice
   folder of the cross-check; `<build>/size/params/<corner>/` caches the
   device sweeps.
-- `<build>/<rival>/bench/tempco/schematic/`: one folder per corner (the
-  ngspice deck, its log, the sweep data), `figures.csv`, `tempco.md`.
+- `<build>/<rival>/bench/<bench>/schematic/` (`dut/` for `-dut`): one
+  folder per corner (per corner and temperature for `startup`: `tt_m40`,
+  `tt_125`) with the ngspice deck, the cell (`cell.spice`) and its wrapper
+  (`dut.spice`), the log and the data; `figures.csv` (the bench's figures
+  beside ngspice's own `.meas` of the same runs), `rows.csv` (each row the
+  bench measures, per corner, in the format of the signoff's figures file),
+  `<bench>.md`.
 - `<build>/<rival>/layout/`: the `.mag` cells, the GDS, the Magic log.
 - `<build>/<rival>/signoff/`: `steps.csv` (each step's verdict),
   `figures.csv` (`rival,row,corner,value,unit,verdict,run,date`, values in
   base units), `report.md`, `datasheet.md`, and the layout, DRC report,
-  extracted netlists, netgen report and post-layout bench of the run.
+  extracted netlists, netgen report and the post-layout benches of the run
+  (`bench/<bench>/`).
 - A run is written into a private folder first and moved into place only
   when it completes, so a failed run never overwrites what an earlier run
   wrote; a run that could not complete is kept beside it as `<name>.failed`.
@@ -90,13 +103,18 @@ No GDS, waveform or extraction file is committed: each is made at run time.
 ## Design files
 
 - `xschem/<rival>.sch`, `<rival>.sym`: the cells (kit symbols nfet_01v8,
-  pfet_01v8, res_xhigh_po_0p35 in anvr, cap_mim_m3_1 in npcvr);
-  `<rival>_dut.sym`: the same cell as a device under test whose netlist is
-  `.include dut.spice`, so that one bench runs the schematic view or the
-  extracted view with one port order (VDD VREF VSS);
-  `<rival>_tb_tempco.sch`: the tempco bench. anvr and npcvr hold the sizes
-  of `size` for 1.2 V (`docs/anvr-sizing.md`, `docs/npcvr-sizing.md`); npvr
-  holds a hand search's sizes (`docs/npvr-sizing.md`).
+  pfet_01v8, res_xhigh_po_0p35 in anvr, cap_mim_m3_1 in npcvr). anvr and
+  npcvr hold the sizes of `size` for 1.2 V (`docs/anvr-sizing.md`,
+  `docs/npcvr-sizing.md`); npvr holds a hand search's sizes
+  (`docs/npvr-sizing.md`).
+- `xschem/tb_tempco.sch`, `tb_supply.sch`, `tb_psrr.sch`, `tb_startup.sch`:
+  the benches, each around `xschem/dut.sym`, whose netlist is
+  `.include dut.spice`. CLASP writes `dut.spice` for each run as
+  `.subckt dut VDD VREF VSS` around the cell under test (a rival's
+  schematic or extracted view, or a netlist of the user's own), so every
+  bench runs every view with one port order. Each `.control` block prints
+  ngspice's own `.meas` of the figures (`CLASP-MEAS` lines), which the tests
+  hold against CLASP's figures from the same runs.
 - `layout/npvr.tcl`: the Magic Tcl layout; `layout/drc.tcl`,
   `layout/extract.tcl`: the DRC and extraction steps, one Magic process each.
 - `tcl/`: `common.tcl` (errors, options, kit and tool look-up, folders,
@@ -104,7 +122,8 @@ No GDS, waveform or extraction file is committed: each is made at run time.
   `measure.tcl` (box-method coefficient, greatest, least, worst corner),
   `size.tcl` (the hand analysis), `devparams.tcl` (device sweeps and their
   reading), `weakinv.tcl` (the thesis's equations),
-  `bench.tcl`, `layout.tcl`, `drc.tcl`, `lvs.tcl` (extraction and LVS),
+  `bench.tcl` (the command, the tempco bench and what every bench shares),
+  `bench_supply.tcl`, `bench_psrr.tcl`, `bench_startup.tcl`, `layout.tcl`, `drc.tcl`, `lvs.tcl` (extraction and LVS),
   `signoff.tcl`, `unmet.tcl`, `backlog.tcl` (items of the brief that the
   code alone cannot show as built).
 
@@ -114,19 +133,36 @@ From `tclsh clasp.tcl signoff npvr` run on 2026-12-17 with the simulator
 options below (post-layout, the extracted netlist with parasitic
 capacitance; `docs/npvr.md` holds the datasheet, `reports/npvr-signoff.md`
 the steps of that run and `docs/npvr-sizing.md` how the sizes were chosen).
-The run exits 1: row 2 is missed.
+The run exits 1: rows 2, 3 and 5 are missed.
 
 | row | worst corner | figure | specification | status |
 |---|---|---|---|---|
 | 1 supply current at 1.8 V, -40 to 125 C | ff | 596 nA | at most 1 uA | met |
 | 2 box-method coefficient at 1.2 V, -40 to 125 C | ss | 383.8 ppm/C (231.9 to 383.8 over the five corners) | at most 150 ppm/C | missed |
+| 3 line sensitivity, 1.0 to 1.8 V, 27 C | sf | 106 %/V (89 to 106) | at most 2 %/V | missed |
+| 4 PSRR at 1 MHz, 4 pF, VDD 1.0/1.2/1.8 V | ff, 1.8 V | 44.9 dB (69.6 to 69.8 dB at 1.0 and 1.2 V) | at least 20 dB | met |
+| 5 start-up at 1.0 V, -40 and 125 C | every corner | does not start (VREF 0.05 to 0.07 V at 400 us against 0.16 to 0.24 V) | within 1 % by 200 us | missed |
 | 6 area (bounding box) | | 0.00136 mm2 | at most 0.012 mm2 | met |
 
 DRC 0 errors on the full deck; LVS: circuits match uniquely, no property
-errors, port order equal. Rows 3, 4 and 5 are not measured (their benches
-are not built). The earlier signoff of the same day gave row 2 as 60.4
-ppm/C (ss), met; that figure rested on ngspice's default gmin, and row 2
-came out of the ledger (`ledger/notes.md`).
+errors, port order equal. Stretch rows: operation at 0.8 V, 1.8 V at every
+corner (missed); PSRR at DC 10.47 dB at ss (met). The start-up bench's
+equilibrium proof finds the all-zero state is not an equilibrium at any
+corner or temperature (the greatest holding current is 5.5 nA to 0.89 uA,
+against an operating current of 3 to 7 pA at -40 C and 5 to 10 nA at 125 C):
+the cell is not stuck at zero, it is slow, carried by picoamperes at
+-40 C. The earlier signoff of the same day gave row 2 as 60.4 ppm/C (ss),
+met; that figure rested on ngspice's default gmin, and row 2 came out of
+the ledger (`ledger/notes.md`).
+
+Schematic level, every bench on each rival (`tclsh clasp.tcl bench <rival>
+<bench>`, 2026-12-17; worst corner):
+
+| rival | row 1 | row 2 | row 3 | row 4 | row 5 | s4 | s5 |
+|---|---|---|---|---|---|---|---|
+| anvr | 5.69 uA (sf), missed | 62.4 ppm/C (ff) | 60.3 %/V (ss), missed | 22.96 dB (ss) | 18.8 us (fs) | 1.8 V, missed | 6.6 dB (fs), missed |
+| npvr | 594 nA (ff) | 107.7 ppm/C (ss) | 106.6 %/V (sf), missed | 61.3 dB (ff) | does not start, missed | 1.8 V, missed | 10.13 dB (fs) |
+| npcvr | 100.5 uA (ff), missed | 84.2 ppm/C (ff) | 115 %/V (sf), missed | 24.7 dB (ff) | does not start, missed | 1.8 V, missed | 10.02 dB (fs) |
 
 ### Model library and simulator options
 
@@ -217,23 +253,23 @@ that cannot be read whole makes `unmet` exit 1.
 
 `bash .ci/run` installs the packages (as `make setup`), runs `make test`
 with HOME set to an empty folder, runs `size <rival> -vdd 1.2 -itotal 200n`
-for each drawn rival and `signoff` for each rival with a layout into a
-fresh build folder, prints the unmet list of that build, and ends with the
+and every bench for each drawn rival and `signoff` for each rival with a
+layout into a fresh build folder, prints the unmet list of that build, and ends with the
 tests' `N passed, N failed` line. It exits non-zero when a test failed, when
-`unmet` exited non-zero or when a step could not run (a size or signoff
-whose gates miss exits 1 and stands on the unmet list).
+`unmet` exited non-zero or when a step could not run (a bench that does
+not exit 0; a size or signoff whose gates miss exits 1 and stands on the
+unmet list).
 
 ## Not built
 
 The live list is `tclsh clasp.tcl unmet`. On 2026-12-17 it names: every
-binding row of anvr and npcvr (their layouts are not built) and rows 2 to 5
-of npvr (row 2 missed post-layout, rows 3, 4 and 5 with no bench yet), and
-the stretch rows; the commands `mc` and `compare`; the layouts of anvr and
-npcvr; the benches `supply`, `psrr`, `startup`; the layout features common
+binding row of anvr and npcvr (their layouts are not built; the list prints
+each row's schematic figure beside the reason) and rows 2, 3 and 5 of npvr
+(missed post-layout), and the stretch rows; the commands `mc` and
+`compare`; the layouts of anvr and npcvr; the layout features common
 centroid, dummies, a guard ring around the cell and a check that it is
-closed; the planted faults start-up capacitor disconnected and guard-ring
-segment deleted; the Monte Carlo runs (40 samples in CI, 300 in a make
-target); the start-up equilibrium proof; anvr's temperature figures with
+closed; the planted fault guard-ring segment deleted; the Monte Carlo runs
+(40 samples in CI, 300 in a make target); anvr's temperature figures with
 the resistor's temperature coefficient; and the next-release items (smart
 temperature sensor, LEF and Verilog-A views, trimmed second-ring variant).
 The hand analysis of the three rivals lies within 20 % of ngspice in every

@@ -92,3 +92,26 @@ Tempco bench of the sized schematic, `tclsh clasp.tcl bench anvr tempco`
 on 2026-12-17 (schematic view, the combined library): VREF at 27 C 0.551
 to 0.559 V; box coefficient at 1.2 V 10.0 (fs) to 62.4 ppm/C (ff); the
 greatest supply current at 1.8 V 4.06 (fs) to 5.69 uA (sf).
+
+## Benches (schematic, 2026-12-17)
+
+Each bench on `xschem/anvr.sch` at the five corners: `tclsh clasp.tcl bench
+anvr tempco`, `... supply`, `... psrr`, `... startup`, run on 2026-12-17
+(worst corner of each; the per-corner tables are printed by each run and
+written to `<build>/anvr/bench/<bench>/schematic/<bench>.md`):
+
+- Row 1: 5.69 uA at sf (1.8 V, 125 C), missed (limit 1 uA).
+- Row 2: 62.4 ppm/C at ff, met at schematic level (limit 150 ppm/C); the
+  combined library leaves the resistor's temperature coefficient out
+  (`docs/size.md`), so this figure is not yet the resistor's.
+- Row 3: |VREF(1.8) - VREF(1.0)| / VREF(1.4) / 0.8 V = 51.0 to 60.3 %/V
+  (ss worst), missed (limit 2 %/V). VREF goes from 0.46 V at 1.0 V to 0.72
+  to 0.78 V at 1.8 V. `size`'s small-signal figure at 1.2 V was 94.7 %/V.
+- Row 4: least PSRR at 1 MHz with 4 pF over VDD 1.0, 1.2 and 1.8 V: 22.96
+  dB at ss, 1.8 V (met, limit 20 dB); 22.96 to 34.9 dB over the table.
+- Row 5: 9.8 to 18.8 us (fs, -40 C worst), met (limit 200 us). The all-zero
+  state is not an equilibrium at any corner or temperature (holding
+  currents 14 to 23 uA against 1.1 to 258 nA of operating current).
+- Stretch: operation at 0.8 V, 1.8 V at every corner (VREF leaves row 3's
+  band just below 1.8 V), missed; PSRR at DC 6.6 dB at fs, 1.0 V, missed
+  (limit 10 dB).

@@ -120,3 +120,23 @@ Tempco bench of the sized schematic, `tclsh clasp.tcl bench npcvr tempco`
 on 2026-12-17 (schematic view): VREF at 27 C 0.195 to 0.245 V; box
 coefficient at 1.2 V 59.4 (ss) to 84.2 ppm/C (ff); the greatest supply
 current at 1.8 V 58.4 (ss) to 100.5 uA (ff).
+
+## Benches (schematic, 2026-12-17)
+
+Each bench on `xschem/npcvr.sch` at the five corners: `tclsh clasp.tcl bench
+npcvr tempco`, `... supply`, `... psrr`, `... startup`, run on 2026-12-17
+(worst corner of each):
+
+- Row 1: 100.5 uA at ff (1.8 V, 125 C), missed (limit 1 uA).
+- Row 2: 84.2 ppm/C at ff, met at schematic level.
+- Row 3: 97.1 to 115 %/V (sf worst), missed (limit 2 %/V); `size`'s
+  small-signal figure at 1.2 V was 153.4 %/V.
+- Row 4: 24.69 dB at ff, 1.8 V (24.7 to 31.8 dB over the table), met. C1
+  from VDD to n3 couples the supply onto the gate of the follower M7, which
+  is why npcvr's 1 MHz figures lie 36 to 73 dB under npvr's.
+- Row 5: does not start at any corner, at -40 or at 125 C: VREF at 400 us is
+  5 to 10 mV at -40 C and 20 to 35 mV at 125 C against 0.13 to 0.18 V from
+  the .op at 1.0 V (C2, 4 pF, on VREF, charged by an operating current of
+  41 to 129 pA at -40 C). The all-zero state is not an equilibrium.
+- Stretch: operation at 0.8 V, 1.8 V at every corner, missed; PSRR at DC
+  10.02 dB at fs, met.

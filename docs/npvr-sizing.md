@@ -162,3 +162,27 @@ What it says:
   checks this needs.
 - M5 and M6 (0.5 x 1.5 um) are small for matching; their mismatch has not
   been simulated.
+
+## Benches (schematic, 2026-12-17)
+
+Each bench on `xschem/npvr.sch` at the five corners: `tclsh clasp.tcl bench
+npvr tempco`, `... supply`, `... psrr`, `... startup`, run on 2026-12-17
+(worst corner of each; the post-layout figures of the same day are in
+`docs/npvr.md` and the README):
+
+- Row 1: 594 nA at ff (1.8 V, 125 C), met.
+- Row 2: 107.7 ppm/C at ss, met at schematic level (383.8 ppm/C post-layout).
+- Row 3: |VREF(1.8) - VREF(1.0)| / VREF(1.4) / 0.8 V = 89.6 to 106.6 %/V
+  (sf worst), missed (limit 2 %/V); `size`'s small-signal figure at 1.2 V
+  was 141.7 %/V.
+- Row 4: 61.3 dB at ff, 1.8 V (96.5 to 105 dB at 1.0 and 1.2 V), met; the
+  extracted netlist gives 44.9 dB (its parasitic capacitance couples VDD
+  into the cell).
+- Row 5: does not start at any corner, at -40 or at 125 C: VREF at 400 us
+  is 0.9 to 1.3 mV at -40 C and 9 to 16 mV at 125 C against 0.15 to 0.20 V
+  from the .op at 1.0 V. The operating supply current at 1.0 V is 0.8 to
+  2.4 pA at -40 C and 4.4 to 8.9 nA at 125 C. The all-zero state is not an
+  equilibrium (the pfets conduct with their gates at 0 V): the cell is not
+  stuck, it is slow.
+- Stretch: operation at 0.8 V, 1.8 V at every corner, missed; PSRR at DC
+  10.13 dB at fs, met.

@@ -7,14 +7,14 @@ Figures from `tclsh clasp.tcl signoff npvr` on 2026-12-17: post-layout (netlist 
 | VREF | 27 C, 1.2 V, tt | | | | 0.2385 V | no limit (reported) |
 | Supply current | 1.8 V, -40..125 C, tt/ff/ss/sf/fs |  | | 1e-6 A | 5.962e-07 A (ff) | met |
 | Box-method temperature coefficient | 1.2 V, -40..125 C, tt/ff/ss/sf/fs |  | | 150 ppm/degC | 383.8 ppm/degC (ss) | missed |
-| Line sensitivity | 1.0..1.8 V, 27 C, tt/ff/ss/sf/fs |  | | 2 %/V | not measured | unmet: not measured by this run |
-| PSRR | 1e6 Hz, load 4e-12 F, tt/ff/ss/sf/fs | 20 dB | |  | not measured | unmet: not measured by this run |
-| Start-up | 1.0 V, -40..125 C, tt/ff/ss/sf/fs |  | | 200e-6 s | not measured | unmet: not measured by this run |
+| Line sensitivity | 1.0..1.8 V, 27 C, tt/ff/ss/sf/fs |  | | 2 %/V | 106 %/V (sf) | missed |
+| PSRR | VDD 1.0/1.2/1.8 V (the project's), 27 C, 1e6 Hz, load 4e-12 F, tt/ff/ss/sf/fs | 20 dB | |  | 44.89 dB (ff) | met |
+| Start-up | 1.0 V, -40..125 C, tt/ff/ss/sf/fs |  | | 200e-6 s | does not start | missed |
 | Area including capacitors | tt/ff/ss/sf/fs |  | | 0.012 mm2 | 0.001362 mm2 | met |
 | Monte Carlo sigma(VREF)/VREF (stretch) | 1.0 V |  | | 1 % | not measured | not measured (stretch row: gates nothing) |
 | Every Monte Carlo sample starts (stretch) |  | 100 % | |  | not measured | not measured (stretch row: gates nothing) |
 | Worst Monte Carlo temperature coefficient (stretch) |  |  | | 150 ppm/degC | not measured | not measured (stretch row: gates nothing) |
-| Operation at 0.8 V (stretch) | 0.8 V |  | | 0.8 V | not measured | not measured (stretch row: gates nothing) |
-| PSRR at DC (stretch) | 0 Hz | 10 dB | |  | not measured | not measured (stretch row: gates nothing) |
+| Operation at 0.8 V (stretch) | 0.8 V |  | | 0.8 V | 1.8 V | missed (stretch row: gates nothing) |
+| PSRR at DC (stretch) | VDD 1.0/1.2/1.8 V (the project's), 27 C, read at 1 Hz | 10 dB | |  | 10.47 dB (ss) | met (stretch row: gates nothing) |
 
-Rows not measured by this run stand on the unmet list (`tclsh clasp.tcl unmet`) with the reason: their bench or command is not built yet.
+Rows not measured by this run stand on the unmet list (`tclsh clasp.tcl unmet`) with the reason: the Monte Carlo rows' command (mc) is not built yet.

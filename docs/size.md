@@ -37,7 +37,16 @@ The method of `tclsh clasp.tcl size`; the runs of each rival are in
    (the widest unit the layout script has drawn), at most 40 units, and a
    resistor from 0.5 to 200 um long; lengths are the schematic's.
 4. What the analysis implies for rows 1, 3, 4 and 5 of the specification,
-   beside each row's limit.
+   beside each row's limit. Row 3 from the small-signal supply gain at
+   -vdd: gain / VREF x 100 %/V. The supply bench (`bench <rival> supply`)
+   measures row 3 by the specification's range instead, the formula of
+   `tcl/spec.tcl` (clasp::spec::line_sensitivity):
+
+       LS = |VREF(1.8 V) - VREF(1.0 V)| / VREF(1.4 V) / 0.8 V x 100 %/V
+
+   at 27 C, each corner, from a DC sweep of VDD from 0 to 1.8 V; the two
+   agree in kind (both near 100 %/V for these cells) but not in figure,
+   since the gain is a slope at one supply and LS a secant over 0.8 V.
 5. The cross-check: ngspice on the sized netlist, .op at -40, 27 and 125 C
    (the slope of V_PTAT, the supply current and VREF at 27 C) and .ac at
    1 Hz (the supply gain). Each hand figure must lie within 20 % of

@@ -18,3 +18,12 @@ changes with it.
   unchanged. Rows 1 and 6 were judged again in the same run and stay:
   row 1 596.2 nA (ff, limit 1 uA; the default-gmin run gave 596 nA), row 6
   0.001362 mm2 (limit 0.012 mm2, not a simulated figure).
+
+- 2026-12-17: row 4 (PSRR at 1 MHz with 4 pF, at least 20 dB) of npvr
+  entered the ledger. `tclsh clasp.tcl signoff npvr` on 2026-12-17, the
+  first signoff that re-ran the PSRR bench on the extracted netlist, gave
+  44.89 dB at ff and 1.8 V (least over the supplies 1.0, 1.2 and 1.8 V, the
+  project's choice, and the five corners; 69.6 to 69.8 dB at 1.0 and
+  1.2 V). Rows 3 (106 %/V at sf) and 5 (does not start at any corner, at
+  -40 or 125 C) were judged in the same run and missed; they stand on the
+  unmet list.
