@@ -364,5 +364,39 @@ foreach {name case re} {
 
 set failed $::tcltest::numTests(Failed)
 file delete -force $tmp
+
+# ---- row 5's "does not start" and the rows measured on a schematic -----------------------
+test unmet-nostart-1 {a row 5 table with one corner that does not start: missed at that corner, the word printed as the worst figure, and a ledger holding row 5 makes the list exit 1} -body {
+    lassign [unmet unmet-figures-row5-nostart.csv unmet-ledger-row5.csv] code out err
+    list $code [regexp -line {^  npvr row 5 Start-up [^\n]*: missed at sf; best figure of this build does not start \(worst corner sf\)} $out] \
+        [regexp {FAIL: npvr row 5 was met} $out]
+} -result {1 1 1}
+test unmet-nostart-2 {the same ledger with row 5 met at every corner (150 us): exit 0} -body {
+    lassign [unmet unmet-figures-row5-met.csv unmet-ledger-row5.csv] code out err
+    list $code [regexp {npvr row 5 } [section $out "(a)"]]
+} -result {0 0}
+foreach {name case} {row3 unmet-garbled-nostart-row3.csv pass unmet-garbled-nostart-pass.csv} {
+    test unmet-nostart-garbled-$name "\"does not start\" where it cannot stand ($case): the figures cannot be read, exit 1" -body {
+        lassign [unmet $case unmet-ledger-empty.csv] code out err
+        list $code [regexp {figures file cannot be read} $out]
+    } -result {1 1}
+}
+# schematic_build: a build folder with rows.csv of anvr's supply bench
+proc schematic_build {case} {
+    set b [build ""]
+    set d [file join $b anvr bench supply schematic]
+    file mkdir $d
+    file copy [file join $::cases $case] [file join $d rows.csv]
+    return $b
+}
+test unmet-schematic-1 {a rival without a layout: its row carries the schematic figure of this build beside the reason} -body {
+    lassign [run [schematic_build unmet-schematic-anvr-row3.csv] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]]] code out err
+    list $code [regexp -line {^  anvr row 3 Line sensitivity [^\n]*: not built: the layout of anvr is not built yet [^\n]*; schematic level in this build: 1\.9 %/V \(worst corner tt\), met, run: tclsh clasp.tcl bench anvr supply} $out]
+} -result {0 1}
+test unmet-schematic-garbled {a schematic rows file that cannot be read fails the list, never reads as empty} -body {
+    lassign [run [schematic_build unmet-schematic-garbled.csv] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]]] code out err
+    list $code [regexp {schematic bench figures of anvr cannot be read} "$out$err"]
+} -result {1 1}
+
 cleanupTests
 exit [expr {$failed > 0}]
