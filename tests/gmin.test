@@ -17,6 +17,10 @@
 # tests/faults/gmin-default.patch (gmin back to ngspice's default, 1e-12 S)
 # must make the thesis-form check fail (tests/gates.test, gates-gmin-default).
 #
+# Then the start-up bench on the npvr schematic, the same way: start-up time
+# or "does not start", VREF at the end, final VREF and operating current
+# within 1 %, the equilibrium verdict unchanged.
+#
 # Also: a corner.spice without its .option line, with its gmin unparsed,
 # missing or given twice is refused by the helper, never passed; the 1 %
 # gate has cases just past and just inside its limit on each side for each
@@ -233,6 +237,73 @@ dict for {name cell} $cells {
         moves [dict get $cell product] [dict get $cell smaller]
     } -result {}
 }
+
+# ---- the start-up bench at a tenfold smaller gmin ----------------------------------------
+# The start-up figures of the npvr schematic rest on picoamperes at -40 C
+# (0.8 to 2.4 pA of operating current at 1.0 V, 2026-12-17).  The bench is
+# run once as the product writes it (five corners, -40 and 125 C), its run
+# folders copied with gmin tenfold smaller, ngspice re-run there, and each
+# run read again with clasp::bench::startup::run_figures.  Each figure the
+# bench judges or prints must hold: the start-up time (or "does not start",
+# the same word), VREF at the end of the transient, the final VREF and the
+# operating current within 1 %, and the equilibrium verdict the same.
+proc startup_moves {dir dir10 res g10 g} {
+    global move_limit
+    set params [dict get $res params]
+    set nheld [llength [dict get $res held]]
+    file delete -force $dir10
+    file copy $dir $dir10
+    set ngspice [clasp::need_tool ngspice]
+    set jobs {}
+    set names {}
+    foreach c [dict get $res corners] {
+        foreach t [dict get $params temps] {
+            set j [clasp::bench::startup::job $c $t]
+            set d [file join $dir10 $j]
+            set old [set_gmin [file join $d corner.spice] $g10]
+            if {$old != $g} { error "$j: the product run was made at gmin $old, not $g" }
+            file delete -force {*}[glob -nocomplain -directory $d ngspice.log startup.txt op_all.txt]
+            lappend jobs $j [list $ngspice -b tb_startup.spice] $d
+            lappend names $j $c $t
+        }
+    }
+    set codes [clasp::bench::run_parallel $jobs]
+    set out {}
+    foreach {j c t} $names {
+        set a [dict get $res figures $c temps $t]
+        set b [clasp::bench::startup::run_figures [file join $dir10 $j] [dict get $codes $j] $params $nheld $j]
+        if {[dict get $a equilibrium] ne [dict get $b equilibrium]} { lappend out "$j equilibrium [dict get $a equilibrium] -> [dict get $b equilibrium]" }
+        foreach k {time vref_end vref_final i_op} {
+            set va [dict get $a $k]; set vb [dict get $b $k]
+            if {![string is double -strict $va] || ![string is double -strict $vb]} {
+                if {$va ne $vb} { lappend out "$j $k $va -> $vb" }
+                continue
+            }
+            if {$va == 0} { error "$j: $k is 0 at the product's gmin" }
+            if {abs($vb - $va) / abs($va) > $move_limit} { lappend out [format "%s %s %.6g -> %.6g" $j $k $va $vb] }
+        }
+    }
+    return $out
+}
+set sres ""
+set serr ""
+if {[catch {
+    set g [product_gmin]
+    set g10 [format %.6g [expr {$g / 10.0}]]
+    set sdir [file join $build startup]
+    file delete -force $sdir
+    file mkdir $sdir
+    set sparams [clasp::bench::params startup [dict create tmax 0.5e-6]]
+    set sres [clasp::bench::run_bench startup npvr npvr $schem_dut [clasp::corners_all] $sdir $sparams "tests/gmin.test startup"]
+    set smoves [startup_moves $sdir [file join $build startup-gmin10] $sres $g10 $g]
+} msg]} { set serr [lindex [split $msg \n] 0] }
+test gmin-startup-runs {the start-up bench on the npvr schematic ran at the product's gmin and at a tenfold smaller gmin, five corners at -40 and 125 C} -body {
+    list $serr [expr {$sres eq "" ? 0 : [dict size [dict get $sres figures]]}]
+} -result {{} 5}
+test gmin-startup-moves {npvr schematic: no start-up figure moves by more than 1 % (and no verdict changes) at a tenfold smaller gmin} -body {
+    if {$serr ne ""} { error "the runs did not complete: $serr" }
+    set smoves
+} -result {}
 
 # ---- the helper refuses garbled or removed input -------------------------------------------
 set good [file join $build thesis-form tt corner.spice]
