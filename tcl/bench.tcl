@@ -449,7 +449,10 @@ proc clasp::bench::read_meas {log} {
     set m [dict create]
     foreach line [split $log \n] {
         if {[regexp {^CLASP-MEAS\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> sup name val]} {
-            if {![string is double -strict $val]} { clasp::gate_fail "ngspice .meas $sup $name is '$val'" }
+            if {![string is double -strict $val] || [string match -nocase *nan* $val]
+                || [string match -nocase *inf* $val]} {
+                clasp::gate_fail "ngspice .meas $sup $name is '$val'"
+            }
             dict set m "$sup $name" $val
         }
     }

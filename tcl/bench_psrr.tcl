@@ -17,7 +17,8 @@ proc clasp::bench::psrr::options {} {
 
 proc clasp::bench::psrr::params {opts} {
     set ppd [dict get $opts ppd]
-    if {![string is integer -strict $ppd]} { clasp::usage_error "bad -ppd '$ppd' (a whole number of points per decade)" }
+    # digits only, no leading zero (Tcl would read 010 as octal 8)
+    if {![regexp {^[1-9][0-9]*$} $ppd]} { clasp::usage_error "bad -ppd '$ppd' (a whole number of points per decade)" }
     clasp::number -ppd $ppd 1 1000
     if {[llength $clasp::spec::psrr_supplies] != 3} {
         error "the PSRR bench has three supply slots; clasp::spec::psrr_supplies holds [llength $clasp::spec::psrr_supplies]"
