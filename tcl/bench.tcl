@@ -252,13 +252,20 @@ proc clasp::bench::prepare_jobs {bench cell dut outdir jobs} {
 }
 
 # finished: the log of one job must exist, hold the bench's end mark, and
-# ngspice must have exited 0; returns the log text.
+# ngspice must have exited 0 without falling back to a transient op;
+# returns the log text.
 proc clasp::bench::finished {dir code what} {
     set logf [file join $dir ngspice.log]
     if {![file exists $logf]} { clasp::gate_fail "$what: ngspice wrote no log" }
     set log [clasp::read_file $logf]
     if {$code != 0 || ![string match *CLASP-BENCH-DONE* $log]} {
         clasp::gate_fail "$what: ngspice did not finish the bench (exit $code, see $logf)"
+    }
+    # When gmin and source stepping both fail, ngspice falls back to a
+    # "transient op" and carries on: that point is not a solution of the
+    # circuit's DC equations, and no figure may rest on it.
+    if {[string match "*Transient op started*" $log]} {
+        clasp::gate_fail "$what: ngspice found no operating point by its DC methods and fell back to a transient op (see $logf)"
     }
     return $log
 }
