@@ -242,9 +242,24 @@ that cannot be read whole makes `unmet` exit 1.
   pass (`gate-*`, `measure-*`, `judge-*`), each of which must make the tests
   that guard that gate fail; gmin set back to ngspice's default (the gmin
   check of `tests/gmin.test` must fail on `tests/cases/npvr-thesis-form.spice`);
-  and for `size` the PTAT term of the slope taken twice, the supply gain read
+  for `size` the PTAT term of the slope taken twice, the supply gain read
   as VDD/VREF, the threshold slope's sign flipped (each makes `size npvr`
-  exit 1 with that quantity alone as the miss).
+  exit 1 with that quantity alone as the miss); for the benches the line
+  sensitivity divided by VREF(1.0) twice, the PSRR's sign flipped (VDD/VREF),
+  the start-up time taken at the first entry into the 1 % band, "does not
+  start" turned into 0 s (each caught by the comparison with ngspice's own
+  .meas or by the row's verdict); and the brief's start-up fault, npcvr with
+  C1 removed (`npcvr-startup-cap-open`): row 5 fails, VREF at 400 us falls
+  to under half the unfaulted cell's, and the brief's claim that the bench
+  then shows the all-zero state as an equilibrium does not hold for this
+  topology (its pfets conduct with their gates held at 0 V), a listed miss.
+- Test cells of the project's own in `tests/cases/`: `own-ref.spice` (a
+  reference of the user's own run through every bench with `-dut`), a cell
+  whose all-zero state is an equilibrium and a diode stack whose is not
+  (the equilibrium proof must tell them apart), a cell whose VREF overshoots
+  (first entry into the band well before the last), a cell that does not
+  start within 400 us, and a cell with a floating capacitor plate (ngspice
+  falls back to a transient op, which the bench refuses).
 - LVS damage on copies of the extracted netlist: one device's W or L just
   past netgen's tolerance in the kit's setup (and just inside, which passes),
   two ports swapped in the `.subckt` line.
