@@ -209,7 +209,7 @@ test unmet-b-1 {part (b) names the commands, rivals' layouts, benches and items 
     set b [section $out "(b)"]
     list $code [regexp {command compare: not built} $b] [regexp {layout of anvr: not built} $b] \
         [regexp {command mc: not built} $b] [regexp {release: trimmed second-ring variant} $b] \
-        [regexp {fault: start-up capacitor disconnected} $b]
+        [regexp {fault: one guard-ring segment deleted} $b]
 } -result {0 1 1 1 1 1}
 
 # ---- rivals drawn whose layout is not built (anvr, npcvr) ---------------------------------------
