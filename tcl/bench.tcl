@@ -5,6 +5,7 @@
 #
 #   tclsh clasp.tcl bench <rival> <bench> ?-corners {tt ff ss sf fs}? ?options?
 #   tclsh clasp.tcl bench <name> <bench> -dut FILE ?-cell CELL? ?-corners ...? ?options?
+#   tclsh clasp.tcl bench <name> <bench> -sch FILE.sch ?-cell CELL? ?-corners ...? ?options?
 #
 # Benches: tempco (rows 1 and 2), supply (row 3, stretch row s4), psrr (row
 # 4, stretch row s5), startup (row 5, with the equilibrium proof); each is
@@ -13,10 +14,12 @@
 # wrapper `.subckt dut VDD VREF VSS` around the cell under test, so one bench
 # runs a rival's schematic view (netlisted from xschem/<rival>.sch), its
 # extracted view (from signoff) or a netlist of the user's own (-dut FILE,
-# -cell CELL, schematic view only), always with the port order VDD VREF VSS.
+# -cell CELL, schematic view only; or an xschem schematic of the user's
+# own, -sch FILE.sch, netlisted in batch like a rival's, e.g. a design
+# attempt), always with the port order VDD VREF VSS.
 #
 # Results go to <build>/<name>/bench/<bench>/<view> (view: schematic for a
-# rival, dut for -dut): figures.csv (the bench's figures and ngspice's own
+# rival or -sch, dut for -dut): figures.csv (the bench's figures and ngspice's own
 # .meas of the same runs), rows.csv (each row the bench measures, per
 # corner, judged against the specification) and <bench>.md.  A run that
 # cannot complete is kept in <view>.failed and overwrites nothing.  The exit
@@ -67,7 +70,7 @@ proc clasp::bench::options {bench} {
 }
 
 proc clasp::bench::usage {} {
-    return "bench <rival> <bench> ?-corners {tt ff ss sf fs}? ?options? | bench <name> <bench> -dut FILE ?-cell CELL? ?options? (benches: [join [names] {, }]; tempco: -tstep 5 -order up|down; supply: -vstep 0.01 -order up|down; psrr: -ppd 10; startup: -tmax 0.5u)"
+    return "bench <rival> <bench> ?-corners {tt ff ss sf fs}? ?options? | bench <name> <bench> -dut FILE|-sch FILE.sch ?-cell CELL? ?options? (benches: [join [names] {, }]; tempco: -tstep 5 -order up|down; supply: -vstep 0.01 -order up|down; psrr: -ppd 10; startup: -tmax 0.5u)"
 }
 
 proc clasp::cmd::bench {args} {
@@ -82,6 +85,7 @@ proc clasp::cmd::bench {args} {
     set optlist [list \
         {corners.arg {tt ff ss sf fs} "process corners"} \
         {dut.arg "" "SPICE netlist of a reference of the user's own (schematic view)"} \
+        {sch.arg "" "xschem schematic of a reference of the user's own (netlisted in batch)"} \
         {cell.arg "" "its subcircuit, ports VDD VREF VSS (default: the name)"} \
         {*}[clasp::bench::options $bench]]
     set opts [clasp::getopts rest $optlist $usage]
@@ -89,9 +93,22 @@ proc clasp::cmd::bench {args} {
     set corners [clasp::corners [dict get $opts corners]]
     set params [clasp::bench::params $bench $opts]
     set dutfile [dict get $opts dut]
+    set schfile [dict get $opts sch]
     set cell [dict get $opts cell]
-    if {$dutfile eq ""} {
-        if {$cell ne ""} { clasp::usage_error "-cell needs -dut FILE" }
+    if {$dutfile ne "" && $schfile ne ""} { clasp::usage_error "give -dut FILE or -sch FILE, not both" }
+    if {$schfile ne ""} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            clasp::usage_error "bad name '$name' (letters, digits and _, a letter first)"
+        }
+        if {![file isfile $schfile] || [file extension $schfile] ne ".sch"} {
+            clasp::usage_error "missing file: $schfile (an xschem .sch)"
+        }
+        set schfile [file normalize $schfile]
+        if {$cell eq ""} { set cell [file rootname [file tail $schfile]] }
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} { clasp::usage_error "bad cell name '$cell'" }
+        set view schematic
+    } elseif {$dutfile eq ""} {
+        if {$cell ne ""} { clasp::usage_error "-cell needs -dut FILE or -sch FILE" }
         set rival [clasp::rival $name]
         set cell $rival
         set view schematic
@@ -111,11 +128,18 @@ proc clasp::cmd::bench {args} {
 
     set run "tclsh clasp.tcl bench $name $bench"
     if {$view eq "dut"} { append run " -dut [file tail $dutfile] -cell $cell" }
+    if {$schfile ne ""} {
+        append run " -sch [string map [list $clasp::root/ {}] $schfile]"
+        if {$cell ne [file rootname [file tail $schfile]]} { append run " -cell $cell" }
+    }
     append run " -corners {$corners}[dict get $params run]"
     set final [file join [clasp::build_dir] $name bench $bench $view]
     set stage [clasp::stage_dir $final]
     set code [catch {
-        if {$view eq "schematic"} {
+        if {$schfile ne ""} {
+            # the schematic's folder joins xschem's library path (its symbols)
+            set dutfile [clasp::xschem_netlist $schfile [file join $stage netlist] $cell.spice sim]
+        } elseif {$view eq "schematic"} {
             set dutfile [clasp::xschem_netlist [file join $clasp::root xschem $name.sch] \
                 [file join $stage netlist] $name.spice sim]
         }

@@ -8,7 +8,9 @@
 #      source carries less than clasp::spec::equilibrium_fraction of the
 #      cell's operating supply current; the greatest is printed;
 #   b. the final value: a second copy on a DC supply of 1.0 V (xop), read
-#      from the .op: VREF and the operating supply current;
+#      from the .op: VREF, the operating supply current and the drain
+#      current of each transistor (the least is printed: the least branch
+#      current at 1.0 V and that temperature);
 #   c. the transient: x1 with VDD ramped from 0 to 1.0 V in row 5's ramp
 #      (10 us), run to clasp::spec::startup_stop (400 us).  It starts from
 #      the .op at VDD = 0, in which every node is at 0 V (read from the .op
@@ -107,11 +109,22 @@ proc clasp::bench::startup::held_spice {cell dut} {
     append out "xheld vdd_held hold_1 0 [join [lrange $nodes 1 end] { }] dut_held\n"
     append out "vdd_held vdd_held 0 dc {vdd_final}\n"
     foreach n $nodes { append out "v$n $n 0 dc 0\n" }
-    return [list $out $held]
+    # the drain current of each transistor of the free copy at vdd_final
+    # (xop), for the least branch current; kept beside every other vector
+    set vecs {}
+    foreach card [dict get $sub cards] {
+        if {[string tolower [string index $card 0]] ne "x"} continue
+        lassign [clasp::lvs::instance $card] name nodes ref
+        if {[string match -nocase sky130_fd_pr__?fet_01v8 $ref]} {
+            lappend vecs "@m.xop.xcell.[string tolower $name].m[string tolower $ref]\[id\]"
+        }
+    }
+    if {[llength $vecs]} { append out ".save all [join $vecs { }]\n" }
+    return [list $out $held $vecs]
 }
 
 proc clasp::bench::startup::run {rival cell dut corners outdir params run} {
-    lassign [held_spice $cell $dut] held_text held
+    lassign [held_spice $cell $dut] held_text held devices
     set jobs {}
     foreach c $corners {
         foreach t [dict get $params temps] {
@@ -128,14 +141,14 @@ proc clasp::bench::startup::run {rival cell dut corners outdir params run} {
         set temps [dict create]
         foreach t [dict get $params temps] {
             set j [job $c $t]
-            dict set temps $t [run_figures [file join $outdir $j] [dict get $codes $j] $params [llength $held] "$c, $t C"]
+            dict set temps $t [run_figures [file join $outdir $j] [dict get $codes $j] $params [llength $held] "$c, $t C" $devices]
         }
         dict set figs $c [dict create temps $temps time [latest $temps]]
     }
     set rows [dict create]
     foreach c $corners { dict set rows 5 $c [dict get $figs $c time] }
     set res [dict create rival $rival cell $cell bench startup corners $corners figures $figs \
-        rows $rows run $run date [clasp::today] dut $dut params $params held $held]
+        rows $rows run $run date [clasp::today] dut $dut params $params held $held devices $devices]
     write_csv [file join $outdir figures.csv] $res
     clasp::write_file [file join $outdir startup.md] [table_md $res]
     return $res
@@ -209,13 +222,32 @@ proc clasp::bench::startup::settle_time {times vrefs final settle} {
 }
 proc clasp::bench::startup::abs_dev {v final} { return [expr {abs($v - $final)}] }
 
+# least_branch: the least drain current (magnitude) over the transistors of
+# the free copy at the .op, and the transistor; {"" ""} for a cell without
+# transistors.  A transistor whose current the .op does not hold fails.
+proc clasp::bench::startup::least_branch {op devices what} {
+    set least ""
+    set which ""
+    foreach v $devices {
+        set k [string tolower $v]
+        if {![dict exists $op $k]} { clasp::gate_fail "$what: the .op holds no drain current $v" }
+        set i [expr {abs([dict get $op $k])}]
+        if {$least eq "" || $i < $least} {
+            set least $i
+            regexp {^@m\.xop\.xcell\.([^.]+)\.} $k -> which
+        }
+    }
+    return [list $least $which]
+}
+
 # run_figures: one corner and temperature.
-proc clasp::bench::startup::run_figures {dir code params nheld what} {
+proc clasp::bench::startup::run_figures {dir code params nheld what {devices {}}} {
     set log [clasp::bench::finished $dir $code $what]
     set meas [clasp::bench::read_meas $log]
     lassign [clasp::bench::need_meas $meas {{op vref_final} {op isup_final}} $what] vfinal iop
     set op [read_op [file join $dir op_all.txt]]
     set eq [equilibrium $op $nheld $iop]
+    lassign [least_branch $op $devices $what] ibranch branch
     # the transient starts from the .op at VDD = 0: every node of x1 at 0 V
     set vmax 0.0
     set seen 0
@@ -246,24 +278,31 @@ proc clasp::bench::startup::run_figures {dir code params nheld what} {
     set m [expr {[dict exists $meas {tran t_settle}] ? [dict get $meas {tran t_settle}] : ""}]
     return [dict create time $time vref_final $vfinal i_op $iop vref_end [lindex $vrefs end] \
         equilibrium [dict get $eq verdict] i_hold_max [dict get $eq i_hold_max] \
-        hold_max [dict get $eq node_max] v_start_max $vmax meas_time $m points [llength $times]]
+        hold_max [dict get $eq node_max] v_start_max $vmax meas_time $m points [llength $times] \
+        i_branch_min $ibranch branch_min $branch]
 }
 
 proc clasp::bench::startup::write_csv {path res} {
     package require csv
-    set lines [list "rival,corner,temp_c,startup_s,vref_final_v,vref_end_v,i_op_a,equilibrium,i_hold_max_a,hold_node,meas_startup_s,points,run,date"]
+    set lines [list "rival,corner,temp_c,startup_s,vref_final_v,vref_end_v,i_op_a,i_branch_min_a,branch_min,equilibrium,i_hold_max_a,hold_node,meas_startup_s,points,run,date"]
     dict for {c f} [dict get $res figures] {
         dict for {t g} [dict get $f temps] {
             set tm [dict get $g time]
             lappend lines [csv::join [list [dict get $res rival] $c $t \
                 [expr {[string is double -strict $tm] ? [format %.6g $tm] : $tm}] \
                 [format %.6g [dict get $g vref_final]] [format %.6g [dict get $g vref_end]] \
-                [format %.6g [dict get $g i_op]] [dict get $g equilibrium] \
+                [format %.6g [dict get $g i_op]] [fmt_opt [dict get $g i_branch_min]] [dict get $g branch_min] \
+                [dict get $g equilibrium] \
                 [format %.6g [dict get $g i_hold_max]] [dict get $g hold_max] \
                 [dict get $g meas_time] [dict get $g points] [dict get $res run] [dict get $res date]]]
         }
     }
     clasp::write_file $path "[join $lines \n]\n"
+}
+
+proc clasp::bench::startup::fmt_opt {v} {
+    if {$v eq ""} { return "" }
+    return [format %.6g $v]
 }
 
 proc clasp::bench::startup::time_text {t} {
@@ -283,11 +322,12 @@ proc clasp::bench::startup::table_text {res} {
     set p [dict get $res params]
     set out "start-up bench, [dict get $res rival] ([dict get $res run], [dict get $res date]); VDD ramped 0 to [dict get $p vdd] V in [expr {[dict get $p ramp] * 1e6}] us, run to [expr {[dict get $p stop] * 1e6}] us\n"
     append out "[held_text $res]\n"
-    append out [format "%-6s %6s %-20s %12s %12s %10s %10s %16s\n" corner temp "all-zero state" "max I hold" "I operating" "VREF fin" "VREF end" "start-up"]
+    append out [format "%-6s %6s %-20s %12s %12s %14s %10s %10s %16s\n" corner temp "all-zero state" "max I hold" "I operating" "least branch" "VREF fin" "VREF end" "start-up"]
     dict for {c f} [dict get $res figures] {
         dict for {t g} [dict get $f temps] {
-            append out [format "%-6s %4s C %-20s %12s %12s %8.4f V %8.4f V %16s\n" $c $t [dict get $g equilibrium] \
-                [format %.3g [dict get $g i_hold_max]] [format %.3g [dict get $g i_op]] \
+            set lb [expr {[dict get $g i_branch_min] eq "" ? "-" : "[format %.3g [dict get $g i_branch_min]] [dict get $g branch_min]"}]
+            append out [format "%-6s %4s C %-20s %12s %12s %14s %8.4f V %8.4f V %16s\n" $c $t [dict get $g equilibrium] \
+                [format %.3g [dict get $g i_hold_max]] [format %.3g [dict get $g i_op]] $lb \
                 [dict get $g vref_final] [dict get $g vref_end] [time_text [dict get $g time]]]
         }
     }
@@ -299,11 +339,12 @@ proc clasp::bench::startup::table_text {res} {
 proc clasp::bench::startup::table_md {res} {
     set p [dict get $res params]
     set out "# [dict get $res rival] start-up bench\n\nRun: `[dict get $res run]` on [dict get $res date]; cell [dict get $res cell] of `[file tail [dict get $res dut]]`. VDD ramped from 0 to [dict get $p vdd] V in [expr {[dict get $p ramp] * 1e6}] us from all nodes at 0 V, run to [expr {[dict get $p stop] * 1e6}] us; start-up time: after which VREF stays within 1 % of its value in a separate .op at [dict get $p vdd] V. Equilibrium proof: every node but VDD and VSS held at 0 V at VDD = [dict get $p vdd] V; the all-zero state is an equilibrium when every holding source carries less than [expr {$clasp::spec::equilibrium_fraction * 100}] % of the operating supply current. [held_text $res].\n\n"
-    append out "| corner | temperature (C) | all-zero state | greatest holding current (A) | operating current (A) | final VREF (V) | VREF at the end (V) | start-up |\n|---|---|---|---|---|---|---|---|\n"
+    append out "| corner | temperature (C) | all-zero state | greatest holding current (A) | operating current (A) | least transistor current (A) | final VREF (V) | VREF at the end (V) | start-up |\n|---|---|---|---|---|---|---|---|---|\n"
     dict for {c f} [dict get $res figures] {
         dict for {t g} [dict get $f temps] {
-            append out [format "| %s | %s | %s | %.3g | %.3g | %.4f | %.4f | %s |\n" $c $t [dict get $g equilibrium] \
-                [dict get $g i_hold_max] [dict get $g i_op] [dict get $g vref_final] [dict get $g vref_end] \
+            set lb [expr {[dict get $g i_branch_min] eq "" ? "-" : "[format %.3g [dict get $g i_branch_min]] ([dict get $g branch_min])"}]
+            append out [format "| %s | %s | %s | %.3g | %.3g | %s | %.4f | %.4f | %s |\n" $c $t [dict get $g equilibrium] \
+                [dict get $g i_hold_max] [dict get $g i_op] $lb [dict get $g vref_final] [dict get $g vref_end] \
                 [time_text [dict get $g time]]]
         }
     }

@@ -292,6 +292,9 @@ proc clasp::xschem_netlist {sch outdir name kind} {
     if {![file exists $sch]} { usage_error "schematic missing: $sch" }
     set rc [kit_file libs.tech xschem xschemrc]
     set tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :[file join $root xschem]"
+    # a schematic outside xschem/ (a design attempt) finds the symbols beside it
+    set schdir [file dirname [file normalize $sch]]
+    if {$schdir ne [file normalize [file join $root xschem]]} { append tcl ":$schdir" }
     switch -- $kind {
         sim { append tcl "; set top_is_subckt 1" }
         lvs { append tcl "; set top_is_subckt 1; set lvs_netlist 1" }
