@@ -13,6 +13,11 @@
 #      fault, Monte Carlo run, proof and next-release item of the brief not
 #      yet built;
 #  (c) the listed misses: tests that fail and stay in (tests/listed-misses.txt).
+# Each binding row in (a) ends with "unmet", or "out of reach by analysis and
+# three recorded attempts" with the best figure of docs/<rival>-attempts.md
+# (tcl/attempts.tcl) when every recorded attempt, at least three, missed it
+# and the doc holds the analysis; a missing or garbled attempts doc of a
+# drawn rival makes the command exit 1.
 # Then it holds the ledger of rows once met (ledger/met-rows.csv): a row in it
 # that is missed, undecided or not measured in this build makes the command
 # exit 1.  A figures file that cannot be read whole (a missing field, an
@@ -24,6 +29,7 @@ package require csv
 source [file join [file dirname [file normalize [info script]]] spec.tcl]
 source [file join [file dirname [file normalize [info script]]] backlog.tcl]
 source [file join [file dirname [file normalize [info script]]] size.tcl]
+source [file join [file dirname [file normalize [info script]]] attempts.tcl]
 
 namespace eval clasp::unmet {
     variable figures_header {rival row corner value unit verdict run date}
@@ -295,6 +301,20 @@ proc clasp::unmet::row_reason {rival id benches} {
     return "not built: [join $why {; }]"
 }
 
+# reach_text: the end of an unmet row's line: "; unmet" or, for a row that
+# every recorded attempt (at least three) missed and whose analysis stands in
+# the attempts doc, "; out of reach by analysis and three recorded
+# attempts" with the best figure over the attempts and the doc's section.
+proc clasp::unmet::reach_text {attempts rv id} {
+    if {![dict exists $attempts $rv] || $id ni $clasp::attempts::rows} { return "; unmet" }
+    set st [clasp::attempts::row_state [dict get $attempts $rv] $id]
+    if {[dict get $st reach] ne "out"} {
+        return "; unmet ([dict get $st missed] of [dict size [dict get $attempts $rv attempts]] recorded attempts missed it)"
+    }
+    lassign [dict get $st best] n v c run date
+    return "; out of reach by analysis and three recorded attempts: best figure [clasp::spec::figure_text $id $v] (attempt $n, $c), run: $run ($date); docs/$rv-attempts.md, section \"Why row $id is out of reach\""
+}
+
 # ---- the command ------------------------------------------------------------------------
 proc clasp::cmd::unmet {args} {
     set opts [clasp::getopts args {
@@ -346,6 +366,16 @@ proc clasp::unmet::run {ledger_path listed_path} {
         }
     }
 
+    # the design attempts of each drawn rival (docs/<rival>-attempts.md)
+    set attempts [dict create]
+    foreach rv $clasp::rivals_built {
+        if {[catch {clasp::attempts::read $rv} res]} {
+            lappend problems "design attempts of $rv cannot be read: $res"
+        } else {
+            dict set attempts $rv $res
+        }
+    }
+
     puts "CLASP unmet list"
     puts "build folder: $build"
     puts ""
@@ -360,7 +390,7 @@ proc clasp::unmet::run {ledger_path listed_path} {
             set head "  $rv row $id [dict get [clasp::spec::row $id] title] ([clasp::spec::limit_text $id])"
             if {[dict exists $bad $rv]} {
                 dict set status $rv $id garbled
-                puts "$head: figures file cannot be read: [dict get $bad $rv]"
+                puts "$head: figures file cannot be read: [dict get $bad $rv][reach_text $attempts $rv $id]"
                 incr nlisted
                 continue
             }
@@ -368,13 +398,13 @@ proc clasp::unmet::run {ledger_path listed_path} {
                 set why [row_reason $rv $id $benches]
                 if {$why eq ""} {
                     dict set status $rv $id absent
-                    puts "$head: not measured in this build"
+                    puts "$head: not measured in this build[reach_text $attempts $rv $id]"
                 } else {
                     dict set status $rv $id notbuilt
                     dict set reason $rv $id $why
                     set st ""
                     if {[dict exists $schem $rv]} { set st [schematic_text [dict get $schem $rv] $id] }
-                    puts "$head: $why$st"
+                    puts "$head: $why$st[reach_text $attempts $rv $id]"
                 }
                 incr nlisted
                 continue
@@ -404,6 +434,7 @@ proc clasp::unmet::run {ledger_path listed_path} {
                 set d [dict get $table $wc]
                 append line "; best figure of this build [clasp::spec::figure_text $id $wv] (worst corner $wc), run: [dict get $d run] ([dict get $d date])"
             }
+            append line [reach_text $attempts $rv $id]
             puts $line
             incr nlisted
         }

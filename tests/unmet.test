@@ -227,7 +227,7 @@ test unmet-layout-2 {part (a): each binding row of anvr and npcvr is printed as 
     foreach rv {anvr npcvr} {
         set hits 0
         foreach id {1 2 3 4 5 6} {
-            if {[regexp -line "^  $rv row $id \[^\n\]*: not built: (\[^\n\]*; )?the layout of $rv is not built yet \\(binding rows are judged post-layout\\)$" $a]} { incr hits }
+            if {[regexp -line "^  $rv row $id \[^\n\]*: not built: (\[^\n\]*; )?the layout of $rv is not built yet \\(binding rows are judged post-layout\\); unmet( \\(\[^\n\]*\\))?$" $a]} { incr hits }
         }
         lappend got $rv $hits [llength [regexp -all -inline -line "^  $rv row " $a]]
     }
@@ -237,7 +237,7 @@ test unmet-layout-2 {part (a): each binding row of anvr and npcvr is printed as 
 test unmet-layout-4 {npvr's rows, its layout built, stay "not measured in this build" with no figures file} -body {
     lassign [unmet "" unmet-ledger-empty.csv] code out err
     set a [section $out "(a)"]
-    list [regexp -line {^  npvr row 1 [^\n]*: not measured in this build$} $a] [regexp {npvr row [0-9][^\n]*layout of} $a]
+    list [regexp -line {^  npvr row 1 [^\n]*: not measured in this build; unmet \([^\n]*\)$} $a] [regexp {npvr row [0-9][^\n]*layout of} $a]
 } -result {1 0}
 
 test unmet-layout-5 {a ledger row of a rival whose layout is not built: exit 1, saying why} -body {
@@ -256,7 +256,8 @@ test unmet-layout-6 {a stretch row of a rival whose layout is not built says so}
 proc copy {} {
     set d [file join $::tmp copy[incr ::n]]
     file mkdir [file join $d tests]
-    file copy [file join $::root clasp.tcl] [file join $::root tcl] [file join $::root ledger] $d
+    file copy [file join $::root clasp.tcl] [file join $::root tcl] [file join $::root ledger] \
+        [file join $::root docs] [file join $::root xschem] $d
     file copy [file join $::root tests faults] [file join $::root tests listed-misses.txt] [file join $d tests]
     return $d
 }
@@ -302,7 +303,7 @@ test unmet-layout-7 {a layout added to the list takes "layout of anvr" off part 
     set_rivals $d rivals_layout {anvr npvr}
     lassign [run [build ""] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]] $d] code out
     list $code [regexp {layout of anvr} [section $out "(b)"]] [regexp {layout of npcvr: not built} [section $out "(b)"]] \
-        [regexp -line {^  anvr row 2 [^\n]*: not measured in this build$} $out]
+        [regexp -line {^  anvr row 2 [^\n]*: not measured in this build; unmet \([^\n]*\)$} $out]
 } -result {0 0 1 1}
 
 test unmet-layout-8 {a rival taken off the drawn list is "rival ...: not built" in part (b), and its rows are not listed} -body {
@@ -396,6 +397,66 @@ test unmet-schematic-1 {a rival without a layout: its row carries the schematic 
 test unmet-schematic-garbled {a schematic rows file that cannot be read fails the list, never reads as empty} -body {
     lassign [run [schematic_build unmet-schematic-garbled.csv] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]]] code out err
     list $code [regexp {schematic bench figures of anvr cannot be read} "$out$err"]
+} -result {1 1}
+
+
+# ---- design attempts (docs/<rival>-attempts.md) ------------------------------------------
+# attempts_run: in a copy, docs/npvr-attempts.md is the case (or removed when
+# case is ""), anvr's and npcvr's a minimal valid record; unmet with no
+# figures.  Returns {exit stdout stderr}.
+proc attempts_run {case} {
+    set d [copy]
+    foreach rv {anvr npcvr} {
+        file copy -force [file join $::cases attempts-minimal.md] [file join $d docs $rv-attempts.md]
+    }
+    set p [file join $d docs npvr-attempts.md]
+    file delete -force $p
+    if {$case ne ""} { file copy [file join $::cases $case] $p }
+    run [build ""] [list unmet -ledger [file join $::cases unmet-ledger-empty.csv]] $d
+}
+proc row_line {out rv id} {
+    foreach l [split $out \n] { if {[string match "  $rv row $id *" $l]} { return $l } }
+    return ""
+}
+test unmet-attempts-out {a row that three recorded attempts missed, with its analysis: printed as out of reach with its best figure (the least of 50, 20 and 12 %/V) and the doc's section} -body {
+    lassign [attempts_run attempts-three-out.md] code out err
+    set l [row_line $out npvr 3]
+    list $code [string match {*; out of reach by analysis and three recorded attempts: best figure 12 %/V (attempt 3, ff)*} $l] \
+        [string match {*docs/npvr-attempts.md, section "Why row 3 is out of reach"} $l]
+} -result {0 1 1}
+test unmet-attempts-out-reversed {the same with the attempts' figures in the other order: the best figure is still the least (12 %/V, now attempt 1)} -body {
+    lassign [attempts_run attempts-three-out-reversed.md] code out err
+    string match {*out of reach by analysis and three recorded attempts: best figure 12 %/V (attempt 1, ff)*} [row_line $out npvr 3]
+} -result 1
+test unmet-attempts-out-min-sense {a row judged "at least" (row 4): the best figure is the greatest of 15, 18 and 12 dB} -body {
+    lassign [attempts_run attempts-row4-out.md] code out err
+    string match {*out of reach by analysis and three recorded attempts: best figure 18 dB (attempt 2, tt)*} [row_line $out npvr 4]
+} -result 1
+test unmet-attempts-partial {a row missed by two of three attempts stays plain unmet} -body {
+    lassign [attempts_run attempts-three-out.md] code out err
+    set l [row_line $out npvr 2]
+    list [string match {*; unmet (2 of 3 recorded attempts missed it)} $l] [string match {*out of reach*} $l]
+} -result {1 0}
+foreach {name case why} {
+    two attempts-two.md "two attempts"
+    no-analysis attempts-three-no-analysis.md "three attempts without the analysis section"
+    one-meets attempts-three-one-meets.md "three attempts of which one meets the row"
+} {
+    test unmet-attempts-plain-$name "row 3 with $why: plain unmet, never out of reach" -body {
+        lassign [attempts_run $case] code out err
+        set l [row_line $out npvr 3]
+        list $code [string match {*; unmet (*} $l] [string match {*out of reach*} $l]
+    } -result {0 1 0}
+}
+foreach g {status unit row-missing heading order schematic header least nostart-row3} {
+    test unmet-attempts-garbled-$g "an attempts doc garbled ($g) fails the list (exit 1), never empties it" -body {
+        lassign [attempts_run attempts-garbled-$g.md] code out err
+        list $code [regexp {design attempts of npvr cannot be read} "$out$err"] [expr {[row_line $out npvr 3] ne ""}]
+    } -result {1 1 1}
+}
+test unmet-attempts-missing {a drawn rival without an attempts doc fails the list} -body {
+    lassign [attempts_run ""] code out err
+    list $code [regexp {design attempts of npvr cannot be read: missing file} "$out$err"]
 } -result {1 1}
 
 cleanupTests
