@@ -159,6 +159,10 @@ proc clasp::signoff::flow {rival corners stage run} {
         if {$v eq "error"} { set complete 0 }
         if {$v ne "pass"} { lappend failed "$s $v" }
     }
+    # the steps in the flow's order, whatever order they reached a verdict in
+    set ordered [dict create]
+    foreach s $expected { dict set ordered $s [dict get $steps $s] }
+    set steps $ordered
     write_steps [file join $stage steps.csv] $steps
     write_figures [file join $stage figures.csv] $figs
     set text [text $rival $steps $benches $run $date]
