@@ -25,6 +25,10 @@
 #     command"); a pair that does not is printed as a miss, stands on the
 #     unmet list, and `size` exits 1.
 #
+# With -sch FILE.sch the rival's equations are applied to that schematic (a
+# design attempt of the rival's form, e.g. xschem/attempts/npvr_thesis.sch)
+# in place of xschem/<rival>.sch; its outputs go to <build>/<cell>/size/.
+#
 # Outputs in <build>/<rival>/size/ (a failed run is kept beside it as
 # size.failed): report.md, crosscheck.csv, sizes.csv, sized.spice and the
 # ngspice folders.  The device sweeps are cached in <build>/size/params/.
@@ -56,7 +60,7 @@ namespace eval clasp::size {
 }
 
 proc clasp::cmd::size {args} {
-    set usage "size <rival> ?-vdd 1.2? ?-itotal 200n? ?-corner tt?"
+    set usage "size <rival> ?-vdd 1.2? ?-itotal 200n? ?-corner tt? ?-sch FILE.sch?"
     if {[llength $args] < 1} { clasp::usage_error "usage: tclsh clasp.tcl $usage" }
     set rival [lindex $args 0]
     if {[string index $rival 0] eq "-"} { clasp::usage_error "usage: tclsh clasp.tcl $usage" }
@@ -66,6 +70,7 @@ proc clasp::cmd::size {args} {
         {vdd.arg 1.2 "supply, V"}
         {itotal.arg 200n "total supply current, A (SI suffix allowed)"}
         {corner.arg tt "process corner"}
+        {sch.arg "" "a schematic of the rival's form other than xschem/<rival>.sch (a design attempt)"}
     } $usage]
     if {[llength $rest] > 0} { clasp::usage_error "unexpected argument '[lindex $rest 0]' (usage: $usage)" }
     set vdd [clasp::number -vdd [dict get $opts vdd]]
@@ -78,10 +83,21 @@ proc clasp::cmd::size {args} {
     clasp::kit_root
 
     set run "tclsh clasp.tcl size $rival -vdd $vdd -itotal [dict get $opts itotal] -corner $corner"
-    set final [file join [clasp::build_dir] $rival size]
+    set sch [dict get $opts sch]
+    if {$sch eq ""} {
+        set sch [file join $clasp::root xschem $rival.sch]
+        set cell $rival
+    } else {
+        if {![file isfile $sch] || [file extension $sch] ne ".sch"} { clasp::usage_error "missing file: $sch (an xschem .sch)" }
+        set sch [file normalize $sch]
+        set cell [file rootname [file tail $sch]]
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} { clasp::usage_error "bad cell name '$cell' (the schematic's file name)" }
+        append run " -sch [string map [list $clasp::root/ {}] $sch]"
+    }
+    set final [file join [clasp::build_dir] $cell size]
     file mkdir [file dirname $final]
     set stage [clasp::stage_dir $final]
-    if {[catch {clasp::size::flow $rival $vdd $itotal $corner $stage $run} res opts2]} {
+    if {[catch {clasp::size::flow $rival $vdd $itotal $corner $stage $run $sch $cell} res opts2]} {
         file delete -force $final.failed
         file rename -force $stage $final.failed
         set code [dict get $opts2 -errorcode]
@@ -575,12 +591,13 @@ proc clasp::size::sizes_close {a b} {
 }
 
 # ---- the cross-check: ngspice on the sized netlist --------------------------------------
-proc clasp::size::crosscheck_deck {rival sized vdd ptat} {
+proc clasp::size::crosscheck_deck {rival sized vdd ptat {cell ""}} {
+    if {$cell eq ""} { set cell $rival }
     variable ::clasp::devparams::temps
     set d "* CLASP size: cross-check of the hand analysis of $rival\n"
     append d [clasp::model_lines __SECTION__]
     append d ".include [file tail $sized]\n"
-    append d "Vdd vdd 0 dc $vdd ac 1\nX1 vdd vref 0 $rival\n"
+    append d "Vdd vdd 0 dc $vdd ac 1\nX1 vdd vref 0 $cell\n"
     append d ".control\n"
     foreach t $temps {
         append d "option temp=$t\nop\n"
@@ -618,11 +635,11 @@ proc clasp::size::parse_crosscheck {log} {
     return $out
 }
 
-proc clasp::size::run_crosscheck {rival sized vdd corner dir} {
+proc clasp::size::run_crosscheck {rival sized vdd corner dir {cell ""}} {
     variable ptat_node
     file mkdir $dir
     file copy -force $sized [file join $dir [file tail $sized]]
-    set deck [string map [list __SECTION__ $corner] [crosscheck_deck $rival $sized $vdd [dict get $ptat_node $rival]]]
+    set deck [string map [list __SECTION__ $corner] [crosscheck_deck $rival $sized $vdd [dict get $ptat_node $rival] $cell]]
     clasp::write_file [file join $dir crosscheck.cir] $deck
     clasp::spiceinit $dir
     set code [clasp::run_tool [list [clasp::need_tool ngspice] -b crosscheck.cir] [file join $dir ngspice.log] $dir {} 600]
@@ -745,11 +762,12 @@ proc clasp::size::least_branch {rival op} {
 }
 
 # ---- the flow -------------------------------------------------------------------------------
-proc clasp::size::flow {rival vdd itotal corner stage run} {
+proc clasp::size::flow {rival vdd itotal corner stage run {sch ""} {cell ""}} {
     set date [clasp::today]
-    set sch [file join $clasp::root xschem $rival.sch]
-    set net [clasp::xschem_netlist $sch [file join $stage netlist] $rival.spice sim]
-    set devs [devices $net $rival]
+    if {$sch eq ""} { set sch [file join $clasp::root xschem $rival.sch] }
+    if {$cell eq ""} { set cell $rival }
+    set net [clasp::xschem_netlist $sch [file join $stage netlist] $cell.spice sim]
+    set devs [devices $net $cell]
     check_devices $rival $devs
     set cachedir [file join [clasp::build_dir] size params]
     lassign [size_rival $rival $devs $vdd $itotal $corner $cachedir] sizes ctx notes
@@ -760,7 +778,7 @@ proc clasp::size::flow {rival vdd itotal corner stage run} {
     clasp::write_file $sized [resize [clasp::read_file $net] [dict map {n s} $sizes {
         dict filter $s key w l m
     }]]
-    set sim [run_crosscheck $rival $sized $vdd $corner [file join $stage crosscheck]]
+    set sim [run_crosscheck $rival $sized $vdd $corner [file join $stage crosscheck] $cell]
     set hand [hand_figures $rival $a]
     set simf [sim_figures $sim]
     lassign [crosscheck_rows $hand $simf] rows misses
