@@ -475,6 +475,18 @@ proc clasp::bench::read_wrdata {path npoints} {
     return [list $temps $vref $isup]
 }
 
+# vref_within: every VREF of a sweep must lie between the rails (within
+# 10 mV): a point outside is one ngspice did not converge on (seen: -1788 V
+# at one temperature of a DC sweep whose .op at that temperature gives
+# 0.708 V), never a figure.  xs: the sweep values, for the message.
+proc clasp::bench::vref_within {vrefs vdd what xs} {
+    foreach v $vrefs x $xs {
+        if {$v < -0.01 || $v > $vdd + 0.01} {
+            clasp::gate_fail "$what: VREF $v V at $x lies outside the rails 0..$vdd V (a point ngspice did not converge on)"
+        }
+    }
+}
+
 # read_meas: the CLASP-MEAS lines of an ngspice log: dict "1v2 name" -> value.
 proc clasp::bench::read_meas {log} {
     set m [dict create]
@@ -500,6 +512,9 @@ proc clasp::bench::corner_figures {dir code sweep} {
     set n [dict get $sweep points]
     lassign [read_wrdata [file join $dir tempco_1v2.txt] $n] t12 v12 i12
     lassign [read_wrdata [file join $dir tempco_1v8.txt] $n] t18 v18 i18
+    lassign [tempco_supplies] vdd_tc vdd_current
+    vref_within $v12 $vdd_tc "corner $c, [file tail $dir]/tempco_1v2.txt" $t12
+    vref_within $v18 $vdd_current "corner $c, [file tail $dir]/tempco_1v8.txt" $t18
     lassign [tempco_range] t0 t1
     set box [clasp::measure::box_tc $t12 $v12 $t0 $t1 27]
     set imax [clasp::measure::greatest $i18]

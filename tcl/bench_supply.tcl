@@ -122,6 +122,11 @@ proc clasp::bench::supply::corner_figures {dir code params} {
     set c [file tail $dir]
     set log [clasp::bench::finished $dir $code "corner $c"]
     lassign [read_sweep [file join $dir supply.txt] $params] vdd vref isup
+    foreach a $vdd v $vref {
+        if {$v < -0.01 || $v > $a + 0.01} {
+            clasp::gate_fail "corner $c, supply.txt: VREF $v V at VDD $a V lies outside the rails (a point ngspice did not converge on)"
+        }
+    }
     lassign [dict get [clasp::spec::row 3] supply] lo hi
     set mid [expr {($lo + $hi) / 2.0}]
     set v_lo [clasp::measure::value_at $vdd $vref $lo]

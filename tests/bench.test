@@ -134,6 +134,29 @@ test bench-dut-port-order {a DUT netlist with two ports swapped is refused} -bod
     string match "*needs 'VDD VREF VSS'*" $msg
 } -result 1
 
+
+# ---- a sweep point ngspice did not converge on ---------------------------------
+# (seen on a design attempt: VREF -1788 V at one temperature of the DC sweep)
+test bench-vref-rails-inside {VREF at 0.009 V past either rail is read} -body {
+    list [testlib::gate {clasp::bench::vref_within {-0.009 0.5 1.209} 1.2 t {1 2 3}}]
+} -result pass
+foreach {name v} {below -0.011 above 1.211 far -1788} {
+    test bench-vref-rails-$name "VREF $v V at one point of a 1.2 V sweep fails the run" -body {
+        string range [testlib::gate [list clasp::bench::vref_within [list 0.3 $v 0.3] 1.2 t {1 2 3}]] 0 4
+    } -result gate:
+}
+test bench-vref-rails-file {a tempco sweep file with one VREF of -1788 V fails the corner} -body {
+    set d [damaged none]
+    set f [file join $d tempco_1v2.txt]
+    set lines [split [string trim [testlib::slurp $f]] \n]
+    set l [regexp -all -inline {\S+} [lindex $lines 10]]
+    lset l 1 -1.788e+03
+    lset lines 10 [join $l "  "]
+    testlib::write $f "[join $lines \n]\n"
+    set code [catch {clasp::bench::corner_figures $d 0 $sweep5} msg opts]
+    list $code [lrange [dict get $opts -errorcode] 0 1] [string match "*outside the rails*" $msg]
+} -result {1 {CLASP GATE} 1}
+
 # ---- bad input ------------------------------------------------------------
 foreach {name argv} {
     tstep-word  {bench npvr tempco -tstep abc}
