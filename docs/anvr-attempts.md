@@ -109,7 +109,12 @@ on a smooth curve; the other four corners give 90.2 to 103.3 ppm/degC. The
 bench reads such a point as a figure: it has no check that each VREF of
 the sweep lies between VSS and VDD. The figure is recorded as the bench
 printed it, a miss. Small changes of R1 or R2 move or remove the
-point; attempt 4 is a sizing at which no corner shows it.
+point; attempt 4 is a sizing at which no corner shows it. Since this
+attempt was recorded, the tempco and supply benches refuse a VREF outside
+the rails at any sweep point (tcl/bench.tcl, vref_within): re-run today,
+this attempt's tempco bench stops at ff with that message instead of
+printing a figure; the line above stays as the run of 2026-12-17 printed
+it.
 
 Least branch current at 1.0 V and -40 C: 5.54 nA (sf, xp2)
 
