@@ -107,6 +107,9 @@ proc clasp::cmd::size {args} {
     clasp::publish $stage $final
     puts [dict get $res text]
     puts "report: [file join $final report.md]"
+    if {[dict exists $res covered] && ![dict get $res covered]} {
+        clasp::gate_fail "size $rival: the hand analysis does not cover this cell ([dict get $res reason])"
+    }
     if {[llength [dict get $res misses]]} {
         clasp::gate_fail "size $rival: hand analysis and ngspice differ by more than 20 % for: [join [dict get $res misses] {, }]"
     }
@@ -195,6 +198,49 @@ proc clasp::size::check_devices {rival devs} {
             if {[dict get $devs $n kind] ne $kind} { clasp::gate_fail "$rival: $n is not a [dict get {mos transistor res resistor cap capacitor} $kind]" }
         }
     }
+}
+
+# thesis_form_missing: the devices the rival's equations name that the cell
+# does not have as the right kind ({} for a cell of the thesis's form).
+proc clasp::size::thesis_form_missing {rival devs} {
+    variable roles
+    set out {}
+    foreach kind {mos res cap} {
+        foreach n [dict get $roles $rival $kind] {
+            if {![dict exists $devs $n] || [dict get $devs $n kind] ne $kind} { lappend out $n }
+        }
+    }
+    return $out
+}
+
+# not_covered: a cell that is not the thesis's form (a redesign): the
+# thesis's equations do not cover it and size says so plainly, term by
+# term, instead of a figure.  Writes report.md and coverage.csv
+# (rival,covered,reason,run,date); the unmet list reads the latter.
+proc clasp::size::not_covered {rival sch devs missing stage run date} {
+    set eqs [dict get {
+        anvr  "(3-8) to (3-14): V_PTAT = VDD - V_GS3, V_GS1 = VDD/2 - ..., the temperature slope of VREF"
+        npvr  "(3-17) to (3-25): VREF = VDD/3 + ..., its temperature slope (3-25); (3-28) to (3-32): the supply gain"
+        npcvr "(3-17) to (3-25) and (3-28) to (3-32) as for npvr"
+    } $rival]
+    set names {}
+    dict for {n d} $devs {
+        set k [dict get $d kind]
+        if {$k eq "mos"} { set k [dict get $d type] }
+        lappend names "$n ($k)"
+    }
+    set rel [string map [list $clasp::root/ {}] $sch]
+    set reason "$rel is not the thesis's form of $rival (it has no [join $missing {, }] as the equations name them)"
+    set text "size $rival ($run, $date)\n"
+    append text "cell: $rel; devices: [join $names {, }]\n"
+    append text "$reason.\n"
+    append text "Not covered by this hand analysis: the thesis's equations $eqs; with them the operating point, the slope of V_PTAT, the supply gain, the supply current, VREF, the sizing and the four hand/ngspice pairs of the cross-check. No hand figure is given for this cell.\n"
+    append text "The thesis's form stays analysed as a design attempt: tclsh clasp.tcl size $rival -sch xschem/attempts/${rival}_thesis.sch\n"
+    clasp::write_file [file join $stage report.md] "# size $rival\n\n```\n$text```\n"
+    package require csv
+    clasp::write_file [file join $stage coverage.csv] \
+        "rival,covered,reason,run,date\n[csv::join [list $rival no $reason $run $date]]\n"
+    return [dict create text $text misses {} rows {} sizes {} covered 0 reason $reason]
 }
 
 # resize: the netlist text with the named devices' W, L, m / L, mult /
@@ -768,6 +814,10 @@ proc clasp::size::flow {rival vdd itotal corner stage run {sch ""} {cell ""}} {
     if {$cell eq ""} { set cell $rival }
     set net [clasp::xschem_netlist $sch [file join $stage netlist] $cell.spice sim]
     set devs [devices $net $cell]
+    set missing [thesis_form_missing $rival $devs]
+    if {[llength $missing]} {
+        return [not_covered $rival $sch $devs $missing $stage $run $date]
+    }
     check_devices $rival $devs
     set cachedir [file join [clasp::build_dir] size params]
     lassign [size_rival $rival $devs $vdd $itotal $corner $cachedir] sizes ctx notes

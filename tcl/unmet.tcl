@@ -170,6 +170,18 @@ proc clasp::unmet::read_crosscheck {path rival} {
     return $out
 }
 
+# read_coverage: size's coverage.csv (a cell the hand analysis does not
+# cover): the reason and the run, or an error for a file that does not read.
+proc clasp::unmet::read_coverage {path rival} {
+    set rows [csv_rows $path {rival covered reason run date}]
+    if {[llength $rows] != 1} { error "$path: [llength $rows] lines, expected 1" }
+    lassign [lindex $rows 0 1] rv covered reason run date
+    if {$rv ne $rival} { error "$path: rival '$rv' in the results of $rival" }
+    if {$covered ne "no"} { error "$path: covered '$covered'" }
+    if {[string trim $reason] eq "" || [string trim $run] eq "" || ![iso_date $date]} { error "$path: a field is empty or not a date" }
+    return "$reason (run: $run, $date)"
+}
+
 # read_ledger: list of {rival row first_met_date run}.
 proc clasp::unmet::read_ledger {path} {
     variable ledger_header
@@ -444,8 +456,20 @@ proc clasp::unmet::run {ledger_path listed_path} {
 
     puts ""
     puts "hand analysis against ngspice (size: each quantity within 20 %, the study brief's limit)"
+    set uncovered {}
     foreach rv $clasp::rivals_built {
         set path [file join $build $rv size crosscheck.csv]
+        set cov [file join $build $rv size coverage.csv]
+        if {![file exists $path] && [file exists $cov]} {
+            if {[catch {read_coverage $cov $rv} why]} {
+                lappend problems "size results of $rv cannot be read: $why"
+                puts "  $rv: size results cannot be read: $why"
+            } else {
+                puts "  $rv: not covered: $why"
+                lappend uncovered $rv
+            }
+            continue
+        }
         if {![file exists $path]} {
             puts "  $rv: size not run in this build"
             continue
@@ -516,6 +540,10 @@ proc clasp::unmet::run {ledger_path listed_path} {
             continue
         }
         if {!$built} { puts "  $kind: $title: not built"; incr nb }
+    }
+    foreach rv $uncovered {
+        puts "  hand analysis of $rv's cell (size covers the thesis's form only; see above): not built"
+        incr nb
     }
     if {$nb == 0} { puts "  (none)" }
 
