@@ -1,0 +1,157 @@
+# npvr: design attempts
+
+npvr is the resistorless NMOS/PMOS reference with a double mirror: only
+nfet_01v8 and pfet_01v8, no resistor and no capacitor in the cell. The
+attempts below keep that class: a self-biased loop closed by a PMOS mirror
+and an NMOS pair, whose current is set by a PTAT voltage (the difference of
+two V_GS in weak inversion at unequal current densities) across an nfet used
+as a resistor, and a VREF made of a weak-inversion V_GS (CTAT) plus that
+PTAT voltage. Targets (schematic level, worst of the five corners tt ff ss
+sf fs): row 1 at most 0.7 uA, row 2 at most 100 ppm/degC, row 3 at most
+1 %/V, row 4 at least 30 dB, row 5 at most 100 us, every branch at least
+1 nA at 1.0 V and -40 C; the specification's limits are 1 uA, 150 ppm/degC,
+2 %/V, 20 dB and 200 us.
+
+Method: device sweeps and candidate cells were run in plain ngspice decks in
+a scratch folder (the kit's combined library, `.option gmin=1e-15
+abstol=1e-15 reltol=1e-5`, no `.nodeset`, no `.ic` other than the all-zero
+start); every figure in the tables below comes from CLASP's own four benches
+at the five corners, run on the committed schematic with
+`CLASP_BUILD=/tmp/npvr-design CLASP_JOBS=3` on 2026-12-17.
+
+Headroom at 1.0 V and -40 C, analysed first. A diode-connected pfet at
+2 nA, -40 C, W 20 / L 1 x 11 measured V_SG = 0.70 to 0.79 V over the five
+corners (0.79 V the worst), against 0.94 V for W/L 40/2 at 10 nA (device
+facts). So a branch with a pfet diode has room for only about 0.2 V more,
+and the thesis form's branches (a pfet and two stacked nfets, VREF set near
+VDD/3) cannot carry more than picoamperes there. The attempts therefore use
+wide pfets (W 20 um, L 1 um, m 4 to 11) at a few nanoamperes, put only one
+nfet (plus the small PTAT node S) under the pfet diode, and put the nfet
+diode under a pfet mirror output, which needs only about 0.1 V.
+
+## Attempt 1: thesis form
+
+Schematic: `xschem/attempts/npvr_thesis.sch`
+
+The cell as it stands in `xschem/npvr.sch` (M1/M3 and M2/M4 stacked nfets,
+M5/M6 pfet cross mirror, M7 follower and M8 diode for VREF), copied and
+benched unchanged. VREF follows about VDD/3, so row 3 is 90 to 107 %/V; at
+1.0 V and -40 C the whole cell carries about a picoampere and VREF is still
+0.9 to 1.3 mV at 400 us: it does not start at any corner, at -40 or at
+125 C (9 to 16 mV at 400 us against 0.15 to 0.20 V). Rows 1, 2 and 4 are met.
+
+Least branch current at 1.0 V and -40 C: 0.187 pA (ss, xm8)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 5.937e-07 A | ff | met | `tclsh clasp.tcl bench npvr_thesis tempco -sch xschem/attempts/npvr_thesis.sch` | 2026-12-17 |
+| 2 | 107.7 ppm/degC | ss | met | `tclsh clasp.tcl bench npvr_thesis tempco -sch xschem/attempts/npvr_thesis.sch` | 2026-12-17 |
+| 3 | 106.6 %/V | sf | missed | `tclsh clasp.tcl bench npvr_thesis supply -sch xschem/attempts/npvr_thesis.sch` | 2026-12-17 |
+| 4 | 61.34 dB | ff | met | `tclsh clasp.tcl bench npvr_thesis psrr -sch xschem/attempts/npvr_thesis.sch` | 2026-12-17 |
+| 5 | does not start | tt | missed | `tclsh clasp.tcl bench npvr_thesis startup -sch xschem/attempts/npvr_thesis.sch` | 2026-12-17 |
+
+## Attempt 2: self-biased loop with an nfet resistor gated by VREF
+
+Schematic: `xschem/attempts/npvr_a2.sch`
+
+What changed: a new loop in the same class. MP1 (pfet diode, gate line PG)
+feeds MN1 (nfet, W 10 / L 4 x 11) whose source is node S; MP2 copies the
+current into MN2 (nfet diode W 1 / L 4, gate line NG), which drives MN1's
+gate: the double mirror closed as a loop. MN1 is 110 times MN2 in W/L, so
+V_S = V_GS(MN2) - V_GS(MN1) is a PTAT voltage of about V_T ln 110
+(measured 0.10 V at -40 C, 0.157 V at 27 C, tt). V_S sits across MR (nfet
+W 0.5 / L 20) whose gate is VREF, a node that does not move with VDD, so
+the resistor does not move with VDD either. MP3 (2 x MP1) feeds the output
+MD (nfet diode W 10 / L 20) whose source is S: VREF = V_S + V_GS(MD), the
+CTAT V_GS of MD balanced by the PTAT V_S. The pfet diode's branch needs
+V_SG(MP1) + V_DS(MN1) + V_S; the nfet diode's branch is under a pfet mirror
+output. A start-up nfet MSU (VDD to VREF, gate PG) was added, since the
+loop has a zero-current state (PG near VDD, NG and VREF near 0).
+
+What the figures say: branches of 5 to 10 nA at 1.0 V and -40 C (least
+7.06 nA, fs, MP2, read from the bench's .op; the bench's column shows MSU,
+off by design), row 1 127 nA, row 2 93 ppm/degC, both met. Row 3: 2.6 %/V
+at tt, ss and sf, 8.6 %/V at fs and 18.6 %/V at ff, where MSU conducts at
+1.8 V (PG - VREF is about 0.55 V there): missed. Row 5: starts at 125 C only (282 to
+350 us); at -40 C MSU can lift VREF only to PG minus its V_GS (0.39 to
+0.44 V at 400 us), where MR is still too weak to pull S down and MN1 stays
+off.
+
+Least branch current at 1.0 V and -40 C: 3.92e-28 A (ss, xmsu)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 1.267e-07 A | ff | met | `tclsh clasp.tcl bench npvr_a2 tempco -sch xschem/attempts/npvr_a2.sch` | 2026-12-17 |
+| 2 | 92.96 ppm/degC | ss | met | `tclsh clasp.tcl bench npvr_a2 tempco -sch xschem/attempts/npvr_a2.sch` | 2026-12-17 |
+| 3 | 18.61 %/V | ff | missed | `tclsh clasp.tcl bench npvr_a2 supply -sch xschem/attempts/npvr_a2.sch` | 2026-12-17 |
+| 4 | 22.74 dB | ff | met | `tclsh clasp.tcl bench npvr_a2 psrr -sch xschem/attempts/npvr_a2.sch` | 2026-12-17 |
+| 5 | does not start | tt | missed | `tclsh clasp.tcl bench npvr_a2 startup -sch xschem/attempts/npvr_a2.sch` | 2026-12-17 |
+
+## Attempt 3: inverter start-up
+
+Schematic: `xschem/attempts/npvr_a3.sch`
+
+What changed: MSU of attempt 2 replaced by a start-up path of three
+transistors. MSP (long pfet W 0.42 / L 20, gate VREF) and MSN (nfet W 2 /
+L 1, gate VREF) form an inverter on VREF whose output X drives MSU (nfet,
+PG to VSS). In the zero-current state VREF is low, X rises and MSU pulls PG
+to ground, which turns every pfet on; once VREF is up MSN holds X at 0 and
+MSU is off. The three carry no current that reaches VREF once the cell
+runs; MSP draws a static current at 1.8 V (row 1 rises from 127 to 215 nA).
+
+What the figures say: row 5 at 125 C now 24.7 to 273 us. At -40 C the cell
+leaves the zero state (VREF overshoots to 0.79 V near 52 us at tt) but
+settles slowly and is still 0.45 to 0.59 V at 400 us against 0.62 to
+0.69 V: "does not start" by the bench. Row 3 is 2.6 to 2.7 %/V at every
+corner (missed). PSRR at 1 MHz 31.3 dB. Least branch of the reference's own
+devices 7.06 nA (fs, MP2); the bench's column shows the start-up
+transistor MSP, off by design.
+
+Least branch current at 1.0 V and -40 C: 6.41e-18 A (ss, xmsp)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 2.146e-07 A | ff | met | `tclsh clasp.tcl bench npvr_a3 tempco -sch xschem/attempts/npvr_a3.sch` | 2026-12-17 |
+| 2 | 92.76 ppm/degC | ss | met | `tclsh clasp.tcl bench npvr_a3 tempco -sch xschem/attempts/npvr_a3.sch` | 2026-12-17 |
+| 3 | 2.68 %/V | fs | missed | `tclsh clasp.tcl bench npvr_a3 supply -sch xschem/attempts/npvr_a3.sch` | 2026-12-17 |
+| 4 | 31.28 dB | sf | met | `tclsh clasp.tcl bench npvr_a3 psrr -sch xschem/attempts/npvr_a3.sch` | 2026-12-17 |
+| 5 | does not start | tt | missed | `tclsh clasp.tcl bench npvr_a3 startup -sch xschem/attempts/npvr_a3.sch` | 2026-12-17 |
+
+## Attempt 4: cascode on MN1 against the supply
+
+Schematic: `xschem/attempts/npvr_a4.sch`
+
+What changed: an nfet cascode MC (W 10 / L 2, gate VREF) between PG and
+MN1's drain; MP3 from 8 to 11 units (W 20 / L 1). The analysis of
+attempt 3 at 27 C (ngspice .op at 1.0, 1.4 and 1.8 V, tt): from 1.0 to
+1.8 V, V_S rose 5 mV and the output current 20 %. MN1's V_DS (PG - S)
+follows VDD one for one, and the nfet's subthreshold current rises about
+11 %/V with V_DS; the loop amplifies it, since MR, gated by VREF at about
+0.67 V against a threshold near 0.65 V, is in moderate inversion and its
+current follows VREF almost as steeply as V_GS(MD) follows the current
+(loop gain near 0.8). Longer pfets (L 2 to 8) did not help (they raise
+V_SG and cost headroom at 1.0 V). With MC, MN1's drain sits at VREF minus
+V_GS(MC) whatever VDD is; in plain decks row 3 fell from 2.6 to 0.9 to
+1.1 %/V.
+
+What the figures say: rows 1 to 4 met, row 3 0.98 %/V (target met), row 2
+118 ppm/degC at fs (limit met, 100 ppm/degC target not), row 4 28.7 dB at
+sf (limit met, 30 dB target not). Row 5: 23.6 to 377 us at 125 C; at -40 C
+does not start. The -40 C transient at tt (the bench's own deck re-run
+with the internal nodes written) shows two slow steps: X rises at only
+3.5 mV/us because MSP carries picoamperes at V_SG of 0.77 V, so PG is
+pulled down only at 175 us; then VREF overshoots to 0.67 V and drifts down
+to 0.50 V at 400 us while NG climbs from 0.30 toward its .op value 0.54 V
+at a few mV per 10 us: NG carries MN1's gate (W 10 / L 4 x 11, about
+440 um2 of gate) and is charged by a few nanoamperes. Least branch of the
+reference's own devices 5.78 nA (fs, MP2).
+
+Least branch current at 1.0 V and -40 C: 2.77e-18 A (ss, xmsp)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 2.241e-07 A | ff | met | `tclsh clasp.tcl bench npvr_a4 tempco -sch xschem/attempts/npvr_a4.sch` | 2026-12-17 |
+| 2 | 118 ppm/degC | fs | met | `tclsh clasp.tcl bench npvr_a4 tempco -sch xschem/attempts/npvr_a4.sch` | 2026-12-17 |
+| 3 | 0.9776 %/V | fs | met | `tclsh clasp.tcl bench npvr_a4 supply -sch xschem/attempts/npvr_a4.sch` | 2026-12-17 |
+| 4 | 28.66 dB | sf | met | `tclsh clasp.tcl bench npvr_a4 psrr -sch xschem/attempts/npvr_a4.sch` | 2026-12-17 |
+| 5 | does not start | tt | missed | `tclsh clasp.tcl bench npvr_a4 startup -sch xschem/attempts/npvr_a4.sch` | 2026-12-17 |
