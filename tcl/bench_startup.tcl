@@ -10,7 +10,8 @@
 #   b. the final value: a second copy on a DC supply of 1.0 V (xop), read
 #      from the .op: VREF, the operating supply current and the drain
 #      current of each transistor (the least is printed: the least branch
-#      current at 1.0 V and that temperature);
+#      current at 1.0 V and that temperature; start-up transistors, named
+#      MS..., are left out: they are off once the cell runs);
 #   c. the transient: x1 with VDD ramped from 0 to 1.0 V in row 5's ramp
 #      (10 us), run to clasp::spec::startup_stop (400 us).  It starts from
 #      the .op at VDD = 0, in which every node is at 0 V (read from the .op
@@ -115,7 +116,10 @@ proc clasp::bench::startup::held_spice {cell dut} {
     foreach card [dict get $sub cards] {
         if {[string tolower [string index $card 0]] ne "x"} continue
         lassign [clasp::lvs::instance $card] name nodes ref
-        if {[string match -nocase sky130_fd_pr__?fet_01v8 $ref]} {
+        # a start-up device (named MS..., as the thesis names its start-up
+        # circuit MS1-MS3) is off by design once the cell runs: its
+        # current is leakage and no figure rests on it, so it is left out
+        if {[string match -nocase sky130_fd_pr__?fet_01v8 $ref] && ![string match -nocase xms* $name]} {
             lappend vecs "@m.xop.xcell.[string tolower $name].m[string tolower $ref]\[id\]"
         }
     }
