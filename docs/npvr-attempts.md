@@ -155,3 +155,62 @@ Least branch current at 1.0 V and -40 C: 2.77e-18 A (ss, xmsp)
 | 3 | 0.9776 %/V | fs | met | `tclsh clasp.tcl bench npvr_a4 supply -sch xschem/attempts/npvr_a4.sch` | 2026-12-17 |
 | 4 | 28.66 dB | sf | met | `tclsh clasp.tcl bench npvr_a4 psrr -sch xschem/attempts/npvr_a4.sch` | 2026-12-17 |
 | 5 | does not start | tt | missed | `tclsh clasp.tcl bench npvr_a4 startup -sch xschem/attempts/npvr_a4.sch` | 2026-12-17 |
+
+## Attempt 5: small MN1, wider MR, start-up through a Z node
+
+Schematic: `xschem/attempts/npvr_a5.sch`
+
+What changed and why. The -40 C transients of attempt 4 (and of the
+attempt-5 candidates in scratch decks) showed that the loop, once kicked,
+drifted slowly down to a second, low operating point (at tt, 1.0 V, -40 C
+an ngspice .op of one candidate found VREF 0.45 V with 30 pA per branch).
+With MR in weak inversion, I(MR)/I(MD) = (W/L)_R/(W/L)_D exp(V_S/nV_T) does
+not depend on the current, so the loop has almost no gain to fix its
+current (0.05 x e^3.6 = 1.8 against the needed 1.36 at -40 C in attempt 4):
+near neutral, it settles at a few mV per 10 us, and NG carried 440 um2 of
+MN1 gate. Now MR is W 0.7 / L 10 (W/L 0.07 against 0.025), so the
+weak-inversion ratio is about 2.8 times larger and the current grows until
+MR is in moderate inversion (branches 2.3 times those of attempt 4); MN2 is
+W 0.42 / L 4 and MN1 W 14.5 / L 4 x 2 (same L, ratio 138; 116 um2 of gate
+instead of 440), which also adds PTAT slope to cancel the CTAT of MD.
+Start-up: MSP (pfet W 0.42 / L 4, VDD to X) is now gated by a new node Z,
+not by VREF. MSZ (pfet W 0.42 / L 4, gate PG) pulls Z to VDD once the cell
+runs, so MSP is off and the start-up path carries leakage only;
+MSL (nfet W 1 / L 0.5, gate at VSS) is an off-state leaker that pulls Z
+down in the zero state (its leakage is larger than that of MSZ at V_SG near
+0), so that state is not a DC equilibrium and every .op finds the running
+cell; MSC is an nfet used as a capacitor (W 4 / L 4, gate Z, drain, source
+and body at VSS; a transistor, no capacitor device) that holds Z low while
+VDD ramps (without it, Z followed VDD by the gate capacitance of MSP).
+MSN (gate VREF) and MSU (gate X, PG to VSS) are as in attempt 4. With
+ngspice .op (ff and fs, 27 and 125 C, 1.0 and 1.8 V) the start-up devices
+carry at most 42 pA (MSZ, ff, 125 C, 1.8 V) and 0.2 pA at 27 C: no static
+current beyond leakage once the cell runs.
+
+What the figures say (schematic): every row met at every corner; row 5
+11 to 23 us (worst sf), at -40 C 11.3 to 22.5 us; row 1 513 nA (fs);
+row 2 84 ppm/degC (sf); row 3 1.71 %/V (sf, worse than attempt 4's
+0.98: more current in MR); row 4 25.7 dB (ss); PSRR at DC 14.7 dB (ss,
+1.0 V). Least branch at 1.0 V and -40 C 17.7 nA.
+
+Post-layout (in a clone, `git clone -q /work/main /tmp/x5 && cd /tmp/x5 &&
+cp xschem/attempts/npvr_a5.sch xschem/npvr.sch && CLASP_BUILD=/tmp/x5/build
+CLASP_JOBS=3 tclsh clasp.tcl signoff npvr`, 2026-12-17): layout
+0.008615 mm2, DRC 0, LVS clean; row 1 512.6 nA (fs); row 2 84.3 ppm/degC
+(sf; attempt 4: 213.7), met at every corner: the larger currents make the
+junction leakage of the layout small beside the branches; row 4 22.5 dB
+(ss); row 5 missed: 35 to 98 us at -40 C at tt ff ss fs, but does not
+start at sf, -40 C (VREF 0.34 V at 400 us), and 133 to 232 us at 125 C;
+row 3 not judged: the supply bench at ss found no DC operating point on
+the extracted netlist (ngspice fell back to a transient op, which CLASP
+refuses).
+
+Least branch current at 1.0 V and -40 C: 17.7 nA (sf, xmp2)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 5.128e-07 A | fs | met | `tclsh clasp.tcl bench npvr_a5 tempco -sch xschem/attempts/npvr_a5.sch` | 2026-12-17 |
+| 2 | 84.08 ppm/degC | sf | met | `tclsh clasp.tcl bench npvr_a5 tempco -sch xschem/attempts/npvr_a5.sch` | 2026-12-17 |
+| 3 | 1.707 %/V | sf | met | `tclsh clasp.tcl bench npvr_a5 supply -sch xschem/attempts/npvr_a5.sch` | 2026-12-17 |
+| 4 | 25.66 dB | ss | met | `tclsh clasp.tcl bench npvr_a5 psrr -sch xschem/attempts/npvr_a5.sch` | 2026-12-17 |
+| 5 | 2.253e-05 s | sf | met | `tclsh clasp.tcl bench npvr_a5 startup -sch xschem/attempts/npvr_a5.sch` | 2026-12-17 |
