@@ -11,7 +11,10 @@
 #      from the .op: VREF, the operating supply current and the drain
 #      current of each transistor (the least is printed: the least branch
 #      current at 1.0 V and that temperature; start-up transistors, named
-#      MS..., are left out: they are off once the cell runs);
+#      MS..., are left out: they are off once the cell runs; so are MOS
+#      capacitors (drain on source).  An extracted netlist names its
+#      devices X0, X1, ...: there only the MOS capacitors are left out, and
+#      the column may show an off start-up transistor);
 #   c. the transient: x1 with VDD ramped from 0 to 1.0 V in row 5's ramp
 #      (10 us), run to clasp::spec::startup_stop (400 us).  It starts from
 #      the .op at VDD = 0, in which every node is at 0 V (read from the .op
@@ -119,7 +122,10 @@ proc clasp::bench::startup::held_spice {cell dut} {
         # a start-up device (named MS..., as the thesis names its start-up
         # circuit MS1-MS3) is off by design once the cell runs: its
         # current is leakage and no figure rests on it, so it is left out
-        if {[string match -nocase sky130_fd_pr__?fet_01v8 $ref] && ![string match -nocase xms* $name]} {
+        # a transistor with its drain on its source (a MOS capacitor)
+        # carries no branch current either
+        if {[string match -nocase sky130_fd_pr__?fet_01v8 $ref] && ![string match -nocase xms* $name]
+            && ![string equal -nocase [lindex $nodes 0] [lindex $nodes 2]]} {
             lappend vecs "@m.xop.xcell.[string tolower $name].m[string tolower $ref]\[id\]"
         }
     }

@@ -11,7 +11,7 @@
 #    end mark, missing sweep file, truncated sweep, an unparsed line, a
 #    missing .meas;
 #  - bad input to `bench` is one line on stderr and exit 2;
-#  - the planted fault tests/faults/npvr-ptat-ratio-1.patch (the M7/M8 pair
+#  - the planted fault tests/faults/npvr-ptat-ratio-1.patch (the MN1/MN2 pair
 #    ratio set to 1) makes row 2 fail.
 #
 #   tclsh tests/bench.test     (from the repository root)
@@ -195,11 +195,11 @@ proc worst_tc {csv} {
     foreach r $csv { if {[dict get $r tc_ppm] > $w} { set w [dict get $r tc_ppm] } }
     return $w
 }
-test bench-fault-ptat-ratio-row2 {with the M7/M8 ratio set to 1, row 2 fails} -body {
+test bench-fault-ptat-ratio-row2 {with the MN1/MN2 ratio set to 1, row 2 fails} -body {
     regexp {row 2 \([^)]*\):[^\n]*; (pass|fail)\n} [lindex $faulted 1] -> v
     set v
 } -result fail
-test bench-fault-ptat-ratio-worse {with the M7/M8 ratio set to 1, the worst coefficient is at least twice the design's} -body {
+test bench-fault-ptat-ratio-worse {with the MN1/MN2 ratio set to 1, the worst coefficient is at least twice the design's} -body {
     expr {[worst_tc $fcsv] >= 2 * [worst_tc $upcsv] ? "worse" : "[worst_tc $fcsv] vs [worst_tc $upcsv]"}
 } -result worse
 

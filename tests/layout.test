@@ -25,13 +25,13 @@
 #             `tclsh clasp.tcl layout npvr`):
 #             layout-short-vref.patch (VREF shorted to the neighbouring
 #             track's net): LVS must fail;
-#             layout-missized-device.patch (XM8 drawn with W 5 % over the
+#             layout-missized-device.patch (XMD drawn with W 5 % over the
 #             schematic's): caught twice, by the device size check of
 #             clasp::lvs::extract (it stops) and by netgen (property error on
-#             XM8's W, on the netlist of Magic's LVS extraction step run
+#             XMD's W, on the netlist of Magic's LVS extraction step run
 #             directly); the same Magic step and netgen pass on the unpatched
 #             layout;
-#             layout-open-net.patch (one via1 on net n3 left out, n3 split in
+#             layout-open-net.patch (one via1 on net NG left out, NG split in
 #             two): caught by netgen LVS alone (one net more in the layout);
 #             extraction's port and size checks and the full DRC (0 errors)
 #             do not catch it
@@ -163,8 +163,15 @@ test build-lvs-passes {the npvr layout matches its schematic in LVS (pins, sizes
 # ---- sizes from the netlist ----------------------------------------------------------
 
 # resized: the schematic's LVS netlist with every device's W, L and m replaced
+# The size sets below are those of npvr's thesis form (XM1 .. XM8), kept as
+# its first design attempt: its LVS netlist, the cell renamed npvr, is the
+# base netlist of these tests, whatever npvr's schematic is today.
+set thesis_net [clasp::xschem_netlist [file join $root xschem attempts npvr_thesis.sch] \
+    [file join $build sizes-base] npvr_thesis.spice lvs]
+testlib::write [file join $build sizes-base npvr.spice] \
+    [regsub -all -line {^(\.subckt|\.ends)\s+npvr_thesis\M} [testlib::slurp $thesis_net] {\1 npvr}]
 proc resized {name map} {
-    set text [testlib::slurp [dict get $::lay netlist]]
+    set text [testlib::slurp [file join $::build sizes-base npvr.spice]]
     set out {}
     foreach line [split $text \n] {
         if {[regexp {^(X\S+)\s} $line -> dev] && [dict exists $map $dev]} {
@@ -302,22 +309,22 @@ proc sch_size {netlist dev key} {
     return $v
 }
 
-# ---- planted fault: XM8 mis-sized (W 5 % over the schematic's) ------------------------
+# ---- planted fault: XMD mis-sized (W 5 % over the schematic's) ------------------------
 
-test fault-missized-device-extract-stops {XM8 drawn with W 5 % over the schematic's: the device size check of clasp::lvs::extract stops on it} -body {
+test fault-missized-device-extract-stops {XMD drawn with W 5 % over the schematic's: the device size check of clasp::lvs::extract stops on it} -body {
     lassign [fault_layout layout-missized-device] code fdir
     set sch [file join $fdir npvr.sch.spice]
     set x [gate { clasp::lvs::extract npvr $fdir [file join $build fault-missized-ext] $sch }]
     # the W the patch draws: the schematic's W x 1.05 on the 0.01 um grid
-    set want [expr {round([sch_size $sch XM8 W] * 105.0) / 100.0}]
-    set l [sch_size $sch XM8 L]
+    set want [expr {round([sch_size $sch XMD W] * 105.0) / 100.0}]
+    set l [sch_size $sch XMD L]
     set got ""
     regexp {layout w=(\S+) l=(\S+) matches no schematic device} $x -> got gotl
     list $code [string match "gate: device size differs (sky130_fd_pr__nfet_01v8): layout w=* matches no schematic device within 1.0 % *" $x] \
         [expr {$got ne "" && abs($got - $want) < 1e-9 && abs($gotl - $l) < 1e-9}]
 } -result {0 1 1}
 
-test fault-missized-device-netgen-property-error {XM8 drawn with W 5 % over the schematic's: netgen LVS of Magic's LVS netlist (extraction step run directly, without extract's size check) fails with a property error on XM8's W, the topology matching} -body {
+test fault-missized-device-netgen-property-error {XMD drawn with W 5 % over the schematic's: netgen LVS of Magic's LVS netlist (extraction step run directly, without extract's size check) fails with a property error on XMD's W, the topology matching} -body {
     lassign [fault_layout layout-missized-device] code fdir
     set sch [file join $fdir npvr.sch.spice]
     set work [file join $build fault-missized-magic]
@@ -327,13 +334,13 @@ test fault-missized-device-netgen-property-error {XM8 drawn with W 5 % over the 
     set reasons [dict get $c reasons]
     # netgen's line for the device: "w circuit1: <layout W>   circuit2: <schematic W>"
     set w1 ""; set w2 ""
-    regexp {xm8/sky130_fd_pr__nfet_01v8\S* vs\. sky130_fd_pr__nfet_01v8:M8:\s*\n\s*w circuit1: (\S+)\s+circuit2: (\S+)} $rep -> w1 w2
-    set want [expr {round([sch_size $sch XM8 W] * 105.0) / 100.0}]
+    regexp {xmd/sky130_fd_pr__nfet_01v8\S* vs\. sky130_fd_pr__nfet_01v8:MD:\s*\n\s*w circuit1: (\S+)\s+circuit2: (\S+)} $rep -> w1 w2
+    set want [expr {round([sch_size $sch XMD W] * 105.0) / 100.0}]
     list $code [dict get $c verdict] \
         [expr {"LVS JSON, cell npvr/npvr: property errors" in $reasons}] \
         [regexp -line {^Netlists match uniquely with property errors\.} $rep] \
         [expr {"LVS report holds 'Netlists do not match'" in $reasons}] \
-        [expr {$w1 ne "" && abs($w1 - $want) < 1e-9 && abs($w2 - [sch_size $sch XM8 W]) < 1e-9}] \
+        [expr {$w1 ne "" && abs($w1 - $want) < 1e-9 && abs($w2 - [sch_size $sch XMD W]) < 1e-9}] \
         [string match "gate: LVS failed: *" [gate { clasp::lvs::gate $c }]]
 } -result {0 fail 1 1 0 1 1}
 
@@ -344,13 +351,13 @@ test fault-missized-device-control {the same Magic extraction step and netgen ru
     list [dict get $c verdict] [dict get $c reasons]
 } -result {pass {}}
 
-# ---- planted fault: net n3 opened (one via1 left out) ---------------------------------
+# ---- planted fault: net NG opened (one via1 left out) ---------------------------------
 
-test fault-open-net-lvs-fails {n3 opened in the layout: extraction's port and size checks pass, netgen LVS fails with a net mismatch (one net more in the layout)} -body {
+test fault-open-net-lvs-fails {NG opened in the layout: extraction's port and size checks pass, netgen LVS fails with a net mismatch (one net more in the layout)} -body {
     lassign [fault_layout layout-open-net] code fdir
     set sch [file join $fdir npvr.sch.spice]
     # the patch prints the column whose via1 it left out
-    set cut [regexp -line {^CLASP-TEST-BUG: via1 left out on n3 at the [ds] column of \S+$} \
+    set cut [regexp -line {^CLASP-TEST-BUG: via1 left out on NG at the [ds] column of \S+$} \
         [testlib::slurp [file join $fdir magic-layout.log]]]
     set e [clasp::lvs::extract npvr $fdir [file join $build fault-open-ext] $sch]
     set c [clasp::lvs::compare [dict get $e lvs] $sch npvr [file join $build fault-open-lvs]]
@@ -365,7 +372,7 @@ test fault-open-net-lvs-fails {n3 opened in the layout: extraction's port and si
         [string match "gate: LVS failed: *" [gate { clasp::lvs::gate $c }]]
 } -result {0 1 1 fail 1 1 1}
 
-test fault-open-net-drc-zero {n3 opened in the layout: the full DRC still counts 0 errors (DRC does not catch it; LVS does)} -body {
+test fault-open-net-drc-zero {NG opened in the layout: the full DRC still counts 0 errors (DRC does not catch it; LVS does)} -body {
     lassign [fault_layout layout-open-net] code fdir
     set d [clasp::drc::run npvr $fdir [file join $build fault-open-drc]]
     list $code [dict get $d count] [gate { clasp::drc::gate $d }]

@@ -515,7 +515,7 @@ test lvs-wrong-cell-fails {asking for a cell the netlists do not hold fails} -bo
 } -result fail
 
 # ---- other sizes: the same checks on a layout drawn from other sizes -------------
-# The schematic's netlist with other sizes (written here at run time): M1 and
+# npvr's thesis-form netlist with other sizes (written here at run time): M1 and
 # M2 with m=2 (a device of two fingers), M5 short and wide, M8 with m=3.  The
 # layout is drawn from it by layout/npvr.tcl (its inputs CLASP_NETLIST,
 # CLASP_OUTDIR, CLASP_CELL, as clasp::layout::build passes them).
@@ -531,7 +531,10 @@ proc other_fixture {} {
     if {[info exists ofx]} { return $ofx }
     set d [file join $build other-sizes]
     file mkdir $d
-    set t [slurp [dict get [fixture] sch]]
+    # npvr's thesis form (its first design attempt, devices M1 .. M8): its
+    # LVS netlist, the cell renamed npvr, whatever npvr's schematic is today
+    set base [clasp::xschem_netlist [file join $::root xschem attempts npvr_thesis.sch] $d npvr_thesis.spice lvs]
+    set t [regsub -all -line {^(\.subckt|\.ends)\s+npvr_thesis\M} [slurp $base] {\1 npvr}]
     foreach {dev l w m} {1 8 2.5 2  2 8 2.5 2  5 0.5 7.3 1  8 4 1 3} { set t [resize $t $dev $l $w $m] }
     set sch [clasp::write_file [file join $d npvr.sch.spice] $t]
     set lay [file join $d layout]

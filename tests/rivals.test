@@ -1,11 +1,15 @@
-# Tests of the rivals anvr and npcvr drawn in xschem (xschem/anvr.sch,
-# xschem/npcvr.sch) and of their tempco benches:
+# Tests of the rivals drawn in xschem (xschem/anvr.sch, npvr.sch,
+# npcvr.sch), of their thesis forms kept as first design attempts
+# (xschem/attempts/<rival>_thesis.sch), and of the tempco benches:
 #  - each cell netlists in batch with no missing symbol, with the ports
 #    VDD VREF VSS in that order;
-#  - anvr's devices connect as in the thesis "The Design and Implementation
-#    of an Ultra Low Power and Small Area CMOS Voltage Reference Based on
-#    MOSFET Operated in Weak Inversion Region", section 3.2.2 (M3 and M1 form
-#    V_PTAT = VDD - V_GS3 at n1; M4, R1 and M2 form VREF);
+#  - each cell keeps its class of the study brief: anvr stacked nfets and a
+#    poly resistor; npvr nfets and pfets only, with a double mirror;
+#  - anvr's thesis form connects as in the thesis "The Design and
+#    Implementation of an Ultra Low Power and Small Area CMOS Voltage
+#    Reference Based on MOSFET Operated in Weak Inversion Region", section
+#    3.2.2 (M3 and M1 form V_PTAT = VDD - V_GS3 at n1; M4, R1 and M2 form
+#    VREF);
 #  - npcvr holds npvr's transistors on the same nodes (its sizes come from size), plus C1 (VDD to n3, about
 #    1 pF) and C2 (VREF to VSS, 4 pF within 1 %), both measured by ngspice
 #    .ac on the cell's own capacitor lines;
@@ -13,8 +17,9 @@
 #    (one run each); every figure agrees with ngspice's own .meas of the same
 #    run within 0.1 %, and the worst corner of rows 1 and 2 is the corner an
 #    independent pick from the .meas figures gives;
-#  - VREF at 27 degC lies between 0.1 and 0.6 V at every corner and the
-#    supply current is positive (the cell has an operating point).
+#  - VREF at 27 degC lies between 0.1 and 0.9 V (under the least supply
+#    of 1.0 V) at every corner and the supply current is positive (the cell
+#    has an operating point).
 #
 #   tclsh tests/rivals.test     (from the repository root)
 
@@ -57,6 +62,42 @@ set net [dict create]
 foreach rv {anvr npvr npcvr} {
     dict set net $rv [clasp::xschem_netlist [file join $root xschem $rv.sch] \
         [file join $build netlist] $rv.spice sim]
+    # the thesis's form of each rival, kept as its first design attempt
+    dict set net ${rv}_thesis [clasp::xschem_netlist [file join $root xschem attempts ${rv}_thesis.sch] \
+        [file join $build netlist] ${rv}_thesis.spice sim]
+}
+
+# models: the models of a netlist's devices, sorted, each once
+proc models {devs} {
+    set out {}
+    dict for {n w} $devs {
+        set i [lsearch -glob $w sky130_fd_pr__*]
+        if {$i < 0} { lappend out "$n: no kit model" } else { lappend out [lindex $w $i] }
+    }
+    return [lsort -unique $out]
+}
+# stacked_nfets: nfets whose source is the drain of another nfet
+proc stacked_nfets {devs} {
+    set out {}
+    dict for {n w} $devs {
+        if {[lindex $w 4] ne "sky130_fd_pr__nfet_01v8"} continue
+        dict for {n2 w2} $devs {
+            if {$n2 ne $n && [lindex $w2 4] eq "sky130_fd_pr__nfet_01v8" && [lindex $w 2] eq [lindex $w2 0]} {
+                lappend out "$n over $n2"
+            }
+        }
+    }
+    return $out
+}
+# shared_gates: for transistors of one model, the gate nets that two or more share
+proc shared_gates {devs model} {
+    set count [dict create]
+    dict for {n w} $devs {
+        if {[lindex $w 4] eq $model} { dict incr count [lindex $w 1] }
+    }
+    set out {}
+    dict for {g k} $count { if {$k >= 2} { lappend out $g } }
+    return $out
 }
 
 foreach rv {anvr npcvr} {
@@ -66,16 +107,27 @@ foreach rv {anvr npcvr} {
     } -result {0 1}
 }
 
-test rivals-anvr-topology {anvr: M3 and M1 stacked from VDD to VSS through n1, M4 and R1 from VDD to VREF, M2 from VREF to VSS driven by n1} -body {
+test rivals-anvr-class {anvr: its class (the study brief): stacked subthreshold nfets and a poly resistor, only the study's device types} -body {
     set d [devices [dict get $net anvr]]
+    set m [models $d]
+    list [expr {[llength [stacked_nfets $d]] > 0}] [expr {"sky130_fd_pr__res_xhigh_po_0p35" in $m}] \
+        [lsearch -all -inline -not -regexp $m {^sky130_fd_pr__(nfet_01v8|pfet_01v8|res_xhigh_po_0p35|cap_mim_m3_1)$}]
+} -result {1 1 {}}
+test rivals-npvr-class {npvr: its class: resistorless (nfets and pfets only), a double mirror (two or more pfets sharing a gate, two or more nfets sharing a gate)} -body {
+    set d [devices [dict get $net npvr]]
+    list [models $d] [expr {[llength [shared_gates $d sky130_fd_pr__pfet_01v8]] > 0}] \
+        [expr {[llength [shared_gates $d sky130_fd_pr__nfet_01v8]] > 0}]
+} -result {{sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} 1 1}
+test rivals-anvr-topology {anvr's thesis form (attempt 1): M3 and M1 stacked from VDD to VSS through n1, M4 and R1 from VDD to VREF, M2 from VREF to VSS driven by n1} -body {
+    set d [devices [dict get $net anvr_thesis]]
     set r1 [pins $d XR1 3]
     list [lsort [dict keys $d]] [pins $d XM3 4] [pins $d XM1 4] [pins $d XM4 4] [pins $d XM2 4] \
         [lsort [lrange $r1 0 1]] [lrange $r1 2 3]
 } -result {{XM1 XM2 XM3 XM4 XR1} {VDD VDD n1 VSS sky130_fd_pr__nfet_01v8} {n1 n1 VSS VSS sky130_fd_pr__nfet_01v8} {VDD VDD n4 VSS sky130_fd_pr__nfet_01v8} {VREF n1 VSS VSS sky130_fd_pr__nfet_01v8} {VREF n4} {VSS sky130_fd_pr__res_xhigh_po_0p35}}
 
-test rivals-npcvr-has-npvr {npcvr: npvr's eight transistors, each on the same nodes with the same model (npcvr's sizes are its own, from size)} -body {
-    set p [devices [dict get $net npvr]]
-    set c [devices [dict get $net npcvr]]
+test rivals-npcvr-has-npvr {npcvr's thesis form (attempt 1): npvr's thesis form's eight transistors, each on the same nodes with the same model (npcvr's sizes are its own, from size)} -body {
+    set p [devices [dict get $net npvr_thesis]]
+    set c [devices [dict get $net npcvr_thesis]]
     set bad {}
     dict for {name words} $p {
         if {![dict exists $c $name] || [pins $c $name 4] ne [pins $p $name 4]} { lappend bad $name }
@@ -166,11 +218,11 @@ foreach rv {anvr npcvr} {
         regexp {row 2 \([^)]*\): worst corner (\S+),} [lindex $run($rv) 1] -> wc
         expr {$wc eq [meas_worst $csv($rv) meas_tc_ppm] ? "same" : "$wc vs [meas_worst $csv($rv) meas_tc_ppm]"}
     } -result same
-    test rivals-$rv-operating-point "bench $rv: VREF at 27 degC between 0.1 and 0.6 V and a positive supply current at every corner" -body {
+    test rivals-$rv-operating-point "bench $rv: VREF at 27 degC between 0.1 and 0.9 V and a positive supply current at every corner" -body {
         set bad {}
         foreach r $csv($rv) {
             set v [dict get $r vref_27_v]
-            if {$v < 0.1 || $v > 0.6 || [dict get $r isup_max_a] <= 0} { lappend bad "[dict get $r corner]: $v V" }
+            if {$v < 0.1 || $v > 0.9 || [dict get $r isup_max_a] <= 0} { lappend bad "[dict get $r corner]: $v V" }
         }
         list [llength $csv($rv)] $bad
     } -result {5 {}}

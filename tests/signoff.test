@@ -4,8 +4,8 @@
 #  - the clean run: every step reaches its verdict; DRC 0 errors, LVS clean,
 #    extraction, every bench (tempco, supply, psrr, startup) re-run on the
 #    extracted netlist at all five corners; rows 1 to 6 judged on the
-#    post-layout figures (rows 1, 4 and 6 met; row 2 a listed miss; rows 3
-#    and 5 judged and missed: they stand on the unmet list); the report
+#    post-layout figures (rows 1, 3, 4 and 6 met; row 2 a listed miss; row
+#    5 judged and missed: it stands on the unmet list); the report
 #    names the command and the date; the post-layout figures agree with
 #    ngspice's own .meas;
 #  - planted faults in copies, each of which signoff must catch with the
@@ -44,7 +44,7 @@ lassign [testlib::clasp_in $clean signoff npvr] code out err
 set sdir [file join $build clean npvr signoff]
 set st [steps $sdir]
 
-foreach s {layout drc extraction lvs {bench tempco} {bench supply} {bench psrr} {bench startup} {row 1} {row 4} {row 6}} {
+foreach s {layout drc extraction lvs {bench tempco} {bench supply} {bench psrr} {bench startup} {row 1} {row 3} {row 4} {row 6}} {
     test signoff-clean-[string map {{ } -} $s] "clean run: step $s passes" -body {
         status $st $s
     } -result pass
@@ -52,7 +52,7 @@ foreach s {layout drc extraction lvs {bench tempco} {bench supply} {bench psrr} 
 test signoff-clean-row-2 {clean run: row 2 passes on the post-layout figures} -body {
     status $st {row 2}
 } -result pass
-foreach s {{row 3} {row 5}} {
+foreach s {{row 5}} {
     test signoff-clean-judged-[string map {{ } -} $s] "clean run: $s is judged on the post-layout figures (pass or fail, never an error)" -body {
         expr {[status $st $s] in {pass fail}}
     } -result 1

@@ -1,7 +1,10 @@
 # Tests of `tclsh clasp.tcl size` (tcl/size.tcl) on real ngspice runs:
-#  - `size npvr -vdd 1.2 -itotal 200n` prints the hand/ngspice table with a
-#    verdict per quantity and writes crosscheck.csv; `size anvr` and
-#    `size npcvr` run;
+#  - `size npvr -vdd 1.2 -itotal 200n -sch xschem/attempts/npvr_thesis.sch`
+#    (the thesis's form, kept as npvr's first design attempt) prints the
+#    hand/ngspice table with a verdict per quantity and writes
+#    crosscheck.csv; `size anvr` and `size npcvr` run on their thesis forms
+#    the same way; on a redesigned cell (xschem/npvr.sch, xschem/anvr.sch)
+#    size says plainly that the thesis's equations do not cover it;
 #  - the ngspice figures that size reports are held against a deck written
 #    here (a dc sweep of temperature with .meas find, and an .ac sweep with
 #    .meas find at 1 Hz) on the same sized netlist, to 0.1 %;
@@ -30,11 +33,11 @@ namespace import testlib::rel testlib::gate
 set quantities {ptat_slope gain isup vref}
 
 # ---- the runs ---------------------------------------------------------------------
-set npvr [testlib::clasp size npvr -vdd 1.2 -itotal 200n]
-set npvr_dir [file join $build npvr size]
+set npvr [testlib::clasp size npvr -vdd 1.2 -itotal 200n -sch xschem/attempts/npvr_thesis.sch]
+set npvr_dir [file join $build npvr_thesis size]
 set npvr_csv [testlib::read_csv [file join $npvr_dir crosscheck.csv]]
 
-test size-npvr-runs {size npvr -vdd 1.2 -itotal 200n completes with every quantity within 20 %} -body {
+test size-npvr-runs {size npvr -vdd 1.2 -itotal 200n on the thesis form (attempt 1) completes with every quantity within 20 %} -body {
     lindex $npvr 0
 } -result 0
 
@@ -59,7 +62,7 @@ test size-npvr-terms {the report prints each term of (3-19), (3-23), (3-24), (3-
 } -result {1 1 1 1 1 1 1 1 1}
 
 foreach rv {anvr npcvr} {
-    set r [testlib::clasp size $rv -vdd 1.2 -itotal 200n]
+    set r [testlib::clasp size $rv -vdd 1.2 -itotal 200n -sch xschem/attempts/${rv}_thesis.sch]
     test size-$rv-runs "size $rv -vdd 1.2 -itotal 200n runs to its table (exit 0, or 1 with the misses named)" -body {
         set code [lindex $r 0]
         set table [regexp {cross-check against ngspice} [lindex $r 1]]
@@ -76,7 +79,7 @@ proc own_deck {dir} {
     file mkdir $dir
     file copy -force $sized [file join $dir sized.spice]
     set d "* independent check of the size cross-check\n[clasp::model_lines tt]"
-    append d ".include sized.spice\nVdd vdd 0 dc 1.2 ac 1\nX1 vdd vref 0 npvr\n"
+    append d ".include sized.spice\nVdd vdd 0 dc 1.2 ac 1\nX1 vdd vref 0 npvr_thesis\n"
     append d ".control\ndc temp -40 125 82.5\n"
     append d "meas dc vp_lo find v(x1.n3) at=-40\nmeas dc vp_hi find v(x1.n3) at=125\n"
     append d "let slope = (vp_hi - vp_lo) / 165\necho OWN slope \$&slope\n"
@@ -147,8 +150,8 @@ foreach {patch quantity} {size-ptat-twice ptat_slope size-gain-inverted gain siz
         set fb [file join $build fault-$patch]
         file mkdir [file join $fb size]
         file copy -force [file join $build size params] [file join $fb size params]
-        lassign [testlib::run_patched $patch size npvr -vdd 1.2 -itotal 200n] code out err
-        set csv [testlib::read_csv [file join $fb npvr size crosscheck.csv]]
+        lassign [testlib::run_patched $patch size npvr -vdd 1.2 -itotal 200n -sch xschem/attempts/npvr_thesis.sch] code out err
+        set csv [testlib::read_csv [file join $fb npvr_thesis size crosscheck.csv]]
         list $code [regexp "differ by more than 20 % for: $quantity\$" [string trim $err]] \
             [lmap r $csv { expr {[dict get $r verdict] eq "miss" ? [dict get $r quantity] : [continue]} }]
     } -result [list 1 1 $quantity]
@@ -180,7 +183,7 @@ test size-missing-node {the cross-check on a netlist without the V_PTAT node fai
     file mkdir $dir
     set t [testlib::slurp [file join $npvr_dir sized.spice]]
     set sized [testlib::write [file join $dir sized.spice] [regsub -all {\mn3\M} $t n3x]]
-    gate { clasp::size::run_crosscheck npvr $sized 1.2 tt [file join $dir run] }
+    gate { clasp::size::run_crosscheck npvr $sized 1.2 tt [file join $dir run] npvr_thesis }
 } -match glob -result {gate: cross-check: *}
 
 test size-sweep-without-weak-inversion {a device sweep whose curves start above the threshold: size fails with one line} -body {
@@ -197,10 +200,29 @@ test size-sweep-without-weak-inversion {a device sweep whose curves start above 
     clasp::devparams::write_cache $f $data
     set saved $::env(CLASP_BUILD)
     set ::env(CLASP_BUILD) $fb
-    lassign [testlib::clasp size npvr] code out err
+    lassign [testlib::clasp size npvr -sch xschem/attempts/npvr_thesis.sch] code out err
     set ::env(CLASP_BUILD) $saved
     list $code [llength [split [string trim $err] \n]] [regexp {no weak-inversion region} $err] [regexp {pass} $out]
 } -result {1 1 1 0}
+
+
+# ---- the redesigned cells: not the thesis's form -------------------------------------------
+# xschem/npvr.sch and xschem/anvr.sch are design attempts that leave the
+# thesis's equations (docs/<rival>-attempts.md): size says so plainly and
+# gives no hand figure.
+foreach rv {npvr anvr} {
+    test size-$rv-not-covered "size $rv on the redesigned cell: exit 1, one line naming the cell, coverage.csv and a report naming each term not covered" -body {
+        lassign [testlib::clasp size $rv] code out err
+        set cov [testlib::read_csv [file join $build $rv size coverage.csv]]
+        list $code [llength [split [string trim $err] \n]] [regexp {does not cover this cell} $err] \
+            [lmap r $cov { dict get $r covered }] [regexp {Not covered by this hand analysis: the thesis's equations} $out] \
+            [regexp "size $rv -sch xschem/attempts/${rv}_thesis.sch" $out] [file exists [file join $build $rv size crosscheck.csv]]
+    } -result {1 1 1 no 1 1 0}
+}
+test size-sch-missing {size -sch of a file that is not there: exit 2, one line} -body {
+    lassign [testlib::clasp size npvr -sch xschem/attempts/nosuch.sch] code out err
+    list $code [llength [split [string trim $err] \n]]
+} -result {2 1}
 
 # ---- bad input ---------------------------------------------------------------------------
 proc bad {args} {

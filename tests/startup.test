@@ -492,8 +492,19 @@ proc damaged {how} {
 }
 test startup-parse-intact {the undamaged copy of anvr's tt -40 C folder parses, its time as in figures.csv} -body {
     set f [clasp::bench::startup::run_figures [damaged none] 0 $params $nheld_anvr "tt, -40 C"]
-    list $nheld_anvr [expr {[rel [dict get $f time] [fig $up tt -40 startup_s]] < 1e-5}]
-} -result {3 1}
+    # the nodes of anvr's cell but VDD and VSS, counted here from the cell's
+    # netlist: the words of each device line before its kit model
+    set nodes {}
+    foreach line [split [string map [list "\n+" " "] [testlib::slurp [file join $src cell.spice]]] \n] {
+        if {![regexp -nocase {^\s*x} $line]} continue
+        foreach w [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[string match sky130_fd_pr__* $w]} break
+            if {[string toupper $w] ni {VDD VSS} && $w ni $nodes} { lappend nodes $w }
+        }
+    }
+    list [expr {$nheld_anvr == [llength $nodes] ? "all held" : "$nheld_anvr held, nodes: $nodes"}] \
+        [expr {[rel [dict get $f time] [fig $up tt -40 startup_s]] < 1e-5}]
+} -result {{all held} 1}
 test startup-parse-truncated-at-end {the truncation cut: the copy's last time lies before 400 us} -body {
     set rows [transient [damaged truncated]]
     expr {[lindex $rows end 0] < 400e-6}
