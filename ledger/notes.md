@@ -27,3 +27,14 @@ changes with it.
   1.2 V). Rows 3 (106 %/V at sf) and 5 (does not start at any corner, at
   -40 or 125 C) were judged in the same run and missed; they stand on the
   unmet list.
+
+- 2026-12-17: npvr redesigned. xschem/npvr.sch is design attempt 4 of
+  docs/npvr-attempts.md (a self-biased loop whose current is set by the
+  PTAT voltage of the MN1/MN2 pair across the nfet resistor MR, with the
+  cascode MC against the supply); the thesis form stays as attempt 1.
+  `tclsh clasp.tcl signoff npvr` on 2026-12-17 on the new cell: row 3 met
+  post-layout at every corner, 0.9776 %/V at fs (limit 2 %/V), and it
+  entered the ledger. Rows 1, 4 and 6 were judged again on the new cell
+  and stay: row 1 231.2 nA (ff), row 4 24.16 dB (sf), row 6 0.01051 mm2.
+  Rows 2 (213.7 ppm/C at fs) and 5 (does not start at -40 C at any corner;
+  193 to 231 us at 125 C) are missed; they stand on the unmet list.
