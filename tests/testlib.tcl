@@ -65,7 +65,7 @@ proc testlib::copy_repo {name} {
     set dir [file join $build copy-$name]
     file delete -force $dir
     file mkdir $dir
-    foreach item {clasp.tcl tcl xschem layout tests ledger reports} {
+    foreach item {clasp.tcl tcl xschem layout tests ledger reports docs} {
         if {[file exists [file join $root $item]]} {
             file copy [file join $root $item] [file join $dir $item]
         }
