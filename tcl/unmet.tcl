@@ -321,7 +321,7 @@ proc clasp::unmet::reach_text {attempts rv id} {
     if {![dict exists $attempts $rv] || $id ni $clasp::attempts::rows} { return "; unmet" }
     set st [clasp::attempts::row_state [dict get $attempts $rv] $id]
     if {[dict get $st reach] ne "out"} {
-        return "; unmet ([dict get $st missed] of [dict size [dict get $attempts $rv attempts]] recorded attempts missed it)"
+        return "; unmet ([dict get $st missed] of [dict size [dict get $attempts $rv attempts]] recorded attempts missed it at schematic level)"
     }
     lassign [dict get $st best] n v c run date
     return "; out of reach by analysis and three recorded attempts: best figure [clasp::spec::figure_text $id $v] (attempt $n, $c), run: $run ($date); docs/$rv-attempts.md, section \"Why row $id is out of reach\""

@@ -435,7 +435,7 @@ test unmet-attempts-out-min-sense {a row judged "at least" (row 4): the best fig
 test unmet-attempts-partial {a row missed by two of three attempts stays plain unmet} -body {
     lassign [attempts_run attempts-three-out.md] code out err
     set l [row_line $out npvr 2]
-    list [string match {*; unmet (2 of 3 recorded attempts missed it)} $l] [string match {*out of reach*} $l]
+    list [string match {*; unmet (2 of 3 recorded attempts missed it at schematic level)} $l] [string match {*out of reach*} $l]
 } -result {1 0}
 foreach {name case why} {
     two attempts-two.md "two attempts"
