@@ -10,9 +10,11 @@
 #    Reference Based on MOSFET Operated in Weak Inversion Region", section
 #    3.2.2 (M3 and M1 form V_PTAT = VDD - V_GS3 at n1; M4, R1 and M2 form
 #    VREF);
-#  - npcvr holds npvr's transistors on the same nodes (its sizes come from size), plus C1 (VDD to n3, about
-#    1 pF) and C2 (VREF to VSS, 4 pF within 1 %), both measured by ngspice
-#    .ac on the cell's own capacitor lines;
+#  - npcvr's thesis form holds npvr's thesis form's transistors on the same
+#    nodes, with C1 from VDD to n3; npcvr (design attempt 5) is an
+#    npvr-class core with C1 (PG to VSS, 12 pF within 1 %) and C2 (VREF to
+#    VSS, 4 pF within 1 %), both measured by ngspice .ac on the cell's own
+#    capacitor lines;
 #  - `bench anvr tempco` and `bench npcvr tempco` run at all five corners
 #    (one run each); every figure agrees with ngspice's own .meas of the same
 #    run within 0.1 %, and the worst corner of rows 1 and 2 is the corner an
@@ -135,8 +137,18 @@ test rivals-npcvr-has-npvr {npcvr's thesis form (attempt 1): npvr's thesis form'
     list [dict size $p] $bad [lsort [dict keys [dict filter $c key XC*]]]
 } -result {8 {} {XC1 XC2}}
 
-test rivals-npcvr-caps-nets {npcvr: C1 from VDD (top plate) to n3, C2 from VREF (top plate) to VSS} -body {
+test rivals-npcvr-class {npcvr: its class: an npvr-class core (nfets and pfets only, a double mirror) plus MIM capacitors, C1 and C2} -body {
     set c [devices [dict get $net npcvr]]
+    set core [dict filter $c script {n w} { expr {![string match XC* $n]} }]
+    list [models $core] [expr {[llength [shared_gates $c sky130_fd_pr__pfet_01v8]] > 0}] \
+        [expr {[llength [shared_gates $c sky130_fd_pr__nfet_01v8]] > 0}] [lsort [dict keys [dict filter $c key XC*]]]
+} -result {{sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} 1 1 {XC1 XC2}}
+test rivals-npcvr-caps-nets {npcvr: C1 from the pfet gate line PG (top plate) to VSS, C2 from VREF (top plate) to VSS} -body {
+    set c [devices [dict get $net npcvr]]
+    list [pins $c XC1 2] [pins $c XC2 2]
+} -result {{PG VSS sky130_fd_pr__cap_mim_m3_1} {VREF VSS sky130_fd_pr__cap_mim_m3_1}}
+test rivals-npcvr-thesis-caps-nets {npcvr's thesis form (attempt 1): C1 from VDD (top plate) to n3, C2 from VREF (top plate) to VSS} -body {
+    set c [devices [dict get $net npcvr_thesis]]
     list [pins $c XC1 2] [pins $c XC2 2]
 } -result {{VDD n3 sky130_fd_pr__cap_mim_m3_1} {VREF VSS sky130_fd_pr__cap_mim_m3_1}}
 
@@ -168,8 +180,8 @@ proc cap {node} {
     }
     return $v
 }
-test rivals-npcvr-c1 {npcvr: C1 is 1 pF within 5 % in ngspice} -body {
-    expr {[rel [cap a] 1e-12] <= 0.05 ? "ok" : "C1 = [cap a] F"}
+test rivals-npcvr-c1 {npcvr: C1 is 12 pF within 1 % in ngspice (12 units of 22.21 x 22.21 um, design attempt 5)} -body {
+    expr {[rel [cap a] 12e-12] <= 0.01 ? "ok" : "C1 = [cap a] F"}
 } -result ok
 test rivals-npcvr-c2 {npcvr: C2 is 4 pF within 1 % in ngspice} -body {
     expr {[rel [cap b] 4e-12] <= 0.01 ? "ok" : "C2 = [cap b] F"}

@@ -24,8 +24,9 @@
 #    startup-no-start-zero.patch, each run in a patched copy on the test cell
 #    that shows it and caught by the same comparison as above;
 #  - the planted fault tests/faults/npcvr-startup-cap-open.patch (C1 of npcvr
-#    removed), run at tt beside the unfaulted npcvr, which does not start
-#    either: row 5 fails, VREF at 400 us differs; the study brief's proof
+#    removed), run at tt beside the unfaulted npcvr (design attempt 5), which
+#    starts within row 5's limit: with C1 removed row 5 fails (no start at
+#    -40 C, a later one at 125 C) and VREF at 400 us differs; the brief's proof
 #    that the all-zero state is an equilibrium is asserted and fails (a
 #    listed miss);
 #  - a reference of the user's own (tests/cases/own-ref.spice) through the
@@ -539,10 +540,10 @@ set npcf [out_dir $fbuild npcvr startup schematic]
 test startup-npcvr-runs {npcvr at tt: the bench completes} -body {
     run_code npcvr
 } -result 0
-test startup-npcvr-does-not-start {npcvr as drawn does not start at tt (row 5 fails there before any fault is planted)} -body {
+test startup-npcvr-starts {npcvr as drawn (design attempt 5) starts at tt at -40 and 125 C, within row 5's 200 us: row 5 passes there before the fault is planted} -body {
     set r [row5 $npc tt]
-    list [dict get $r value] [dict get $r verdict] [fig $npc tt -40 startup_s] [fig $npc tt 125 startup_s]
-} -result {{does not start} fail {does not start} {does not start}}
+    list [dict get $r verdict] [expr {[fig $npc tt -40 startup_s] <= 200e-6}] [expr {[fig $npc tt 125 startup_s] <= 200e-6}]
+} -result {pass 1 1}
 test npcvr-startup-cap-open-runs {C1 removed from npcvr: the bench completes at tt} -body {
     set fcode
 } -result 0
@@ -552,15 +553,16 @@ test npcvr-startup-cap-open-row5-fails {C1 removed from npcvr: row 5 fails at so
 test npcvr-startup-cap-open-all-zero-equilibrium {C1 removed from npcvr: the equilibrium proof shows the all-zero state as an equilibrium at -40 and 125 C} -body {
     list [fig $npcf tt -40 equilibrium] [fig $npcf tt 125 equilibrium]
 } -result {equilibrium equilibrium}
-test npcvr-startup-cap-open-vref-end-differs {C1 removed from npcvr: VREF at 400 us at tt is under half of the unfaulted npcvr's, at -40 and at 125 C} -body {
-    set out {}
-    foreach t {-40 125} {
-        set a [fig $npc tt $t vref_end_v]
-        set b [fig $npcf tt $t vref_end_v]
-        lappend out [expr {$b < 0.5 * $a ? "lower" : "$b V vs $a V"}]
-    }
-    set out
-} -result {lower lower}
+test npcvr-startup-cap-open-later {C1 removed from npcvr: at tt it does not start at -40 C and starts later than the unfaulted cell at 125 C (or not at all)} -body {
+    set m40 [fig $npcf tt -40 startup_s]
+    set t125 [fig $npcf tt 125 startup_s]
+    list $m40 [expr {![string is double -strict $t125] || $t125 > [fig $npc tt 125 startup_s] ? "later" : "$t125 s"}]
+} -result {{does not start} later}
+test npcvr-startup-cap-open-vref-end-differs {C1 removed from npcvr: VREF at 400 us at tt and -40 C is under half of the unfaulted npcvr's} -body {
+    set a [fig $npc tt -40 vref_end_v]
+    set b [fig $npcf tt -40 vref_end_v]
+    expr {$b < 0.5 * $a ? "lower" : "$b V vs $a V"}
+} -result lower
 
 # ---- 8. a reference of the user's own --------------------------------------------------
 foreach {b ids} {tempco {1 2} supply {3 s4} psrr {4 s5} startup {5}} {

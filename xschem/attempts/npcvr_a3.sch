@@ -125,7 +125,7 @@ N 620 550 640 550 {lab=VSS}
 C {lab_pin.sym} 640 550 2 0 {name=l51 sig_type=std_logic lab=VSS}
 N 620 520 640 520 {lab=VSS}
 C {lab_pin.sym} 640 520 2 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=MSa W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=MBa W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 920 490 940 490 {lab=NR}
 C {lab_pin.sym} 940 490 2 0 {name=l53 sig_type=std_logic lab=NR}
 N 880 520 860 520 {lab=NR}
@@ -134,7 +134,7 @@ N 920 550 940 550 {lab=ms_1}
 C {lab_pin.sym} 940 550 2 0 {name=l55 sig_type=std_logic lab=ms_1}
 N 920 520 940 520 {lab=VSS}
 C {lab_pin.sym} 940 520 2 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MSb W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MBb W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1220 490 1240 490 {lab=ms_1}
 C {lab_pin.sym} 1240 490 2 0 {name=l57 sig_type=std_logic lab=ms_1}
 N 1180 520 1160 520 {lab=NR}

@@ -134,7 +134,7 @@ N 920 550 940 550 {lab=VSS}
 C {lab_pin.sym} 940 550 2 0 {name=l55 sig_type=std_logic lab=VSS}
 N 920 520 940 520 {lab=VSS}
 C {lab_pin.sym} 940 520 2 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MSa W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MBa W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1220 490 1240 490 {lab=NR}
 C {lab_pin.sym} 1240 490 2 0 {name=l57 sig_type=std_logic lab=NR}
 N 1180 520 1160 520 {lab=NR}
@@ -143,7 +143,7 @@ N 1220 550 1240 550 {lab=ms_1}
 C {lab_pin.sym} 1240 550 2 0 {name=l59 sig_type=std_logic lab=ms_1}
 N 1220 520 1240 520 {lab=VSS}
 C {lab_pin.sym} 1240 520 2 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MSb W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MBb W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 20 690 40 690 {lab=ms_1}
 C {lab_pin.sym} 40 690 2 0 {name=l61 sig_type=std_logic lab=ms_1}
 N -20 720 -40 720 {lab=NR}
@@ -152,7 +152,7 @@ N 20 750 40 750 {lab=ms_2}
 C {lab_pin.sym} 40 750 2 0 {name=l63 sig_type=std_logic lab=ms_2}
 N 20 720 40 720 {lab=VSS}
 C {lab_pin.sym} 40 720 2 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=MSc W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=MBc W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 320 690 340 690 {lab=ms_2}
 C {lab_pin.sym} 340 690 2 0 {name=l65 sig_type=std_logic lab=ms_2}
 N 280 720 260 720 {lab=NR}

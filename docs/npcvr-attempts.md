@@ -16,15 +16,15 @@ The core of attempts 2 to 5 (node names as in the schematics):
   of one unit geometry (W 1, L 4); with equal currents the source of MN1
   sits at V(X) = VT ln K, a PTAT voltage.
 - MR (the nfet resistor: a stack of W 0.5 / L 20 nfets, gate NR) carries
-  MN1's current in strong-inversion triode; MS (the same unit, diode, gate
-  NR, current 2I) shares its gate. MS and MR together fix I as a multiple
-  of their specific current: with rho = 2 (MS current over MR current,
+  MN1's current in strong-inversion triode; MB (the same unit, diode, gate
+  NR, current 2I) shares its gate. MB and MR together fix I as a multiple
+  of their specific current: with rho = 2 (MB current over MR current,
   times their size ratio) the overdrive of NR is about
   n rho V(X) (1 + sqrt(1 - 1/rho)), and I is about beta_S ov^2 / (2 n rho).
 - MC: a self-cascode on MN1 (gate NG, much wider than MN1) that takes the
   supply swing off MN1's drain.
 - A pfet mirror (gate PG, diode side in MN1's branch) returns I to MN2, 2I
-  to MS and M x I to the output; VREF is the V_GS of an output diode stack
+  to MB and M x I to the output; VREF is the V_GS of an output diode stack
   MO (the same nfet unit) fed from the mirror: a threshold voltage (CTAT)
   plus an overdrive that is PTAT, tuned by MO's size. VREF is about 0.7 V
   (the extrapolated threshold of nfet_01v8), so C2 must be charged to
@@ -56,6 +56,12 @@ five corners (tt ff ss sf fs), run with CLASP_BUILD=/tmp/npcvr-design
 CLASP_JOBS=3 on 2026-12-17. No resistor is used, so no figure rests on the
 combined library's res_xhigh_po without temperature coefficient.
 
+The diode stack that shares MR's gate was named MS in the runs of
+2026-12-17 and renamed MB (bias) in every schematic afterwards, since the
+start-up bench leaves devices named MS... (start-up devices, as the thesis
+names them) out of its least-branch column; the figures below are those of
+the runs, before the rename, except where an attempt says otherwise.
+
 ## Attempt 1: the thesis form
 
 Schematic: `xschem/attempts/npcvr_thesis.sch`
@@ -84,7 +90,7 @@ Least branch current at 1.0 V and -40 C: 12.6 pA (ss, xm5)
 Schematic: `xschem/attempts/npcvr_a2.sch`
 
 The core described above, first form: K = 7 (MN1 7 units of W 1 / L 4),
-MC W 10 / L 1 x 4, MR and MS stacks of four W 0.5 / L 20 units, two in
+MC W 10 / L 1 x 4, MR and MB stacks of four W 0.5 / L 20 units, two in
 parallel; plain pfets W 10 / L 4 x 8 per I (MP1 : MP2 : MP3 : MP4 =
 1 : 1 : 2 : 1); MO a stack of five units, two in parallel; C1 1 pF from PG
 to VSS; C2 4 pF. Why: the current no longer depends on VDD (a ratio of
@@ -123,7 +129,7 @@ wider (W 5 / L 0.5), both gated by PG: the top devices sit at a fixed
 V_SD of about 3 VT, so the mirror ratio no longer moves with VDD (row 3
 from 1.17 to 0.62 %/V at tt in the decks), and the gate area on PG fell to
 a fraction; (b) C1 from 1 to 8 pF, so that PG stays near 0.1 V through the
-ramp; (c) MS and MR as one stack of two units (the same W/L as two
+ramp; (c) MB and MR as one stack of two units (the same W/L as two
 parallel stacks of four, a quarter of the gate area on NR, which the
 mirror must charge); (d) MP4 twice I into MO, to charge C2 faster.
 
@@ -182,7 +188,7 @@ Schematic: `xschem/attempts/npcvr_a5.sch`
 
 What changed: K from 7 to 14 (MN1 14 units), which raises the low-current
 loop gain from 1.56 to 1.75 and the pull of the loop towards its operating
-point; to keep the current, MS and MR became stacks of three units
+point; to keep the current, MB and MR became stacks of three units
 (L 60); MO was retuned to six parallel stacks of five units for row 2
 (om 3, 4, 6, 7, 8 swept in the decks: 392, 242, 86, 80, 123 ppm/degC at
 tt); C1 12 pF (11 pF gave 160 us at sf, -40 C; 14 pF 171 us at tt,
