@@ -12,13 +12,20 @@ stretch rows of the specification".
 The three rivals come from the thesis "The Design and Implementation of an
 Ultra Low Power and Small Area CMOS Voltage Reference Based on MOSFET
 Operated in Weak Inversion Region", chapter 3: anvr (section 3.2), npvr
-(section 3.3) and npcvr (section 3.4). Built so far: all three drawn in
-xschem and analysed by hand (`size`: the thesis's weak-inversion equations
-on device parameters swept from the kit, held against ngspice within 20 %);
-every bench (tempco, supply, PSRR, start-up) for all three and for a netlist
-of the user's own; npvr taken end to end through `layout` and
-`signoff`. What is not built yet is printed by `tclsh clasp.tcl unmet` and
-listed at the end of this page.
+(section 3.3) and npcvr (section 3.4). Each rival was drawn first in its
+thesis form, then redesigned within its class after CLASP's benches showed
+what the thesis forms miss (line sensitivity near 100 %/V, picoampere
+branches at 1.0 V and -40 C, no start-up): each rival's design attempts,
+the thesis form first, are schematics in `xschem/attempts/` recorded with
+their five-corner bench figures in `docs/<rival>-attempts.md`, and the best
+attempt is the rival's cell (`xschem/<rival>.sch`: anvr attempt 4, npvr
+attempt 4, npcvr attempt 5). Built so far: the three cells and their
+attempts; the hand analysis of the thesis forms (`size`: the thesis's
+weak-inversion equations on device parameters swept from the kit, held
+against ngspice within 20 %); every bench (tempco, supply, PSRR, start-up)
+for all three and for a netlist or schematic of the user's own; npvr taken
+end to end through `layout` and `signoff`. What is not built yet is printed
+by `tclsh clasp.tcl unmet` and listed at the end of this page.
 
 ## Set up and run
 
@@ -52,12 +59,13 @@ Tcl file in `tcl/`).
 
 | command | what it does | state |
 |---|---|---|
-| `size <rival> ?-vdd 1.2? ?-itotal 200n? ?-corner tt?` | the hand analysis (`docs/size.md`): each device of the schematic swept alone in ngspice at the corner and at -40, 27 and 125 C for its slope factor, threshold and its temperature slope, specific current and Early voltage; the thesis's equations (each term printed); W and m of each device (and R1's length) for the branch currents to sum to -itotal at -vdd and 27 C with the temperature slope of VREF zero, beside the schematic's; what the analysis implies for rows 1, 3, 4, 5; the slope of V_PTAT, the supply gain, the supply current and VREF held against ngspice on the sized netlist, each within 20 %, else a miss and exit 1 | built (anvr, npvr, npcvr) |
+| `size <rival> ?-vdd 1.2? ?-itotal 200n? ?-corner tt? ?-sch FILE.sch?` | the hand analysis of the thesis's form (`docs/size.md`): each device of the schematic swept alone in ngspice at the corner and at -40, 27 and 125 C for its slope factor, threshold and its temperature slope, specific current and Early voltage; the thesis's equations (each term printed); W and m of each device (and R1's length) for the branch currents to sum to -itotal at -vdd and 27 C with the temperature slope of VREF zero, beside the schematic's; what the analysis implies for rows 1, 3, 4, 5; the slope of V_PTAT, the supply gain, the supply current and VREF held against ngspice on the sized netlist, each within 20 %, else a miss and exit 1. `-sch` applies the equations to another schematic of the rival's form (e.g. `xschem/attempts/npvr_thesis.sch`). On a cell that is not the thesis's form (the redesigned cells) it says plainly, term by term, that the equations do not cover it, writes `coverage.csv` and exits 1; the unmet list carries the hand analysis of that cell as not built | built for the thesis forms; not covering the redesigned cells |
 | `bench <rival> tempco ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up\|down?` | the xschem bench `xschem/tb_tempco.sch`, netlisted in batch, one ngspice process (one model load, one thread) per corner, corners in parallel: VREF at 27 C and the box-method coefficient at 1.2 V (row 2), the greatest supply current at 1.8 V (row 1), -40 to 125 C; worst corner of each row | built (anvr, npvr, npcvr) |
 | `bench <rival> supply ?-vstep 0.01? ?-order up\|down?` | `xschem/tb_supply.sch`: VDD swept 0 to 1.8 V at 27 C per corner; row 3, line sensitivity = \|VREF(1.8) - VREF(1.0)\| / VREF(1.4) / 0.8 V in %/V; stretch row on 0.8 V operation, read as the least supply from which VREF stays within row 3's limit of VREF(1.8) up to 1.8 V (both in `tcl/spec.tcl`) | built (anvr, npvr, npcvr) |
 | `bench <rival> psrr ?-ppd 10?` | `xschem/tb_psrr.sch`: 1 V of AC on VDD, 4 pF on VREF, 1 Hz to 1 MHz at VDD 1.0, 1.2 and 1.8 V (the project's supplies: the brief names none) and 27 C per corner; row 4 = least PSRR at 1 MHz over the supplies, stretch row on PSRR at DC = least at 1 Hz | built (anvr, npvr, npcvr) |
 | `bench <rival> startup ?-tmax 0.5u?` | `xschem/tb_startup.sch` at 1.0 V, -40 and 125 C, per corner: the equilibrium proof (every node but VDD and VSS of a copy of the cell held at 0 V: the all-zero state is an equilibrium when every holding source carries under 1 % of the operating current), the final value from a separate .op at 1.0 V, the transient from all nodes at 0 V with VDD ramped 0 to 1.0 V in 10 us to 400 us; row 5 = time after which VREF stays within 1 % of the final value, or "does not start" (a miss) | built (anvr, npvr, npcvr) |
 | `bench <name> <bench> -dut FILE ?-cell CELL? ...` | any bench on a SPICE netlist of the user's own whose subcircuit (default: the name) has ports VDD VREF VSS, schematic view; judged against the same rows; results in `<build>/<name>/bench/<bench>/dut/` | built |
+| `bench <name> <bench> -sch FILE.sch ...` | any bench on an xschem schematic of one's own (a design attempt), netlisted in batch with the symbol beside it; results in `<build>/<name>/bench/<bench>/schematic/` | built |
 | `layout <rival>` | `layout/<rival>.tcl` in Magic draws the cell from the sizes in the schematic's netlist and writes `.mag` and GDS into the build folder | built (npvr) |
 | `signoff <rival> ?-corners {...}?` | layout; Magic's full DRC deck (zero errors); extraction (LVS netlist, and a netlist with parasitic capacitance); netgen LVS with the kit's setup, inside a parent cell so the port order is compared; every bench (tempco, supply, psrr, startup) on the extracted netlist at all five corners; rows 1 to 6 judged, stretch rows s4 and s5 recorded; a report in `reports/<rival>-signoff.md` and a datasheet in `docs/<rival>.md` | built (npvr) |
 | `unmet` | the one list: binding rows not met, items of the study brief not built, listed test misses; checks the ledger of rows once met | built |
@@ -102,11 +110,18 @@ No GDS, waveform or extraction file is committed: each is made at run time.
 
 ## Design files
 
-- `xschem/<rival>.sch`, `<rival>.sym`: the cells (kit symbols nfet_01v8,
-  pfet_01v8, res_xhigh_po_0p35 in anvr, cap_mim_m3_1 in npcvr). anvr and
-  npcvr hold the sizes of `size` for 1.2 V (`docs/anvr-sizing.md`,
-  `docs/npcvr-sizing.md`); npvr holds a hand search's sizes
-  (`docs/npvr-sizing.md`).
+- `xschem/<rival>.sch`, `<rival>.sym`: the cells, each the best of its
+  rival's design attempts (kit symbols nfet_01v8, pfet_01v8,
+  res_xhigh_po_0p35 in anvr, cap_mim_m3_1 in anvr and npcvr). Start-up
+  transistors are named MS... (the start-up bench leaves them out of its
+  least-branch figure).
+- `xschem/attempts/<rival>_thesis.sch` (the thesis form, attempt 1) and
+  `<rival>_a<N>.sch`: every design attempt, each with its symbol, so that
+  its figures can be remade with `bench ... -sch`; `docs/<rival>-attempts.md`
+  records what changed and why, the worst-corner figure of rows 1 to 5, the
+  least branch current at 1.0 V and -40 C and the runs (the unmet list
+  reads it: `tcl/attempts.tcl`). `docs/<rival>-sizing.md` holds the hand
+  analysis of the thesis forms.
 - `xschem/tb_tempco.sch`, `tb_supply.sch`, `tb_psrr.sch`, `tb_startup.sch`:
   the benches, each around `xschem/dut.sym`, whose netlist is
   `.include dut.spice`. CLASP writes `dut.spice` for each run as
@@ -129,40 +144,48 @@ No GDS, waveform or extraction file is committed: each is made at run time.
 
 ## Current figures
 
-From `tclsh clasp.tcl signoff npvr` run on 2026-12-17 with the simulator
-options below (post-layout, the extracted netlist with parasitic
-capacitance; `docs/npvr.md` holds the datasheet, `reports/npvr-signoff.md`
-the steps of that run and `docs/npvr-sizing.md` how the sizes were chosen).
-The run exits 1: rows 2, 3 and 5 are missed.
+From `tclsh clasp.tcl signoff npvr` run on 2026-12-17 on the redesigned
+npvr (design attempt 4: a self-biased loop whose current is set by the
+PTAT voltage of the MN1/MN2 pair across the nfet resistor MR, the cascode
+MC against the supply, an inverter start-up MSP/MSN/MSU), post-layout: the
+extracted netlist with parasitic capacitance. `docs/npvr.md` holds the
+datasheet, `reports/npvr-signoff.md` the steps of that run and
+`docs/npvr-attempts.md` the attempts. The run exits 1: rows 2 and 5 are
+missed.
 
 | row | worst corner | figure | specification | status |
 |---|---|---|---|---|
-| 1 supply current at 1.8 V, -40 to 125 C | ff | 596 nA | at most 1 uA | met |
-| 2 box-method coefficient at 1.2 V, -40 to 125 C | ss | 383.8 ppm/C (231.9 to 383.8 over the five corners) | at most 150 ppm/C | missed |
-| 3 line sensitivity, 1.0 to 1.8 V, 27 C | sf | 106 %/V (89 to 106) | at most 2 %/V | missed |
-| 4 PSRR at 1 MHz, 4 pF, VDD 1.0/1.2/1.8 V | ff, 1.8 V | 44.9 dB (69.6 to 69.8 dB at 1.0 and 1.2 V) | at least 20 dB | met |
-| 5 start-up at 1.0 V, -40 and 125 C | every corner | does not start (VREF 0.05 to 0.07 V at 400 us against 0.16 to 0.24 V) | within 1 % by 200 us | missed |
-| 6 area (bounding box) | | 0.00136 mm2 | at most 0.012 mm2 | met |
+| 1 supply current at 1.8 V, -40 to 125 C | ff | 231 nA | at most 1 uA | met |
+| 2 box-method coefficient at 1.2 V, -40 to 125 C | fs | 213.7 ppm/C (146.7 to 213.7; 118 at schematic level) | at most 150 ppm/C | missed |
+| 3 line sensitivity, 1.0 to 1.8 V, 27 C | fs | 0.978 %/V (0.90 to 0.98) | at most 2 %/V | met |
+| 4 PSRR at 1 MHz, 4 pF, VDD 1.0/1.2/1.8 V | sf, 1.0 V | 24.16 dB (24.2 to 25.8) | at least 20 dB | met |
+| 5 start-up at 1.0 V, -40 and 125 C | every corner at -40 C | does not start at -40 C (VREF 0.31 to 0.34 V at 400 us against 0.63 to 0.69 V); 193 to 231 us at 125 C | within 1 % by 200 us | missed |
+| 6 area (bounding box) | | 0.01051 mm2 | at most 0.012 mm2 | met |
 
 DRC 0 errors on the full deck; LVS: circuits match uniquely, no property
-errors, port order equal. Stretch rows: operation at 0.8 V, 1.8 V at every
-corner (missed); PSRR at DC 10.47 dB at ss (met). The start-up bench's
-equilibrium proof finds the all-zero state is not an equilibrium at any
-corner or temperature (the greatest holding current is 5.5 nA to 0.89 uA,
-against an operating current of 3 to 7 pA at -40 C and 5 to 10 nA at 125 C):
-the cell is not stuck at zero, it is slow, carried by picoamperes at
--40 C. The earlier signoff of the same day gave row 2 as 60.4 ppm/C (ss),
-met; that figure rested on ngspice's default gmin, and row 2 came out of
-the ledger (`ledger/notes.md`).
+errors, port order equal. Stretch rows: operation at 0.8 V, 0.95 V at sf
+(missed; 0.86 to 0.95 V); PSRR at DC 29.6 dB at sf (met). VREF turns up
+above 100 C, more on the extracted netlist than on the schematic, which
+gives row 2 its 213.7 ppm/C; at -40 C the start-up circuit pulls the loop
+out of zero but the loop then creeps (`docs/npvr-attempts.md`, attempts 4
+and 5). Attempt 5 meets rows 1 to 5 at schematic level but its post-layout
+signoff could not complete (no DC point by ngspice's DC methods at ss), so
+it is not the cell. The thesis form's signoff of the same day gave 596 nA,
+383.8 ppm/C, 106 %/V, 44.9 dB and no start.
 
-Schematic level, every bench on each rival (`tclsh clasp.tcl bench <rival>
-<bench>`, 2026-12-17; worst corner):
+Schematic level, every bench on each cell (`tclsh clasp.tcl bench <cell>
+<bench> -sch xschem/attempts/<cell>.sch`, 2026-12-17, the runs recorded in
+`docs/<rival>-attempts.md`; worst corner):
 
-| rival | row 1 | row 2 | row 3 | row 4 | row 5 | s4 | s5 |
-|---|---|---|---|---|---|---|---|
-| anvr | 5.69 uA (sf), missed | 62.4 ppm/C (ff) | 60.3 %/V (ss), missed | 22.96 dB (ss) | 18.8 us (fs) | 1.8 V, missed | 6.6 dB (fs), missed |
-| npvr | 594 nA (ff) | 107.7 ppm/C (ss) | 106.6 %/V (sf), missed | 61.3 dB (ff) | does not start, missed | 1.8 V, missed | 10.13 dB (fs) |
-| npcvr | 100.5 uA (ff), missed | 84.2 ppm/C (ff) | 115 %/V (sf), missed | 24.7 dB (ff) | does not start, missed | 1.8 V, missed | 10.02 dB (fs) |
+| rival (attempt) | row 1 | row 2 | row 3 | row 4 | row 5 | least branch, 1.0 V, -40 C |
+|---|---|---|---|---|---|---|
+| anvr (4) | 103 nA (ss) | 101.5 ppm/C (ff), resistor without temperature coefficient in the combined library | 0.875 %/V (sf) | 40.6 dB (ss) | 50.5 us (fs) | 5.58 nA |
+| npvr (4) | 224 nA (ff) | 118 ppm/C (fs) | 0.978 %/V (fs) | 28.7 dB (sf) | does not start at -40 C, missed | 5.78 nA (start-up devices left out) |
+| npcvr (5) | 402 nA (ff) | 113.9 ppm/C (ss) | 1.56 %/V (fs) | 25.6 dB (ff) | 148 us (fs) | 30.3 nA |
+
+The thesis forms, kept as attempt 1 of each rival, gave at schematic level
+on the same day: anvr 5.69 uA, 60.3 %/V; npvr 106.6 %/V and no start;
+npcvr 100.5 uA, 115 %/V and no start.
 
 ### Model library and simulator options
 
@@ -279,13 +302,17 @@ unmet list).
 
 The live list is `tclsh clasp.tcl unmet`. On 2026-12-17 it names: every
 binding row of anvr and npcvr (their layouts are not built; the list prints
-each row's schematic figure beside the reason) and rows 2, 3 and 5 of npvr
-(missed post-layout), and the stretch rows; the commands `mc` and
-`compare`; the layouts of anvr and npcvr; the layout features common
-centroid, dummies, a guard ring around the cell and a check that it is
-closed; the planted fault guard-ring segment deleted; the Monte Carlo runs
-(40 samples in CI, 300 in a make target); anvr's temperature figures with
-the resistor's temperature coefficient; and the next-release items (smart
-temperature sensor, LEF and Verilog-A views, trimmed second-ring variant).
-The hand analysis of the three rivals lies within 20 % of ngspice in every
-quantity (`size` at 1.2 V, 200 nA, tt, 2026-12-17).
+each row's schematic figure beside the reason) and rows 2 and 5 of npvr
+(missed post-layout), each with the count of recorded attempts that missed
+it (none is out of reach: some attempt met each at schematic level), and
+the stretch rows; the commands `mc` and `compare`; the layouts of anvr and
+npcvr; the hand analysis of the three redesigned cells (size covers the
+thesis forms only); the layout features common centroid, dummies, a guard
+ring around the cell and a check that it is closed; the planted fault
+guard-ring segment deleted; the Monte Carlo runs (40 samples in CI, 300 in
+a make target); anvr's temperature figures with the resistor's temperature
+coefficient; and the next-release items (smart temperature sensor, LEF and
+Verilog-A views, trimmed second-ring variant).
+The hand analysis of the three thesis forms lies within 20 % of ngspice in
+every quantity (`size <rival> -sch xschem/attempts/<rival>_thesis.sch` at
+1.2 V, 200 nA, tt, 2026-12-17).

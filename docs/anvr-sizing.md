@@ -1,5 +1,8 @@
 # anvr: hand analysis and sizing
 
+This page is the hand analysis and the bench figures of anvr's thesis form, kept as design attempt 1 (`xschem/attempts/anvr_thesis.sch`; `size anvr -sch xschem/attempts/anvr_thesis.sch` remakes its analysis). The cell `xschem/anvr.sch` is now a redesign within the rival's class: its attempts and figures are in `docs/anvr-attempts.md`; the thesis's equations do not cover it.
+
+
 anvr is the all-NMOS reference of the thesis "The Design and Implementation
 of an Ultra Low Power and Small Area CMOS Voltage Reference Based on MOSFET
 Operated in Weak Inversion Region", section 3.2: M3 (gate and drain on VDD)

@@ -1,5 +1,8 @@
 # npcvr: hand analysis and sizing
 
+This page is the hand analysis and the bench figures of npcvr's thesis form, kept as design attempt 1 (`xschem/attempts/npcvr_thesis.sch`; `size npcvr -sch xschem/attempts/npcvr_thesis.sch` remakes its analysis). The cell `xschem/npcvr.sch` is now a redesign within the rival's class: its attempts and figures are in `docs/npcvr-attempts.md`; the thesis's equations do not cover it.
+
+
 npcvr is npvr (the resistorless NMOS/PMOS reference with a double mirror of
 the thesis "The Design and Implementation of an Ultra Low Power and Small
 Area CMOS Voltage Reference Based on MOSFET Operated in Weak Inversion

@@ -1,5 +1,8 @@
 # npvr: first hand sizing for 1.2 V
 
+This page is the hand analysis and the bench figures of npvr's thesis form, kept as design attempt 1 (`xschem/attempts/npvr_thesis.sch`; `size npvr -sch xschem/attempts/npvr_thesis.sch` remakes its analysis). The cell `xschem/npvr.sch` is now a redesign within the rival's class: its attempts and figures are in `docs/npvr-attempts.md`; the thesis's equations do not cover it.
+
+
 The cell is the resistorless NMOS/PMOS reference with a double mirror of the
 thesis (section 3.3, equations 3-17 to 3-25): M1 and M3 stacked diodes fed
 by M5, mirrored by M2 and M4 into the diode M6, which feeds M5 back (the

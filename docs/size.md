@@ -1,7 +1,11 @@
 # size: the hand analysis
 
-The method of `tclsh clasp.tcl size`; the runs of each rival are in
-`docs/anvr-sizing.md`, `docs/npvr-sizing.md` and `docs/npcvr-sizing.md`.
+The method of `tclsh clasp.tcl size`; the runs of each rival's thesis form
+are in `docs/anvr-sizing.md`, `docs/npvr-sizing.md` and
+`docs/npcvr-sizing.md`. The thesis forms are now the first design attempts
+(`xschem/attempts/<rival>_thesis.sch`, analysed with `-sch`); on the
+redesigned cells (`docs/<rival>-attempts.md`) size says, term by term, that
+the thesis's equations do not cover them and gives no hand figure.
 
 `tclsh clasp.tcl size <rival> ?-vdd 1.2? ?-itotal 200n? ?-corner tt?`
 (`tcl/size.tcl`, `tcl/devparams.tcl`, `tcl/weakinv.tcl`):
