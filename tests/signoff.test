@@ -138,7 +138,11 @@ test signoff-clean-area-klayout {row 6 area agrees with the GDS bounding box rea
 foreach {fault step} {layout-spacing-cut drc layout-short-vref lvs} {
     testlib::patched_copy $fault
     lassign [testlib::run_patched $fault signoff npvr] fcode fout ferr fbuild
-    set fst [steps [file join $fbuild npvr signoff]]
+    # a run in which a later step could not run (e.g. a bench on the shorted
+    # netlist) is kept in signoff.failed; its steps are read there
+    set fdir [file join $fbuild npvr signoff]
+    if {![file exists [file join $fdir steps.csv]]} { set fdir $fdir.failed }
+    set fst [steps $fdir]
     test signoff-fault-$fault "planted fault $fault: step $step fails and signoff exits 1" -body {
         list $fcode [status $fst $step]
     } -result {1 fail}
