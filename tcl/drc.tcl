@@ -148,3 +148,22 @@ proc clasp::drc::gate {result} {
     }
     return pass
 }
+
+# summary: Magic's own count beside the number of error boxes the report
+# lists and the rules they break, e.g. "Magic's count 1; 8 error boxes
+# over 1 rule: Metal1 spacing < 0.14um (met1.2) (8 boxes)".  Magic's count
+# is not the number of boxes (it gave 1 for 8 met1.1 boxes).
+proc clasp::drc::summary {result} {
+    set n [dict get $result count]
+    set boxes 0
+    set parts {}
+    foreach r [dict get $result rules] {
+        lassign $r rule k
+        incr boxes $k
+        lappend parts "$rule ($k [expr {$k == 1 ? "box" : "boxes"}])"
+    }
+    set nr [llength [dict get $result rules]]
+    set out "Magic's count $n; $boxes error [expr {$boxes == 1 ? "box" : "boxes"}] over $nr [expr {$nr == 1 ? "rule" : "rules"}]"
+    if {$nr} { append out ": [join $parts {; }]" }
+    return $out
+}

@@ -192,12 +192,78 @@ proc clasp::unmet::read_ledger {path} {
         lassign $fields rival row date run
         set where "$path line $n"
         if {$rival ni $clasp::rivals_all} { error "$where: unknown rival '$rival'" }
-        if {$row ni [clasp::spec::rows binding]} { error "$where: '$row' is not a binding row" }
+        if {$row ni [clasp::spec::rows binding] && ![dict exists [ledger_checks] $row]} {
+            error "$where: '$row' is neither a binding row nor a signoff check ([join [dict keys [ledger_checks]] {, }])"
+        }
         if {![iso_date $date]} { error "$where: date '$date' is not an ISO date" }
         if {[string trim $run] eq ""} { error "$where: no run" }
         if {"$rival/$row" in $seen} { error "$where: row $row of $rival listed twice" }
         lappend seen $rival/$row
         lappend out $fields
+    }
+    return $out
+}
+
+# ledger_checks: the signoff checks the ledger may hold (like the rows: once
+# clean, a check that fails again fails the list), each with the signoff
+# steps it stands for (a glob).
+proc clasp::unmet::ledger_checks {} {
+    return [dict create gds {gds} drc {drc} drc-klayout {{drc klayout}} extraction {extraction} \
+        lvs {lvs} bench {{bench *}}]
+}
+
+# signoff check steps whose failure leaves a run's rows not judged (those
+# of tcl/signoff.tcl, clasp::signoff::check_steps)
+proc clasp::unmet::check_globs {} {
+    return {layout gds drc {drc klayout} extraction lvs {bench *}}
+}
+
+# read_steps: a signoff's steps.csv: dict step -> {status detail}; a status
+# other than pass, fail or error, or a file that does not read, is an error.
+proc clasp::unmet::read_steps {path} {
+    set out [dict create]
+    foreach item [csv_rows $path {step status detail}] {
+        lassign $item n fields
+        lassign $fields st status detail
+        if {$status ni {pass fail error}} { error "$path line $n: status '$status'" }
+        if {[dict exists $out $st]} { error "$path line $n: step '$st' twice" }
+        dict set out $st [list $status $detail]
+    }
+    if {[dict size $out] == 0} { error "$path: no step" }
+    return $out
+}
+
+# latest_signoff: the latest signoff run of a rival in the build, complete
+# (signoff/) or not (signoff.failed/), by the time its steps.csv was
+# written: dict {dir D complete 0|1 steps {...} run R}, or "" when neither
+# exists.
+proc clasp::unmet::latest_signoff {build rv} {
+    set best ""
+    set bt -1
+    foreach {sub complete} {signoff 1 signoff.failed 0} {
+        set p [file join $build $rv $sub steps.csv]
+        if {[file exists $p] && [file mtime $p] > $bt} {
+            set bt [file mtime $p]
+            set best [list $sub $complete $p]
+        }
+    }
+    if {$best eq ""} { return "" }
+    lassign $best sub complete p
+    return [dict create dir [file join $build $rv $sub] complete $complete steps [read_steps $p]]
+}
+
+# checks_failing: the check steps of a run that did not pass, as "step status".
+proc clasp::unmet::checks_failing {steps} {
+    set out {}
+    foreach g [check_globs] {
+        set hit 0
+        dict for {st vd} $steps {
+            if {[string match $g $st]} {
+                set hit 1
+                if {[lindex $vd 0] ne "pass"} { lappend out "$st [lindex $vd 0]" }
+            }
+        }
+        if {!$hit} { lappend out "$g missing" }
     }
     return $out
 }
@@ -355,11 +421,30 @@ proc clasp::unmet::run {ledger_path listed_path} {
     set figs [dict create]
     set bad [dict create]
     set rivals {}
+    # the latest signoff of each rival: its steps; a run whose layout checks
+    # did not all pass (or that stopped) judges no row
+    set signoffs [dict create]
+    set unjudged [dict create]
+    foreach rv $clasp::rivals_all {
+        if {[catch {latest_signoff $build $rv} so]} {
+            lappend problems "signoff steps of $rv cannot be read: $so"
+            dict set unjudged $rv "its steps file cannot be read"
+            continue
+        }
+        if {$so eq ""} continue
+        dict set signoffs $rv $so
+        set cf [checks_failing [dict get $so steps]]
+        if {![dict get $so complete]} {
+            dict set unjudged $rv "the latest signoff stopped ([file tail [dict get $so dir]]: [join $cf {, }])"
+        } elseif {[llength $cf]} {
+            dict set unjudged $rv "the latest signoff's layout checks did not pass: [join $cf {, }]"
+        }
+    }
     foreach rv $clasp::rivals_all {
         set path [file join $build $rv signoff figures.csv]
         if {$rv ni $clasp::rivals_built && ![file exists $path]} continue
         lappend rivals $rv
-        if {![file exists $path]} continue
+        if {![file exists $path] || [dict exists $unjudged $rv]} continue
         if {[catch {read_figures $path $rv} res]} {
             dict set bad $rv $res
             lappend problems "figures of $rv cannot be read: $res"
@@ -403,6 +488,13 @@ proc clasp::unmet::run {ledger_path listed_path} {
             if {[dict exists $bad $rv]} {
                 dict set status $rv $id garbled
                 puts "$head: figures file cannot be read: [dict get $bad $rv][reach_text $attempts $rv $id]"
+                incr nlisted
+                continue
+            }
+            if {[dict exists $unjudged $rv]} {
+                dict set status $rv $id unjudged
+                dict set reason $rv $id [dict get $unjudged $rv]
+                puts "$head: not judged in this build: [dict get $unjudged $rv][reach_text $attempts $rv $id]"
                 incr nlisted
                 continue
             }
@@ -563,10 +655,35 @@ proc clasp::unmet::run {ledger_path listed_path} {
     set lost {}
     foreach entry $ledger {
         lassign $entry rv id date run
+        if {[dict exists [ledger_checks] $id]} {
+            # a signoff check once clean: the latest run's steps of it
+            if {![dict exists $signoffs $rv]} {
+                set why "no signoff in this build"
+            } else {
+                set why ""
+                set hit 0
+                foreach g [dict get [ledger_checks] $id] {
+                    dict for {st vd} [dict get $signoffs $rv steps] {
+                        if {[string match $g $st]} {
+                            set hit 1
+                            if {[lindex $vd 0] ne "pass"} { lappend why "$st [lindex $vd 0]: [lindex $vd 1]" }
+                        }
+                    }
+                }
+                set why [join $why "; "]
+                if {!$hit} { set why "the latest signoff has no step $id" }
+            }
+            if {$why eq ""} continue
+            puts "  FAIL: $rv signoff check $id was clean on $date (run: $run) and is not in this build: $why"
+            lappend lost "$rv check $id"
+            continue
+        }
         set st [expr {[dict exists $status $rv $id] ? [dict get $status $rv $id] : "absent"}]
         if {$st eq "met"} continue
         if {$st eq "notbuilt"} {
             set why "not measured in this build ([dict get $reason $rv $id])"
+        } elseif {$st eq "unjudged"} {
+            set why "not judged in this build ([dict get $reason $rv $id])"
         } else {
             set why [dict get {missed "missed in this build" undecided "undecided in this build"
                 absent "not measured in this build" garbled "its figures file cannot be read"} $st]

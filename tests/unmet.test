@@ -137,7 +137,7 @@ test unmet-ledger-6 {a garbled ledger: exit 1} -body {
 
 test unmet-ledger-7 {a stretch row in the ledger is garbled (stretch rows gate nothing): exit 1} -body {
     lassign [unmet unmet-figures-met.csv unmet-ledger-stretch.csv] code out err
-    list $code [regexp {not a binding row} $err]
+    list $code [regexp {neither a binding row nor a signoff check} $err]
 } -result {1 1}
 
 test unmet-ledger-8 {a missing ledger file: exit 2} -body {
@@ -457,6 +457,56 @@ foreach g {status unit row-missing heading order schematic header least nostart-
 test unmet-attempts-missing {a drawn rival without an attempts doc fails the list} -body {
     lassign [attempts_run ""] code out err
     list $code [regexp {design attempts of npvr cannot be read: missing file} "$out$err"]
+} -result {1 1}
+
+
+# ---- signoff checks: the latest run's steps, and the ledger's checks ------------------------
+# steps_build: a build holding figures file fig and steps file steps for
+# npvr in signoff/ (or in signoff.failed/ when failed is 1).
+proc steps_build {fig steps {failed 0}} {
+    set b [build $fig]
+    set sub [expr {$failed ? "signoff.failed" : "signoff"}]
+    file mkdir [file join $b npvr $sub]
+    file copy -force [file join $::cases $steps] [file join $b npvr $sub steps.csv]
+    return $b
+}
+proc steps_unmet {b ledger} {
+    run $b [list unmet -ledger [file join $::cases $ledger] -listed [file join $::cases unmet-listed-none.txt]]
+}
+test unmet-checks-clean {every check of the latest signoff passed: the ledger's checks (gds, drc, drc-klayout, extraction, lvs, bench) hold, exit 0} -body {
+    lassign [steps_unmet [steps_build unmet-figures-met.csv unmet-steps-clean.csv] unmet-ledger-checks.csv] code out err
+    list $code [regexp {FAIL} $out] [regexp {every row of the ledger \(6\) is still met} $out]
+} -result {0 0 1}
+test unmet-checks-drc-fail {the latest signoff's DRC failed: the ledger's drc check fails the list with the step's detail, and no row of npvr is judged} -body {
+    lassign [steps_unmet [steps_build unmet-figures-met.csv unmet-steps-drc-fail.csv] unmet-ledger-checks.csv] code out err
+    list $code [regexp -line {^  FAIL: npvr signoff check drc was clean on 2026-12-17 \(run: [^)]*\) and is not in this build: drc fail: Magic's count 1; 8 error boxes over 1 rule$} $out] \
+        [regexp -line {^  npvr row 1 [^\n]*: not judged in this build: the latest signoff's layout checks did not pass: drc fail} $out] \
+        [regexp {FAIL: npvr signoff check lvs} $out]
+} -result {1 1 1 0}
+test unmet-checks-drc-fail-rows-ledger {the same with a ledger of rows 1 and 2: the rows once met fail as not judged} -body {
+    lassign [steps_unmet [steps_build unmet-figures-met.csv unmet-steps-drc-fail.csv] unmet-ledger-rows12.csv] code out err
+    list $code [regexp {FAIL: npvr row 1 was met on [^\n]* and is not judged in this build} $out]
+} -result {1 1}
+test unmet-checks-stopped {a latest signoff that stopped (signoff.failed, extraction error) fails the extraction and lvs checks of the ledger} -body {
+    lassign [steps_unmet [steps_build "" unmet-steps-extraction-error.csv 1] unmet-ledger-checks.csv] code out err
+    list $code [regexp {FAIL: npvr signoff check extraction was clean[^\n]*extraction error: Magic warns} $out] \
+        [regexp {FAIL: npvr signoff check lvs was clean} $out] [regexp {FAIL: npvr signoff check drc} $out]
+} -result {1 1 1 0}
+test unmet-checks-missing-step {a latest signoff without its KLayout DRC step fails the ledger's drc-klayout check} -body {
+    lassign [steps_unmet [steps_build unmet-figures-met.csv unmet-steps-no-klayout.csv] unmet-ledger-checks.csv] code out err
+    list $code [regexp {FAIL: npvr signoff check drc-klayout was clean[^\n]*has no step drc-klayout} $out]
+} -result {1 1}
+test unmet-checks-no-signoff {no signoff in the build: the ledger's checks fail} -body {
+    lassign [steps_unmet [build ""] unmet-ledger-checks.csv] code out err
+    list $code [regexp {FAIL: npvr signoff check drc was clean[^\n]*no signoff in this build} $out]
+} -result {1 1}
+test unmet-checks-garbled-steps {a steps file that does not read fails the list, never reads as clean} -body {
+    lassign [steps_unmet [steps_build unmet-figures-met.csv unmet-steps-garbled.csv] unmet-ledger-empty.csv] code out err
+    list $code [regexp {signoff steps of npvr cannot be read} "$out$err"]
+} -result {1 1}
+test unmet-checks-unknown-ledger-entry {a ledger entry that is neither a binding row nor a signoff check: the ledger cannot be read, exit 1} -body {
+    lassign [steps_unmet [steps_build unmet-figures-met.csv unmet-steps-clean.csv] unmet-ledger-check-unknown.csv] code out err
+    list $code [regexp {ledger cannot be read:[^\n]*neither a binding row nor a signoff check} $out]
 } -result {1 1}
 
 cleanupTests
