@@ -64,6 +64,8 @@ proc clasp::backlog::items {} {
             {tests_match {test startup-equilibrium-}}}
         {proof "anvr's temperature figures with res_xhigh_po's temperature coefficient (ngspice leaves it out of the combined library's behavioural resistor: size anvr prints both libraries' slopes)"
             {expr 0}}
+        {finding "the shared note sky130-flow-facts.md gives KLayout's top-cell switch as -rd topcell; sky130A_mr.drc reads top_cell (tcl/drc_klayout.tcl passes top_cell; a name not in the GDS makes KLayout exit 1): the note is not the project's to edit"
+            {expr 0}}
         {release "smart temperature sensor that compares V_PTAT with VREF (next release)"
             {expr 0}}
         {release "LEF and Verilog-A views of the chosen reference (next release)"
