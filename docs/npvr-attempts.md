@@ -214,3 +214,118 @@ Least branch current at 1.0 V and -40 C: 17.7 nA (sf, xmp2)
 | 3 | 1.707 %/V | sf | met | `tclsh clasp.tcl bench npvr_a5 supply -sch xschem/attempts/npvr_a5.sch` | 2026-12-17 |
 | 4 | 25.66 dB | ss | met | `tclsh clasp.tcl bench npvr_a5 psrr -sch xschem/attempts/npvr_a5.sch` | 2026-12-17 |
 | 5 | 2.253e-05 s | sf | met | `tclsh clasp.tcl bench npvr_a5 startup -sch xschem/attempts/npvr_a5.sch` | 2026-12-17 |
+
+## Attempt 6: start-up that senses the loop current, nfet capacitor on VREF
+
+Schematic: `xschem/attempts/npvr_a6.sch`
+
+What changed and why. Attempt 5's post-layout start-up transients (the
+signoff's own start-up decks re-run with the internal nodes written) showed
+that its start-up was fooled by VREF. At sf, -40 C, the supply ramp coupled
+VREF up to 0.35 V through the layout's capacitance (35.6 fF VDD to VREF,
+33 fF VREF to PG, against only a few fF to VSS): MSN (gate VREF) came half
+on and held X at 0.30 to 0.37 V, so MSU could not pull PG (0.93 V) down and
+the cell stayed there for the 400 us. At 125 C the junction leakage of the
+extracted MP3 drain (about 110 um2 of p+ on VREF) lifted VREF to 0.42 V
+while PG was still 0.9 V, with the same effect: X at 0.06 V, PG pulled down
+only after 190 us. Now MSN is gated by Z, the node that MSZ (a pfet copy of
+the loop current, gate PG) pulls up only when the loop carries current: the
+inverter MSP/MSN senses the loop current, not VREF. New device MCV, an
+nfet used as a capacitor (W 30 / L 10 x 3, gate VREF, drain, source and
+body at VSS; about 900 um2 of gate, a few pF): at 1 MHz the PSRR is about
+the ratio of the VDD-to-VREF capacitance (the MP3 drain junction, its
+gate-drain overlap, wiring) to the capacitance on VREF, and attempt 5 had
+only the bench's 4 pF there. MCV carries no DC current, so rows 1 to 3 do
+not move.
+
+What the figures say (schematic): rows 1 to 5 as attempt 5 except row 4,
+now 33.3 dB (ss; attempt 5: 25.7); start-up 16 to 30 us.
+
+Post-layout (in a clone, `git clone -q /work/main /tmp/y && cd /tmp/y &&
+cp xschem/attempts/npvr_a6.sch xschem/npvr.sch && CLASP_BUILD=/tmp/y/build
+CLASP_JOBS=3 tclsh clasp.tcl signoff npvr`, 2026-12-17): layout 0.010704
+mm2, DRC 0, LVS clean; row 1 512.6 nA (fs); row 2 84.3 ppm/degC (sf);
+row 4 29.85 dB (ss; attempt 5: 22.5); row 5 met at every corner: 27 to
+34 us at 125 C (attempt 5: 133 to 232 us) and 44 to 167 us at -40 C (sf
+the slowest). The -40 C transient at sf shows why it is slow: MSP (W 0.42 /
+L 4, V_SG 0.82 V) lifts X only to 0.43 to 0.50 V, so MSU (W 0.42 / L 1)
+discharges PG, which carries the gates of all the pfets (about 380 um2),
+from 0.94 to 0.25 V in about 100 us. Row 3 was not judged: at fs the supply
+bench's first sweep point (VDD = 0 V) found no DC operating point by
+ngspice's DC methods (transient op), so the signoff did not complete.
+
+Least branch current at 1.0 V and -40 C: 17.7 nA (sf, xmp2)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 5.128e-07 A | fs | met | `tclsh clasp.tcl bench npvr_a6 tempco -sch xschem/attempts/npvr_a6.sch` | 2026-12-17 |
+| 2 | 84.08 ppm/degC | sf | met | `tclsh clasp.tcl bench npvr_a6 tempco -sch xschem/attempts/npvr_a6.sch` | 2026-12-17 |
+| 3 | 1.707 %/V | sf | met | `tclsh clasp.tcl bench npvr_a6 supply -sch xschem/attempts/npvr_a6.sch` | 2026-12-17 |
+| 4 | 33.29 dB | ss | met | `tclsh clasp.tcl bench npvr_a6 psrr -sch xschem/attempts/npvr_a6.sch` | 2026-12-17 |
+| 5 | 3.032e-05 s | sf | met | `tclsh clasp.tcl bench npvr_a6 startup -sch xschem/attempts/npvr_a6.sch` | 2026-12-17 |
+
+## Attempt 7: strong start-up inverter and pull-down
+
+Schematic: `xschem/attempts/npvr_a7.sch`
+
+What changed and why: MSP from W 0.42 / L 4 to W 1 / L 0.5 and MSU from
+W 0.42 / L 1 to W 1 / L 0.5, so that in the zero state X goes to VDD and
+MSU pulls PG down in well under a microsecond instead of the 100 us of
+attempt 6 at sf, -40 C; MCV from W 30 to W 32 (L 10 x 3) for PSRR margin.
+Both start-up devices are off once the cell runs (Z is near VDD, so MSP has
+V_SG near 0 and X sits at 0 V through MSN). The core is that of attempt 5.
+
+What the figures say (schematic): rows 1 to 5 met at every corner; row 5
+13 to 30 us; row 4 33.6 dB (ss); row 2 84.3 ppm/degC (sf); row 3 1.707 %/V
+(sf; limit met, the 1 %/V target not).
+
+Post-layout (in a clone, `git clone -q /work/main /tmp/y && cd /tmp/y &&
+cp xschem/attempts/npvr_a7.sch xschem/npvr.sch && CLASP_BUILD=/tmp/y/build
+CLASP_JOBS=3 tclsh clasp.tcl signoff npvr`, 2026-12-17): the signoff
+completes, every step passes, and no bench log holds "Transient op
+started". Layout 104.27 x 104.87 um, 0.010934 mm2, DRC 0, LVS clean (port
+order equal). Row 1 513.6 nA (fs); row 2 87.21 ppm/degC (sf; tt 54.8, ff
+78.2, ss 51.3, fs 58.2); row 3 1.707 %/V (sf; tt 1.270, ff 1.119, ss 1.678,
+fs 1.040); row 4 30.11 dB (ss, 1.0 V; tt 30.71, ff 31.56, sf 30.63, fs
+30.92); row 5 68.6 us (sf, -40 C): at -40 C 22.8 (fs), 30.0 (ff), 35.7
+(tt), 44.7 (ss), 68.6 us (sf); at 125 C 26.4 to 31.1 us; row 6 met.
+Targets met post-layout: rows 1, 2, 4, 5 (at most 100 us); row 3 stays
+over the 1 %/V target.
+
+How robust the DC points are (plain ngspice decks with CLASP's options,
+the supply bench's sweep 0 to 1.8 V in 10 mV on the extracted netlist of
+that signoff, five corners, the netlist's device and capacitor lines in
+the extracted order and in three shuffled orders): every run ended on the
+running cell (VREF within 1 mV of the bench's figures at 1.0 and 1.8 V);
+3 of the 20 runs fell back to a transient op at the first point, VDD = 0 V,
+and nowhere else. The same netlist converges at 0 V with a plain `.op`,
+with `.options noopiter`, or with gmin 1e-12: the point is the all-zero
+state, and which of these runs fails follows the device order (the sparse
+matrix's pivot order), not the circuit. A variant of this attempt with MCV
+W 20 / L 15 x 4 (0.009815 mm2, row 4 31.4 dB, row 5 60.8 us) failed that
+first point at ss as extracted, so it was not kept. The adopted cell
+(attempt 4) ran all 20 without a fallback.
+
+Row 3, analysed (plain .op at 27 C, sf): VREF moves 7.0 mV from 1.0 to
+1.4 V and 2.4 mV from 1.4 to 1.8 V. At 1.0 V, PG is 0.21 V and S 0.13 V, so
+MC (V_DS 15 mV) and MN1 (V_DS 64 mV) share 80 mV and neither is saturated;
+above 1.4 V the rest is the channel-length modulation of MP2 and MP3
+(L 1 um) and MC's own DIBL. Wider pfets raise PG at 1.0 V: pfets m 5/5/14
+gave 1.44 to 1.48 %/V (sf), m 12/12/33 gave 1.13 %/V; L 2 um pfets lower
+the upper part but raise V_SG and made row 3 worse (1.77 %/V). The
+candidates with m 5/5/14 and a re-sized MD (W 7 / L 10, row 2 87 ppm/degC)
+had a second DC state: in 2 of 4 line orders the supply sweep stayed at
+VREF 0.10 to 0.16 V up to 1.8 V at every corner, with Z high (the start-up
+disabled by MSZ's leakage against MSL) and the loop at picoamperes; the
+start-up bench cannot see such a state (its proof holds the all-zero state
+only). Those candidates were not recorded as attempts.
+
+Least branch current at 1.0 V and -40 C: 17.7 nA (sf, xmp2)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 5.129e-07 A | fs | met | `tclsh clasp.tcl bench npvr_a7 tempco -sch xschem/attempts/npvr_a7.sch` | 2026-12-17 |
+| 2 | 84.28 ppm/degC | sf | met | `tclsh clasp.tcl bench npvr_a7 tempco -sch xschem/attempts/npvr_a7.sch` | 2026-12-17 |
+| 3 | 1.707 %/V | sf | met | `tclsh clasp.tcl bench npvr_a7 supply -sch xschem/attempts/npvr_a7.sch` | 2026-12-17 |
+| 4 | 33.61 dB | ss | met | `tclsh clasp.tcl bench npvr_a7 psrr -sch xschem/attempts/npvr_a7.sch` | 2026-12-17 |
+| 5 | 3e-05 s | sf | met | `tclsh clasp.tcl bench npvr_a7 startup -sch xschem/attempts/npvr_a7.sch` | 2026-12-17 |
