@@ -13,8 +13,19 @@
 #                with its ports
 #   out     SPICE file to write
 # The .ext files go to the current folder (extract path), never beside the
-# layout.  The last line printed is CLASP-MAGIC-DONE, and only when every
-# command ran; on a Tcl error the script prints CLASP-EXTRACT-ERROR and quits
+# layout.
+# The output of `extract all` and ext2spice stands between the lines
+# CLASP-EXTRACT-BEGIN and CLASP-EXTRACT-END; before the end line the script
+# prints CLASP-EXTRACT-FEEDBACK <n> (Magic's feedback count after the
+# extraction) and has Magic print each entry (`feedback find i` prints
+# "Feedback #i: <text>").  In Magic 8.3.629 a label on two unconnected nodes
+# is filed there ('Label "VDD" attached to more than one unconnected node:
+# <node>', with "npvr: 2 warnings" and "Total of 2 warnings." printed by
+# `extract all`); two ports on one node were printed directly ('Warning:
+# Ports "VSS" and "VDD" are electrically shorted.').  The caller
+# (clasp::lvs::extract_log) reads that part of the log.
+# The last line printed is CLASP-MAGIC-DONE, and only when every command ran;
+# on a Tcl error the script prints CLASP-EXTRACT-ERROR and quits
 # without it, so the caller sees the step as failed (Magic exits 0 either way).
 
 set clasp_status [catch {
@@ -36,6 +47,7 @@ set clasp_status [catch {
     if {[cellname list self] ne $cell} { error "loaded cell is '[cellname list self]', not '$cell'" }
     select top cell
     extract path [pwd]
+    puts "CLASP-EXTRACT-BEGIN"
     extract all
 
     if {$mode eq "lvs"} {
@@ -48,6 +60,11 @@ set clasp_status [catch {
     }
     ext2spice -o $out
     if {![file exists $out]} { error "ext2spice wrote no file $out" }
+    set nfb [feedback count]
+    if {![string is integer -strict $nfb]} { error "feedback count returned '$nfb'" }
+    puts "CLASP-EXTRACT-FEEDBACK $nfb"
+    for {set i 1} {$i <= $nfb} {incr i} { feedback find $i }
+    puts "CLASP-EXTRACT-END"
 } clasp_msg]
 
 if {$clasp_status} {

@@ -5,7 +5,9 @@
 #       the LVS netlist and a flat netlist with parasitic capacitance.  Checks
 #       the .subckt port order against the schematic's and the device sizes
 #       (model, W, L, count) against the schematic's, and runs an ngspice
-#       .op on the pex netlist; returns
+#       .op on the pex netlist; a warning that Magic's extraction prints
+#       (extract_log: for instance two unconnected nodes carrying one label,
+#       or two ports shorted) fails the step; returns
 #       {lvs <path> pex <path> sch <path> ndev <n> op <port voltages>}.
 #   clasp::lvs::pex_op spice cell outdir ?supplies?
 #       ngspice .op of a netlist with the kit's models (tt); returns the port
@@ -19,6 +21,9 @@
 #       the verdict on the texts of a netgen report and its -json output.
 #   clasp::lvs::gate result
 #       gate_fail unless a compare result passed.
+#   clasp::lvs::extract_log text
+#       the warnings in the log of one extraction step (layout/extract.tcl);
+#       a garbled log fails.  Returns {warnings {...} cells {...}}.
 #
 # Every check that cannot run, or whose report is missing or incomplete,
 # fails; nothing here reads an exit code of magic or netgen as a verdict.
@@ -272,7 +277,105 @@ proc clasp::lvs::extract_script {} {
     return [file join $::clasp::root layout extract.tcl]
 }
 
-# magic_step: one extraction step in a Magic process of its own, in workdir.
+# extract_log: the warnings of Magic's extraction in the text of an
+# extraction step's log: the part between CLASP-EXTRACT-BEGIN and
+# CLASP-EXTRACT-END that layout/extract.tcl prints around `extract all` and
+# ext2spice.  Every line there must be one of the forms Magic 8.3.629 prints
+# (seen in runs on the npvr layout, clean and with planted faults):
+#   Extracting <cell> into <file>:                  (no warning)
+#   Cell <cell> read from path <folder>             (no warning)
+#   exttospice finished.                            (no warning)
+#   <cell>: [N error(s)] [N warning(s)]             e.g. "npvr: 2 warnings"
+#   Total of N warning(s).   Total of N error(s) (check feedback entries).
+#   Feedback #i: <text>      e.g. 'Feedback #1: Label "VDD" attached to more
+#                            than one unconnected node: m1_16404_n120#'
+#   Warning: <text>          e.g. 'Warning:  Ports "VSS" and "VDD" are
+#                            electrically shorted.'
+#   [Non-global ]Label "<name>" attached to more than one unconnected node: <node>
+#   CLASP-EXTRACT-FEEDBACK <n>                      (the script's own count)
+# Any other line there, a missing or repeated mark, a number of feedback
+# lines other than the count, or per-cell counts that do not add up to the
+# total fails as a garbled log.  Returns {warnings {<line> ...} cells
+# {<cell> ...}}: the warning lines (every count line with N > 0, total line,
+# feedback entry and warning text), in log order, and the cells extracted.
+proc clasp::lvs::extract_log {text} {
+    set lines [split [string map {"\r" ""} $text] \n]
+    set b [lsearch -all -exact $lines CLASP-EXTRACT-BEGIN]
+    set e [lsearch -all -exact $lines CLASP-EXTRACT-END]
+    if {[llength $b] != 1 || [llength $e] != 1 || [lindex $e 0] < [lindex $b 0]} {
+        clasp::gate_fail "extraction log garbled: [llength $b] CLASP-EXTRACT-BEGIN and [llength $e] CLASP-EXTRACT-END lines, expected one of each in that order"
+    }
+    set warnings {}
+    set cells {}
+    set sum [dict create error 0 warning 0]
+    set total [dict create]
+    set nfb ""
+    set fb 0
+    foreach line [lrange $lines [expr {[lindex $b 0] + 1}] [expr {[lindex $e 0] - 1}]] {
+        set t [string trim $line]
+        if {$t eq "" || $t eq "exttospice finished."} { continue }
+        if {[regexp {^Extracting (\S+) into \S.*:$} $t -> c]} {
+            lappend cells $c
+        } elseif {[regexp {^Cell \S+ read from path \S} $t]} {
+            # a subcell loaded as the extraction reaches it
+        } elseif {[regexp {^\S+:((?: [0-9]+ errors?)?)((?: [0-9]+ warnings?)?)$} $t -> er wa] && "$er$wa" ne ""} {
+            foreach {kind part} [list error $er warning $wa] {
+                if {$part ne ""} { dict incr sum $kind [scan [string trim $part] %d] }
+            }
+            if {[regexp {[1-9]} "$er$wa"]} { lappend warnings $t }
+        } elseif {[regexp {^Total of ([0-9]+) (error|warning)s?(?: \(check feedback entries\))?\.$} $t -> n kind]} {
+            if {[dict exists $total $kind]} { clasp::gate_fail "extraction log garbled: a second total of ${kind}s: '$t'" }
+            dict set total $kind [scan $n %d]
+            if {$n > 0} { lappend warnings $t }
+        } elseif {[regexp {^Feedback #([0-9]+): (\S.*)$} $t -> i msg]} {
+            incr fb
+            if {$i != $fb} { clasp::gate_fail "extraction log garbled: feedback entry $i where $fb was expected: '$t'" }
+            lappend warnings $msg
+        } elseif {[regexp {^Warning:\s*\S} $t]
+                  || [regexp {^(?:Non-global )?[Ll]abel "[^"]*" attached to more than one unconnected node: \S+$} $t]} {
+            lappend warnings $t
+        } elseif {[regexp {^CLASP-EXTRACT-FEEDBACK ([0-9]+)$} $t -> n]} {
+            if {$nfb ne ""} { clasp::gate_fail "extraction log garbled: a second CLASP-EXTRACT-FEEDBACK line" }
+            set nfb [scan $n %d]
+        } else {
+            clasp::gate_fail "extraction log garbled: unparsed line in the extraction's output: '$t'"
+        }
+    }
+    if {$nfb eq ""} { clasp::gate_fail "extraction log garbled: no CLASP-EXTRACT-FEEDBACK line" }
+    if {$fb != $nfb} { clasp::gate_fail "extraction log garbled: $fb feedback lines, the feedback count is $nfb" }
+    foreach kind {error warning} {
+        set tot [expr {[dict exists $total $kind] ? [dict get $total $kind] : 0}]
+        if {$tot != [dict get $sum $kind]} {
+            clasp::gate_fail "extraction log garbled: the cells' ${kind}s add up to [dict get $sum $kind], the total says $tot"
+        }
+    }
+    if {[llength $cells] == 0} { clasp::gate_fail "extraction log garbled: no 'Extracting <cell> into <file>:' line" }
+    return [dict create warnings $warnings cells $cells]
+}
+
+# extract_warning_check: gate_fail when the log text of an extraction step
+# holds a warning (or cannot be read: extract_log); the message quotes the
+# distinct warning lines.
+proc clasp::lvs::extract_warning_check {text mode cell log} {
+    set warnings [dict get [extract_log $text] warnings]
+    if {[llength $warnings] == 0} { return }
+    # the feedback texts and Warning lines first, the count lines after,
+    # each once
+    set first {}
+    set counts {}
+    foreach l $warnings {
+        if {[regexp {^Total of |^\S+:( [0-9]+ (error|warning)s?)+$} $l]} {
+            if {$l ni $counts} { lappend counts $l }
+        } elseif {$l ni $first} {
+            lappend first $l
+        }
+    }
+    set q [lmap l [concat $first $counts] {string cat "'" $l "'"}]
+    clasp::gate_fail "Magic extraction ($mode) of $cell reported warnings: [join $q {; }] (see $log)"
+}
+
+# magic_step: one extraction step in a Magic process of its own, in workdir;
+# a warning of the extraction (extract_log) fails the step.
 proc clasp::lvs::magic_step {mode cell magdir workdir out} {
     file delete -force $workdir
     file mkdir $workdir
@@ -286,6 +389,7 @@ proc clasp::lvs::magic_step {mode cell magdir workdir out} {
     if {![file exists $out] || [file size $out] == 0} {
         clasp::gate_fail "Magic extraction ($mode) of $cell wrote no netlist (see $log)"
     }
+    extract_warning_check [clasp::read_file $log] $mode $cell $log
     return $out
 }
 
