@@ -188,13 +188,17 @@ proc clasp::gds::readback {cell gds outdir} {
     clasp::publish $stage $outdir
     dict set res magdir $outdir
     dict set res log [file join $outdir magic-readback.log]
+    # the ports and any port name on more than one label go into the
+    # caller's step detail (tcl/signoff.tcl), and into ports.txt here
+    set lines {}
     foreach p [dict get $res ports] {
         lassign $p name idx layer x y
-        puts [format "read-back port %-6s index %s on %s at (%s, %s) um" $name $idx $layer $x $y]
+        lappend lines [format "read-back port %-6s index %s on %s at (%s, %s) um" $name $idx $layer $x $y]
     }
     if {[llength [dict get $res duplicate_ports]]} {
-        puts "read-back ports on more than one label: [join [dict get $res duplicate_ports] {, }]"
+        lappend lines "read-back ports on more than one label: [join [dict get $res duplicate_ports] {, }]"
     }
+    clasp::write_file [file join $outdir ports.txt] "[join $lines \n]\n"
     return $res
 }
 

@@ -17,7 +17,7 @@
 # kept in <build>/<rival>/signoff.failed and overwrites nothing.  The exit code
 # is 0 only when every step passed.
 
-foreach f {measure spec bench layout drc lvs} {
+foreach f {measure spec bench layout drc drc_klayout gds lvs} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 
@@ -33,7 +33,7 @@ proc clasp::cmd::signoff {args} {
     } $usage]
     if {[llength $rest] > 0} { clasp::usage_error "unexpected argument '[lindex $rest 0]' (usage: $usage)" }
     set corners [clasp::corners [dict get $opts corners]]
-    foreach tool {xschem magic netgen ngspice} { clasp::need_tool $tool }
+    foreach tool {xschem magic netgen ngspice klayout} { clasp::need_tool $tool }
     clasp::kit_root
 
     set run "tclsh clasp.tcl signoff $rival"
@@ -43,16 +43,25 @@ proc clasp::cmd::signoff {args} {
     set res [clasp::signoff::flow $rival $corners $stage $run]
     puts [dict get $res text]
     if {[dict get $res complete]} {
+        # the run folder of the build: every complete run, clean or not (the
+        # unmet list reads its steps and figures)
         clasp::publish $stage $final
-        file mkdir [file join $clasp::root reports]
-        file copy -force [file join $final report.md] [file join $clasp::root reports $rival-signoff.md]
-        file mkdir [file join $clasp::root docs]
-        file copy -force [file join $final datasheet.md] [file join $clasp::root docs $rival.md]
+        file delete -force $final.failed
         puts "results: $final"
+        if {[dict get $res checks_passed]} {
+            file mkdir [file join $clasp::root reports]
+            file copy -force [file join $final report.md] [file join $clasp::root reports $rival-signoff.md]
+            file mkdir [file join $clasp::root docs]
+            file copy -force [file join $final datasheet.md] [file join $clasp::root docs $rival.md]
+            puts "report: reports/$rival-signoff.md; datasheet: docs/$rival.md"
+        } else {
+            puts "docs/$rival.md and reports/$rival-signoff.md are left as they were: the layout checks of this run did not all pass ([join [dict get $res checks_failed] {, }])"
+        }
     } else {
         file delete -force $final.failed
         file rename -force $stage $final.failed
-        puts "results of this incomplete run: $final.failed (the last complete run is kept in $final)"
+        set last [expr {[file exists [file join $final steps.csv]] ? "the last complete run is kept in $final" : "no complete run yet"}]
+        puts "results of this incomplete run: $final.failed ($last); docs/$rival.md and reports/$rival-signoff.md are left as they were"
     }
     if {![dict get $res passed]} {
         clasp::gate_fail "signoff $rival: [join [dict get $res failed] {, }]"
@@ -65,6 +74,8 @@ proc clasp::cmd::signoff {args} {
 proc clasp::signoff::step {name body} {
     upvar 1 steps steps
     set code [catch {uplevel 1 $body} res opts]
+    # a body may end with `return {verdict detail}`
+    if {$code == 2} { set code 0 }
     if {$code == 0} {
         lassign $res verdict detail
         dict set steps $name [list $verdict $detail]
@@ -80,19 +91,41 @@ proc clasp::signoff::flow {rival corners stage run} {
     set date [clasp::today]
     set lay ""; set ext ""; set benches [dict create]
 
+    set rb ""
     step layout {
         set lay [clasp::layout::build $rival [file join $stage layout]]
         list pass [format "%.2f x %.2f um, %.6f mm2" [dict get $lay width_um] [dict get $lay height_um] [dict get $lay area_mm2]]
     }
+    # every check below reads the GDS, the file that would go to a foundry:
+    # a fresh Magic process reads it back (nothing else) for Magic's DRC and
+    # the extraction; KLayout's deck reads the same GDS
     if {$lay ne ""} {
+        step gds {
+            set rb [clasp::gds::readback $rival [dict get $lay gds] [file join $stage gds]]
+            lassign [dict get $rb bbox] x1 y1 x2 y2
+            set detail [format "%s read back: %.2f x %.2f um, ports %s" [file tail [dict get $lay gds]] \
+                [expr {$x2 - $x1}] [expr {$y2 - $y1}] [join [lsort -unique [lmap p [dict get $rb ports] {lindex $p 0}]] " "]]
+            if {[llength [dict get $rb duplicate_ports]]} {
+                append detail "; port labels given more than once: [join [dict get $rb duplicate_ports] {, }]"
+            }
+            list pass $detail
+        }
+    }
+    if {$rb ne ""} {
         step drc {
-            set d [clasp::drc::run $rival [dict get $lay dir] [file join $stage drc]]
-            set n [dict get $d count]
-            list [expr {$n == 0 ? "pass" : "fail"}] "$n errors"
+            set d [clasp::drc::run $rival [dict get $rb magdir] [file join $stage drc]]
+            list [expr {[dict get $d count] == 0 ? "pass" : "fail"}] [clasp::drc::summary $d]
+        }
+        step "drc klayout" {
+            set k [clasp::klayout::drc $rival [dict get $lay gds] [file join $stage drc-klayout]]
+            set detail "[dict get $k items] items"
+            set cats [lmap c [dict get $k categories] { expr {[lindex $c 1] > 0 ? "[lindex $c 0] ([lindex $c 1])" : [continue]} }]
+            if {[llength $cats]} { append detail ": [join $cats {; }]" }
+            list [expr {[dict get $k items] == 0 ? "pass" : "fail"}] "$detail (sky130A_mr.drc, feol beol offgrid)"
         }
         step extraction {
-            set ext [clasp::lvs::extract $rival [dict get $lay dir] [file join $stage ext] [dict get $lay netlist]]
-            list pass "[file tail [dict get $ext lvs]], [file tail [dict get $ext pex]]"
+            set ext [clasp::lvs::extract $rival [dict get $rb magdir] [file join $stage ext] [dict get $lay netlist]]
+            list pass "of the GDS read back: [file tail [dict get $ext lvs]], [file tail [dict get $ext pex]], no warning"
         }
     }
     if {$ext ne ""} {
@@ -127,6 +160,16 @@ proc clasp::signoff::flow {rival corners stage run} {
     dict for {b r} $benches {
         dict for {row per} [dict get $r rows] { dict set tables $row $per }
     }
+    # the layout checks: when one did not pass, no row is judged (the
+    # figures come from a layout that is not the one checked clean)
+    set checks_failed {}
+    foreach s [check_steps] {
+        if {![dict exists $steps $s]} {
+            lappend checks_failed "$s not run"
+        } elseif {[lindex [dict get $steps $s] 0] ne "pass"} {
+            lappend checks_failed "$s [lindex [dict get $steps $s] 0]"
+        }
+    }
     # each binding row is a step; every figure goes to figures.csv
     set figs {}
     foreach row [clasp::spec::rows] {
@@ -134,6 +177,9 @@ proc clasp::signoff::flow {rival corners stage run} {
         set per [dict get $tables $row]
         if {[dict get [clasp::spec::row $row] kind] eq "binding"} {
             step "row $row" {
+                if {[llength $checks_failed]} {
+                    return [list fail "not judged: the layout checks did not pass ([join $checks_failed {, }])"]
+                }
                 set j [clasp::spec::judge_corners $row $per]
                 set detail "worst [dict get $j worst_corner] [clasp::spec::figure_text $row [dict get $j worst_value]], specification [clasp::spec::limit_text $row]"
                 if {$row == 6} { set detail "bounding box $detail" }
@@ -167,16 +213,24 @@ proc clasp::signoff::flow {rival corners stage run} {
     write_figures [file join $stage figures.csv] $figs
     set text [text $rival $steps $benches $run $date]
     clasp::write_file [file join $stage report.md] [report $rival $steps $benches $run $date $lay]
-    clasp::write_file [file join $stage datasheet.md] [datasheet $rival $figs $benches $run $date]
+    clasp::write_file [file join $stage datasheet.md] [datasheet $rival $figs $benches $run $date $checks_failed]
     return [dict create complete $complete passed [expr {[llength $failed] == 0}] \
-        failed $failed steps $steps text $text]
+        failed $failed steps $steps text $text checks_passed [expr {[llength $checks_failed] == 0}] \
+        checks_failed $checks_failed]
+}
+
+# check_steps: the steps that check the layout and the runs on it; a row is
+# judged only when every one passed, and only such a run rewrites the docs.
+proc clasp::signoff::check_steps {} {
+    set out {layout gds drc {drc klayout} extraction lvs}
+    foreach b [clasp::bench::names] { lappend out "bench $b" }
+    return $out
 }
 
 # expected_steps: every step of a signoff, in order: the layout, its checks,
 # one step per bench re-run on the extracted netlist, one per binding row.
 proc clasp::signoff::expected_steps {} {
-    set out {layout drc extraction lvs}
-    foreach b [clasp::bench::names] { lappend out "bench $b" }
+    set out [check_steps]
     foreach row [clasp::spec::rows binding] { lappend out "row $row" }
     return $out
 }
@@ -225,7 +279,7 @@ proc clasp::signoff::text {rival steps benches run date} {
 }
 
 proc clasp::signoff::report {rival steps benches run date lay} {
-    set out "# $rival signoff report\n\nMade by `$run` on $date. The layout was drawn by layout/$rival.tcl at run time; the figures below come from the benches ([join [clasp::bench::names] {, }]) run on the netlist that Magic extracted from it, with parasitic capacitance.\n\n"
+    set out "# $rival signoff report\n\nMade by `$run` on $date. The layout was drawn by layout/$rival.tcl at run time and written to GDS; a fresh Magic process read that GDS back for Magic's full DRC deck and the extraction, KLayout's deck (sky130A_mr.drc) checked the same GDS, and the figures below come from the benches ([join [clasp::bench::names] {, }]) run on the netlist extracted from the GDS read back, with parasitic capacitance.\n\n"
     append out "| step | status | detail |\n|---|---|---|\n"
     dict for {s vd} $steps {
         lassign $vd v d
@@ -265,8 +319,11 @@ proc clasp::signoff::conditions {id} {
 # datasheet: one table per rival, Parameter / conditions / Min, Typ, Max
 # limit / value / status, from this run's post-layout figures; each row that
 # this run did not measure says why.
-proc clasp::signoff::datasheet {rival figs benches run date} {
-    set out "# $rival datasheet\n\nFigures from `$run` on $date: post-layout (netlist extracted from the layout with parasitic capacitance), each at the worst of the corners named. Limits are the specification's (CLASP study brief, binding and stretch rows of the specification).\n\n"
+proc clasp::signoff::datasheet {rival figs benches run date {checks_failed {}}} {
+    set out "# $rival datasheet\n\nFigures from `$run` on $date: post-layout (netlist extracted from the GDS read back, with parasitic capacitance), each at the worst of the corners named. Limits are the specification's (CLASP study brief, binding and stretch rows of the specification).\n\n"
+    if {[llength $checks_failed]} {
+        append out "This run's layout checks did not all pass ([join $checks_failed {, }]): no row is judged, and no figure below is a verdict.\n\n"
+    }
     append out "| Parameter | Conditions | Min | Typ | Max | Value | Status |\n|---|---|---|---|---|---|---|\n"
     if {[dict exists $benches tempco figures tt]} {
         set v [dict get $benches tempco figures tt vref_27]
@@ -291,6 +348,7 @@ proc clasp::signoff::datasheet {rival figs benches run date} {
             set value [clasp::spec::figure_text $id [dict get $j worst_value]]
             if {[llength [lsort -unique [dict values $per]]] > 1} { append value " ([dict get $j worst_corner])" }
             set status [expr {[dict get $j verdict] eq "pass" ? "met" : "missed"}]
+            if {[llength $checks_failed]} { set status "not judged: the layout checks did not pass" }
             if {[dict get $r kind] eq "stretch"} { append status " (stretch row: gates nothing)" }
         }
         append out "| $title | [conditions $id] | $mn | | $mx | $value | $status |\n"

@@ -189,18 +189,29 @@ test bench-failed-run-keeps-last {a failed bench run leaves the last good figure
 # ---- planted fault: the PTAT pair ratio set to 1 ----------------------------
 testlib::patched_copy npvr-ptat-ratio-1
 set faulted [testlib::run_patched npvr-ptat-ratio-1 bench npvr tempco]
-set fcsv [testlib::read_csv [file join [lindex $faulted 3] npvr bench tempco schematic figures.csv]]
+set ffig [file join [lindex $faulted 3] npvr bench tempco schematic figures.csv]
+set fcsv [expr {[file exists $ffig] ? [testlib::read_csv $ffig] : {}}]
 proc worst_tc {csv} {
     set w 0
     foreach r $csv { if {[dict get $r tc_ppm] > $w} { set w [dict get $r tc_ppm] } }
     return $w
 }
-test bench-fault-ptat-ratio-row2 {with the MN1/MN2 ratio set to 1, row 2 fails} -body {
-    regexp {row 2 \([^)]*\):[^\n]*; (pass|fail)\n} [lindex $faulted 1] -> v
-    set v
-} -result fail
-test bench-fault-ptat-ratio-worse {with the MN1/MN2 ratio set to 1, the worst coefficient is at least twice the design's} -body {
+# With the ratio at 1 the PTAT voltage that sets the loop current through MR
+# is gone, and the cell (design attempt 7) has no operating point left:
+# ngspice's DC methods find none and the bench stops on it (exit 1), so row
+# 2 gets no figure.  On the earlier cell (attempt 4) the same fault gave
+# 788 to 1414 ppm/C; a bench that judges row 2 failing passes this test too.
+test bench-fault-ptat-ratio-row2 {with the MN1/MN2 ratio set to 1, row 2 is not met: the bench judges it failing, or finds no operating point of the cell and exits 1} -body {
+    lassign $faulted code out err
+    if {$code == 0} {
+        regexp {row 2 \([^)]*\):[^\n]*; (pass|fail)\n} $out -> v
+        return $v
+    }
+    expr {$code == 1 && [regexp {found no operating point by its DC methods} $err] ? "no operating point" : "exit $code: $err"}
+} -match regexp -result {^(fail|no operating point)$}
+test bench-fault-ptat-ratio-worse {with the MN1/MN2 ratio set to 1, no coefficient as good as the design's: none at all, or at least twice the design's worst} -body {
+    if {[llength $fcsv] == 0} { return "no figure" }
     expr {[worst_tc $fcsv] >= 2 * [worst_tc $upcsv] ? "worse" : "[worst_tc $fcsv] vs [worst_tc $upcsv]"}
-} -result worse
+} -match regexp -result {^(worse|no figure)$}
 
 cleanupTests

@@ -4,8 +4,9 @@
 #  - the clean run: every step reaches its verdict; DRC 0 errors, LVS clean,
 #    extraction, every bench (tempco, supply, psrr, startup) re-run on the
 #    extracted netlist at all five corners; rows 1 to 6 judged on the
-#    post-layout figures (rows 1, 3, 4 and 6 met; row 2 a listed miss; row
-#    5 judged and missed: it stands on the unmet list); the report
+#    post-layout figures (every row met by npvr's design attempt 7); the
+#    layout checks read the GDS back (Magic's DRC, the extraction) and KLayout's
+#    deck reads the same GDS; the report
 #    names the command and the date; the post-layout figures agree with
 #    ngspice's own .meas;
 #  - planted faults in copies, each of which signoff must catch with the
@@ -44,7 +45,7 @@ lassign [testlib::clasp_in $clean signoff npvr] code out err
 set sdir [file join $build clean npvr signoff]
 set st [steps $sdir]
 
-foreach s {layout drc extraction lvs {bench tempco} {bench supply} {bench psrr} {bench startup} {row 1} {row 3} {row 4} {row 6}} {
+foreach s {layout gds drc {drc klayout} extraction lvs {bench tempco} {bench supply} {bench psrr} {bench startup} {row 1} {row 3} {row 4} {row 5} {row 6}} {
     test signoff-clean-[string map {{ } -} $s] "clean run: step $s passes" -body {
         status $st $s
     } -result pass
@@ -52,11 +53,6 @@ foreach s {layout drc extraction lvs {bench tempco} {bench supply} {bench psrr} 
 test signoff-clean-row-2 {clean run: row 2 passes on the post-layout figures} -body {
     status $st {row 2}
 } -result pass
-foreach s {{row 5}} {
-    test signoff-clean-judged-[string map {{ } -} $s] "clean run: $s is judged on the post-layout figures (pass or fail, never an error)" -body {
-        expr {[status $st $s] in {pass fail}}
-    } -result 1
-}
 test signoff-clean-exit {clean run: exit 0 exactly when every step passed} -body {
     set allpass 1
     dict for {s vd} $st { if {[lindex $vd 0] ne "pass"} { set allpass 0 } }
@@ -136,8 +132,29 @@ test signoff-clean-area-klayout {row 6 area agrees with the GDS bounding box rea
 
 # ---- planted faults ---------------------------------------------------------
 foreach {fault step} {layout-spacing-cut drc layout-short-vref lvs} {
-    testlib::patched_copy $fault
+    set fcopy [testlib::patched_copy $fault]
+    set docs_before [list [testlib::slurp [file join $fcopy docs npvr.md]] [testlib::slurp [file join $fcopy reports npvr-signoff.md]]]
     lassign [testlib::run_patched $fault signoff npvr] fcode fout ferr fbuild
+    test signoff-fault-$fault-docs-kept "planted fault $fault: docs/npvr.md and reports/npvr-signoff.md of the copy stay byte-identical" -body {
+        set after [list [testlib::slurp [file join $fcopy docs npvr.md]] [testlib::slurp [file join $fcopy reports npvr-signoff.md]]]
+        list [expr {$after eq $docs_before}] [expr {[string length [lindex $docs_before 0]] > 0}] \
+            [regexp {docs/npvr.md and reports/npvr-signoff.md are left as they were} $fout]
+    } -result {1 1 1}
+    test signoff-fault-$fault-no-met "planted fault $fault: the run's own datasheet writes no row as met" -body {
+        set d [file join $fbuild npvr signoff datasheet.md]
+        if {![file exists $d]} { set d [file join $fbuild npvr signoff.failed datasheet.md] }
+        set t [testlib::slurp $d]
+        list [expr {$t ne ""}] [regexp {\| met} $t]
+    } -result {1 0}
+    # the unmet list of the copy's build, right after that signoff, with the
+    # copy's own ledger (no test rebuilds the layout in between)
+    set saved_build $::env(CLASP_BUILD)
+    set ::env(CLASP_BUILD) $fbuild
+    lassign [testlib::clasp_in $fcopy unmet] ucode uout uerr
+    set ::env(CLASP_BUILD) $saved_build
+    test signoff-fault-$fault-unmet-exits-1 "planted fault $fault: tclsh clasp.tcl unmet exits 1 on the ledger's $step check after that signoff" -body {
+        list $ucode [regexp "FAIL: npvr signoff check $step was clean" $uout]
+    } -result {1 1}
     # a run in which a later step could not run (e.g. a bench on the shorted
     # netlist) is kept in signoff.failed; its steps are read there
     set fdir [file join $fbuild npvr signoff]
@@ -161,9 +178,18 @@ set nst [steps [file join $build clean npvr signoff.failed]]
 test signoff-fault-no-pex {extraction netlist missing: extraction fails, no LVS or bench on it, exit 1} -body {
     list $ncode [status $nst extraction] [status $nst lvs] [status $nst {bench tempco}] [status $nst {bench startup}]
 } -result {1 error error error error}
-test signoff-fault-no-pex-kept {extraction netlist missing: the last complete results stay in place} -body {
-    expr {[testlib::slurp [file join $sdir figures.csv]] eq $before && $before ne ""}
-} -result 1
+test signoff-fault-no-pex-kept {extraction netlist missing: the last complete results stay in place, and the message names where} -body {
+    list [expr {[testlib::slurp [file join $sdir figures.csv]] eq $before && $before ne ""}] \
+        [regexp "results of this incomplete run: \\S+signoff.failed \\(the last complete run is kept in \\S+signoff\\)" $nout]
+} -result {1 1}
+# the same fault as the first run of a fresh build: there is no complete run
+set ::env(CLASP_BUILD) [file join $build first-no-pex]
+file mkdir $::env(CLASP_BUILD)
+lassign [testlib::clasp_in $ncopy signoff npvr] n1code n1out n1err
+test signoff-fault-no-pex-first {extraction netlist missing on a fresh build: the message says there is no complete run yet, and names the folder kept} -body {
+    list $n1code [regexp {results of this incomplete run: \S+signoff.failed \(no complete run yet\)} $n1out] \
+        [file exists [file join $build first-no-pex npvr signoff.failed steps.csv]] [file exists [file join $build first-no-pex npvr signoff]]
+} -result {1 1 1 0}
 
 # ---- bad input --------------------------------------------------------------
 foreach {name argv} {
@@ -180,6 +206,18 @@ foreach {name argv} {
         list $c [llength [split [string trim $e] \n]]
     } -result {2 1}
 }
+test signoff-refused-no-staging {a refused signoff (bad input, in a fresh build) leaves no folder behind} -body {
+    set b [file join $build refused]
+    file mkdir $b
+    set saved $::env(CLASP_BUILD)
+    set ::env(CLASP_BUILD) $b
+    foreach argv {{signoff npvr -corners {tt zz}} {signoff npcvr} {signoff npvr -fast}} { testlib::clasp {*}$argv }
+    set ::env(PDK) nokit
+    testlib::clasp signoff npvr
+    set ::env(PDK) sky130A
+    set ::env(CLASP_BUILD) $saved
+    lsort [glob -nocomplain -tails -directory $b *]
+} -result {}
 test signoff-nokit {the kit name nokit: one line naming it, exit 2} -body {
     set ::env(PDK) nokit
     lassign [testlib::clasp signoff npvr] c o e

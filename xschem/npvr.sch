@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {npvr: resistorless NMOS/PMOS reference with a double mirror closed as a self-biased loop (design attempt 4, docs/npvr-attempts.md)} -60 -160 0 0 0.4 0.4 {}
+T {npvr: resistorless NMOS/PMOS reference with a double mirror closed as a self-biased loop (design attempt 7, docs/npvr-attempts.md)} -60 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 W=20 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 N 20 30 40 30 {lab=PG}
 C {lab_pin.sym} 40 30 2 0 {name=l1 sig_type=std_logic lab=PG}
@@ -32,7 +32,7 @@ N 620 0 640 0 {lab=VDD}
 C {lab_pin.sym} 640 0 2 0 {name=l11 sig_type=std_logic lab=VDD}
 N 580 0 560 0 {lab=PG}
 C {lab_pin.sym} 560 0 0 0 {name=l12 sig_type=std_logic lab=PG}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN2 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 920 -30 940 -30 {lab=NG}
 C {lab_pin.sym} 940 -30 2 0 {name=l13 sig_type=std_logic lab=NG}
 N 920 30 940 30 {lab=VSS}
@@ -41,7 +41,7 @@ N 920 0 940 0 {lab=VSS}
 C {lab_pin.sym} 940 0 2 0 {name=l15 sig_type=std_logic lab=VSS}
 N 880 0 860 0 {lab=NG}
 C {lab_pin.sym} 860 0 0 0 {name=l16 sig_type=std_logic lab=NG}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MN1 W=10 L=4 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MN1 W=14.5 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 N 20 220 40 220 {lab=Y}
 C {lab_pin.sym} 40 220 2 0 {name=l17 sig_type=std_logic lab=Y}
 N 20 280 40 280 {lab=S}
@@ -59,7 +59,7 @@ N 320 250 340 250 {lab=VSS}
 C {lab_pin.sym} 340 250 2 0 {name=l23 sig_type=std_logic lab=VSS}
 N 280 250 260 250 {lab=VREF}
 C {lab_pin.sym} 260 250 0 0 {name=l24 sig_type=std_logic lab=VREF}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MR W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MR W=0.7 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 620 220 640 220 {lab=S}
 C {lab_pin.sym} 640 220 2 0 {name=l25 sig_type=std_logic lab=S}
 N 620 280 640 280 {lab=VSS}
@@ -77,15 +77,15 @@ N 920 250 940 250 {lab=VSS}
 C {lab_pin.sym} 940 250 2 0 {name=l31 sig_type=std_logic lab=VSS}
 N 880 250 860 250 {lab=VREF}
 C {lab_pin.sym} 860 250 0 0 {name=l32 sig_type=std_logic lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MSP W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MSP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 20 530 40 530 {lab=X}
 C {lab_pin.sym} 40 530 2 0 {name=l33 sig_type=std_logic lab=X}
 N 20 470 40 470 {lab=VDD}
 C {lab_pin.sym} 40 470 2 0 {name=l34 sig_type=std_logic lab=VDD}
 N 20 500 40 500 {lab=VDD}
 C {lab_pin.sym} 40 500 2 0 {name=l35 sig_type=std_logic lab=VDD}
-N -20 500 -40 500 {lab=VREF}
-C {lab_pin.sym} -40 500 0 0 {name=l36 sig_type=std_logic lab=VREF}
+N -20 500 -40 500 {lab=Z}
+C {lab_pin.sym} -40 500 0 0 {name=l36 sig_type=std_logic lab=Z}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MSN W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 320 470 340 470 {lab=X}
 C {lab_pin.sym} 340 470 2 0 {name=l37 sig_type=std_logic lab=X}
@@ -93,9 +93,9 @@ N 320 530 340 530 {lab=VSS}
 C {lab_pin.sym} 340 530 2 0 {name=l38 sig_type=std_logic lab=VSS}
 N 320 500 340 500 {lab=VSS}
 C {lab_pin.sym} 340 500 2 0 {name=l39 sig_type=std_logic lab=VSS}
-N 280 500 260 500 {lab=VREF}
-C {lab_pin.sym} 260 500 0 0 {name=l40 sig_type=std_logic lab=VREF}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MSU W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 280 500 260 500 {lab=Z}
+C {lab_pin.sym} 260 500 0 0 {name=l40 sig_type=std_logic lab=Z}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MSU W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 620 470 640 470 {lab=PG}
 C {lab_pin.sym} 640 470 2 0 {name=l41 sig_type=std_logic lab=PG}
 N 620 530 640 530 {lab=VSS}
@@ -104,6 +104,42 @@ N 620 500 640 500 {lab=VSS}
 C {lab_pin.sym} 640 500 2 0 {name=l43 sig_type=std_logic lab=VSS}
 N 580 500 560 500 {lab=X}
 C {lab_pin.sym} 560 500 0 0 {name=l44 sig_type=std_logic lab=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MSZ W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 920 530 940 530 {lab=Z}
+C {lab_pin.sym} 940 530 2 0 {name=l45 sig_type=std_logic lab=Z}
+N 920 470 940 470 {lab=VDD}
+C {lab_pin.sym} 940 470 2 0 {name=l46 sig_type=std_logic lab=VDD}
+N 920 500 940 500 {lab=VDD}
+C {lab_pin.sym} 940 500 2 0 {name=l47 sig_type=std_logic lab=VDD}
+N 880 500 860 500 {lab=PG}
+C {lab_pin.sym} 860 500 0 0 {name=l48 sig_type=std_logic lab=PG}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MSL W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 20 720 40 720 {lab=Z}
+C {lab_pin.sym} 40 720 2 0 {name=l49 sig_type=std_logic lab=Z}
+N 20 780 40 780 {lab=VSS}
+C {lab_pin.sym} 40 780 2 0 {name=l50 sig_type=std_logic lab=VSS}
+N 20 750 40 750 {lab=VSS}
+C {lab_pin.sym} 40 750 2 0 {name=l51 sig_type=std_logic lab=VSS}
+N -20 750 -40 750 {lab=VSS}
+C {lab_pin.sym} -40 750 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=MSC W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 320 720 340 720 {lab=VSS}
+C {lab_pin.sym} 340 720 2 0 {name=l53 sig_type=std_logic lab=VSS}
+N 320 780 340 780 {lab=VSS}
+C {lab_pin.sym} 340 780 2 0 {name=l54 sig_type=std_logic lab=VSS}
+N 320 750 340 750 {lab=VSS}
+C {lab_pin.sym} 340 750 2 0 {name=l55 sig_type=std_logic lab=VSS}
+N 280 750 260 750 {lab=Z}
+C {lab_pin.sym} 260 750 0 0 {name=l56 sig_type=std_logic lab=Z}
+C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=MCV W=32 L=10 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+N 620 720 640 720 {lab=VSS}
+C {lab_pin.sym} 640 720 2 0 {name=l57 sig_type=std_logic lab=VSS}
+N 620 780 640 780 {lab=VSS}
+C {lab_pin.sym} 640 780 2 0 {name=l58 sig_type=std_logic lab=VSS}
+N 620 750 640 750 {lab=VSS}
+C {lab_pin.sym} 640 750 2 0 {name=l59 sig_type=std_logic lab=VSS}
+N 580 750 560 750 {lab=VREF}
+C {lab_pin.sym} 560 750 0 0 {name=l60 sig_type=std_logic lab=VREF}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -60 0 0 {name=p2 lab=VREF}
 C {iopin.sym} -200 -20 0 0 {name=p3 lab=VSS}

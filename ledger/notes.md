@@ -38,3 +38,18 @@ changes with it.
   and stay: row 1 231.2 nA (ff), row 4 24.16 dB (sf), row 6 0.01051 mm2.
   Rows 2 (213.7 ppm/C at fs) and 5 (does not start at -40 C at any corner;
   193 to 231 us at 125 C) are missed; they stand on the unmet list.
+
+- 2026-12-17: npvr's cell is design attempt 7 (docs/npvr-attempts.md: the
+  loop of attempts 5 and 6 with a start-up that senses the loop current,
+  MSP and MSU W 1 / L 0.5, and MCV, an nfet used as a capacitor on VREF).
+  The signoff now reads the GDS back for Magic's DRC and the extraction,
+  runs KLayout's deck on the same GDS, and fails the extraction on any
+  Magic warning. `tclsh clasp.tcl signoff npvr` on 2026-12-17: every step
+  passed and every binding row is met post-layout at the five corners: row
+  1 513.6 nA (fs), row 2 87.21 ppm/C (sf), row 3 1.707 %/V (sf), row 4
+  30.13 dB (ss), row 5 68.6 us (sf, -40 C), row 6 0.010934 mm2. Rows 2 and
+  5 entered the ledger, and so did the signoff checks gds (the GDS read
+  back), drc (Magic's full deck on it, 0), drc-klayout (sky130A_mr.drc with
+  feol, beol and offgrid, 0 items), extraction (no warning), lvs (clean) and
+  bench (every bench ran on the extracted netlist): a later signoff in
+  which one of them fails makes `tclsh clasp.tcl unmet` exit 1.
