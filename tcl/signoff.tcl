@@ -100,6 +100,15 @@ proc clasp::signoff::flow {rival corners stage run} {
     # a fresh Magic process reads it back (nothing else) for Magic's DRC and
     # the extraction; KLayout's deck reads the same GDS
     if {$lay ne ""} {
+        # KLayout reads the GDS itself: it runs whether or not Magic could
+        # read the GDS back
+        step "drc klayout" {
+            set k [clasp::klayout::drc $rival [dict get $lay gds] [file join $stage drc-klayout]]
+            set detail "[dict get $k items] items"
+            set cats [lmap c [dict get $k categories] { expr {[lindex $c 1] > 0 ? "[lindex $c 0] ([lindex $c 1])" : [continue]} }]
+            if {[llength $cats]} { append detail ": [join $cats {; }]" }
+            list [expr {[dict get $k items] == 0 ? "pass" : "fail"}] "$detail (sky130A_mr.drc, feol beol offgrid)"
+        }
         step gds {
             set rb [clasp::gds::readback $rival [dict get $lay gds] [file join $stage gds]]
             lassign [dict get $rb bbox] x1 y1 x2 y2
@@ -115,13 +124,6 @@ proc clasp::signoff::flow {rival corners stage run} {
         step drc {
             set d [clasp::drc::run $rival [dict get $rb magdir] [file join $stage drc]]
             list [expr {[dict get $d count] == 0 ? "pass" : "fail"}] [clasp::drc::summary $d]
-        }
-        step "drc klayout" {
-            set k [clasp::klayout::drc $rival [dict get $lay gds] [file join $stage drc-klayout]]
-            set detail "[dict get $k items] items"
-            set cats [lmap c [dict get $k categories] { expr {[lindex $c 1] > 0 ? "[lindex $c 0] ([lindex $c 1])" : [continue]} }]
-            if {[llength $cats]} { append detail ": [join $cats {; }]" }
-            list [expr {[dict get $k items] == 0 ? "pass" : "fail"}] "$detail (sky130A_mr.drc, feol beol offgrid)"
         }
         step extraction {
             set ext [clasp::lvs::extract $rival [dict get $rb magdir] [file join $stage ext] [dict get $lay netlist]]
