@@ -643,7 +643,7 @@ proc clasp::unmet::run {ledger_path listed_path} {
     puts "(c) listed misses (tests that fail and stay in; they do not fail CI)"
     set listed [read_listed $listed_path]
     if {[dict size $listed] == 0} { puts "  (none)" }
-    dict for {name reason} $listed { puts "  $name: $reason" }
+    dict for {name lreason} $listed { puts "  $name: $lreason" }
 
     puts ""
     puts "ledger of rows once met ([file tail $ledger_path])"

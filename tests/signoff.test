@@ -60,7 +60,7 @@ test signoff-clean-exit {clean run: exit 0 exactly when every step passed} -body
 } -result consistent
 test signoff-clean-printed {clean run prints DRC 0, LVS clean and five corners of figures} -body {
     set ok {}
-    lappend ok [regexp {drc\s+PASS\s+0 errors} $out]
+    lappend ok [regexp {drc\s+PASS\s+Magic's count 0; 0 error boxes over 0 rules} $out]
     lappend ok [regexp {lvs\s+PASS\s+circuits match uniquely} $out]
     foreach c {tt ff ss sf fs} { lappend ok [regexp "\n$c +\[0-9.\]+ V" $out] }
     set ok

@@ -509,5 +509,11 @@ test unmet-checks-unknown-ledger-entry {a ledger entry that is neither a binding
     list $code [regexp {ledger cannot be read:[^\n]*neither a binding row nor a signoff check} $out]
 } -result {1 1}
 
+test unmet-checks-with-listed-misses {a ledger row not judged, with listed misses printed before the ledger: the FAIL line names the reason (no internal error)} -body {
+    set b [steps_build unmet-figures-met.csv unmet-steps-drc-fail.csv]
+    lassign [run $b [list unmet -ledger [file join $::cases unmet-ledger-rows12.csv] -listed [file join $::cases unmet-listed-one.txt]]] code out err
+    list $code [regexp {internal error} $err] [regexp {FAIL: npvr row 1 was met on [^\n]* and is not judged in this build \(the latest signoff's layout checks did not pass: drc fail} $out]
+} -result {1 0 1}
+
 cleanupTests
 exit [expr {$failed > 0}]

@@ -19,7 +19,7 @@ branches at 1.0 V and -40 C, no start-up): each rival's design attempts,
 the thesis form first, are schematics in `xschem/attempts/` recorded with
 their five-corner bench figures in `docs/<rival>-attempts.md`, and the best
 attempt is the rival's cell (`xschem/<rival>.sch`: anvr attempt 4, npvr
-attempt 4, npcvr attempt 5). Built so far: the three cells and their
+attempt 7, npcvr attempt 5). Built so far: the three cells and their
 attempts; the hand analysis of the thesis forms (`size`: the thesis's
 weak-inversion equations on device parameters swept from the kit, held
 against ngspice within 20 %); every bench (tempco, supply, PSRR, start-up)
@@ -67,7 +67,7 @@ Tcl file in `tcl/`).
 | `bench <name> <bench> -dut FILE ?-cell CELL? ...` | any bench on a SPICE netlist of the user's own whose subcircuit (default: the name) has ports VDD VREF VSS, schematic view; judged against the same rows; results in `<build>/<name>/bench/<bench>/dut/` | built |
 | `bench <name> <bench> -sch FILE.sch ...` | any bench on an xschem schematic of one's own (a design attempt), netlisted in batch with the symbol beside it; results in `<build>/<name>/bench/<bench>/schematic/` | built |
 | `layout <rival>` | `layout/<rival>.tcl` in Magic draws the cell from the sizes in the schematic's netlist and writes `.mag` and GDS into the build folder | built (npvr) |
-| `signoff <rival> ?-corners {...}?` | layout; Magic's full DRC deck (zero errors); extraction (LVS netlist, and a netlist with parasitic capacitance); netgen LVS with the kit's setup, inside a parent cell so the port order is compared; every bench (tempco, supply, psrr, startup) on the extracted netlist at all five corners; rows 1 to 6 judged, stretch rows s4 and s5 recorded; a report in `reports/<rival>-signoff.md` and a datasheet in `docs/<rival>.md` | built (npvr) |
+| `signoff <rival> ?-corners {...}?` | layout (Magic Tcl, .mag and GDS); KLayout's deck `sky130A_mr.drc` (feol, beol, offgrid; zero items) on the GDS; the GDS read back by a fresh Magic process (`tcl/gds.tcl`: a GDS that is missing, cut short or read with any warning fails); on the read-back cell Magic's full DRC deck (zero errors; the detail gives the error boxes and the rules beside Magic's count) and the extraction (LVS netlist, and a netlist with parasitic capacitance; any Magic warning, e.g. one label on two unconnected nodes or two ports shorted, fails it); netgen LVS with the kit's setup, inside a parent cell so the port order is compared; every bench (tempco, supply, psrr, startup) on the extracted netlist at all five corners; rows 1 to 6 judged (only when every check passed), stretch rows s4 and s5 recorded; a report in `reports/<rival>-signoff.md` and a datasheet in `docs/<rival>.md`, rewritten only by a run whose checks all passed | built (npvr) |
 | `unmet` | the one list: binding rows not met, items of the study brief not built, listed test misses; checks the ledger of rows once met | built |
 | `mc`, `compare` | Monte Carlo, the three-way table | not built |
 
@@ -130,48 +130,51 @@ No GDS, waveform or extraction file is committed: each is made at run time.
   bench runs every view with one port order. Each `.control` block prints
   ngspice's own `.meas` of the figures (`CLASP-MEAS` lines), which the tests
   hold against CLASP's figures from the same runs.
-- `layout/npvr.tcl`: the Magic Tcl layout; `layout/drc.tcl`,
-  `layout/extract.tcl`: the DRC and extraction steps, one Magic process each.
+- `layout/npvr.tcl`: the Magic Tcl layout; `layout/gds_readback.tcl`,
+  `layout/drc.tcl`, `layout/extract.tcl`: the GDS read-back, DRC and
+  extraction steps, one Magic process each.
 - `tcl/`: `common.tcl` (errors, options, kit and tool look-up, folders,
   tool runners), `spec.tcl` (the specification as data and the judge),
   `measure.tcl` (box-method coefficient, greatest, least, worst corner),
   `size.tcl` (the hand analysis), `devparams.tcl` (device sweeps and their
   reading), `weakinv.tcl` (the thesis's equations),
   `bench.tcl` (the command, the tempco bench and what every bench shares),
-  `bench_supply.tcl`, `bench_psrr.tcl`, `bench_startup.tcl`, `layout.tcl`, `drc.tcl`, `lvs.tcl` (extraction and LVS),
+  `bench_supply.tcl`, `bench_psrr.tcl`, `bench_startup.tcl`, `layout.tcl`,
+  `gds.tcl` (the GDS read back), `drc_klayout.tcl` (KLayout's deck),
+  `attempts.tcl` (the attempts records), `drc.tcl`, `lvs.tcl` (extraction and LVS),
   `signoff.tcl`, `unmet.tcl`, `backlog.tcl` (items of the brief that the
   code alone cannot show as built).
 
 ## Current figures
 
-From `tclsh clasp.tcl signoff npvr` run on 2026-12-17 on the redesigned
-npvr (design attempt 4: a self-biased loop whose current is set by the
-PTAT voltage of the MN1/MN2 pair across the nfet resistor MR, the cascode
-MC against the supply, an inverter start-up MSP/MSN/MSU), post-layout: the
-extracted netlist with parasitic capacitance. `docs/npvr.md` holds the
-datasheet, `reports/npvr-signoff.md` the steps of that run and
-`docs/npvr-attempts.md` the attempts. The run exits 1: rows 2 and 5 are
-missed.
+From `tclsh clasp.tcl signoff npvr` run on 2026-12-17 on npvr's cell,
+design attempt 7 (`docs/npvr-attempts.md`: a self-biased loop whose current
+is set by the PTAT voltage of the MN1/MN2 pair across the nfet resistor MR,
+the cascode MC against the supply, a start-up that senses the loop current,
+MCV an nfet used as a capacitor on VREF), post-layout: the netlist
+extracted from the GDS read back, with parasitic capacitance.
+`docs/npvr.md` holds the datasheet, `reports/npvr-signoff.md` the steps of
+that run. Every step passed and the run exits 0.
 
 | row | worst corner | figure | specification | status |
 |---|---|---|---|---|
-| 1 supply current at 1.8 V, -40 to 125 C | ff | 231 nA | at most 1 uA | met |
-| 2 box-method coefficient at 1.2 V, -40 to 125 C | fs | 213.7 ppm/C (146.7 to 213.7; 118 at schematic level) | at most 150 ppm/C | missed |
-| 3 line sensitivity, 1.0 to 1.8 V, 27 C | fs | 0.978 %/V (0.90 to 0.98) | at most 2 %/V | met |
-| 4 PSRR at 1 MHz, 4 pF, VDD 1.0/1.2/1.8 V | sf, 1.0 V | 24.16 dB (24.2 to 25.8) | at least 20 dB | met |
-| 5 start-up at 1.0 V, -40 and 125 C | every corner at -40 C | does not start at -40 C (VREF 0.31 to 0.34 V at 400 us against 0.63 to 0.69 V); 193 to 231 us at 125 C | within 1 % by 200 us | missed |
-| 6 area (bounding box) | | 0.01051 mm2 | at most 0.012 mm2 | met |
+| 1 supply current at 1.8 V, -40 to 125 C | fs | 513.6 nA (397 to 514) | at most 1 uA | met |
+| 2 box-method coefficient at 1.2 V, -40 to 125 C | sf | 87.2 ppm/C (51.3 to 87.2) | at most 150 ppm/C | met |
+| 3 line sensitivity, 1.0 to 1.8 V, 27 C | sf | 1.707 %/V (1.04 to 1.71) | at most 2 %/V | met |
+| 4 PSRR at 1 MHz, 4 pF, VDD 1.0/1.2/1.8 V | ss, 1.0 V | 30.13 dB (30.1 to 34.0) | at least 20 dB | met |
+| 5 start-up at 1.0 V, -40 and 125 C | sf, -40 C | 68.6 us (22.8 to 68.6) | within 1 % by 200 us | met |
+| 6 area (bounding box) | | 0.010934 mm2 | at most 0.012 mm2 | met |
 
-DRC 0 errors on the full deck; LVS: circuits match uniquely, no property
-errors, port order equal. Stretch rows: operation at 0.8 V, 0.95 V at sf
-(missed; 0.86 to 0.95 V); PSRR at DC 29.6 dB at sf (met). VREF turns up
-above 100 C, more on the extracted netlist than on the schematic, which
-gives row 2 its 213.7 ppm/C; at -40 C the start-up circuit pulls the loop
-out of zero but the loop then creeps (`docs/npvr-attempts.md`, attempts 4
-and 5). Attempt 5 meets rows 1 to 5 at schematic level but its post-layout
-signoff could not complete (no DC point by ngspice's DC methods at ss), so
-it is not the cell. The thesis form's signoff of the same day gave 596 nA,
-383.8 ppm/C, 106 %/V, 44.9 dB and no start.
+Checks: KLayout's deck 0 items; Magic's full DRC of the GDS read back 0
+(0 error boxes); extraction with no warning; LVS: circuits match uniquely,
+no property errors, port order equal. Stretch rows: operation at 0.8 V,
+1.00 V at ss (missed; 0.95 to 1.00 V); PSRR at DC 14.7 dB at ss, 1.0 V
+(met). The equilibrium proof finds the all-zero state is not an
+equilibrium at any corner or temperature. The issue's margin targets not
+met: row 3 (target 1 %/V) and the area (0.0109 against about 0.010 mm2).
+Attempt 4, the cell before, met rows 1, 3, 4 and 6 post-layout and missed
+row 2 (213.7 ppm/C) and row 5 (no start at -40 C); the thesis form's
+signoff gave 596 nA, 383.8 ppm/C, 106 %/V, 44.9 dB and no start.
 
 Schematic level, every bench on each cell (`tclsh clasp.tcl bench <cell>
 <bench> -sch xschem/attempts/<cell>.sch`, 2026-12-17, the runs recorded in
@@ -180,7 +183,7 @@ Schematic level, every bench on each cell (`tclsh clasp.tcl bench <cell>
 | rival (attempt) | row 1 | row 2 | row 3 | row 4 | row 5 | least branch, 1.0 V, -40 C |
 |---|---|---|---|---|---|---|
 | anvr (4) | 103 nA (ss) | 101.5 ppm/C (ff), resistor without temperature coefficient in the combined library | 0.875 %/V (sf) | 40.6 dB (ss) | 50.5 us (fs) | 5.58 nA |
-| npvr (4) | 224 nA (ff) | 118 ppm/C (fs) | 0.978 %/V (fs) | 28.7 dB (sf) | does not start at -40 C, missed | 5.78 nA (start-up devices left out) |
+| npvr (7) | 512.9 nA (fs) | 84.28 ppm/C (sf) | 1.707 %/V (sf) | 33.6 dB (ss) | 30 us (sf) | 17.7 nA |
 | npcvr (5) | 402 nA (ff) | 113.9 ppm/C (ss) | 1.56 %/V (fs) | 25.6 dB (ff) | 148 us (fs) | 30.3 nA |
 
 The thesis forms, kept as attempt 1 of each rival, gave at schematic level
@@ -276,6 +279,21 @@ that cannot be read whole makes `unmet` exit 1.
   to under half the unfaulted cell's, and the brief's claim that the bench
   then shows the all-zero state as an equilibrium does not hold for this
   topology (its pfets conduct with their gates held at 0 V), a listed miss.
+- Planted faults of the signoff's GDS checks (`tests/signoff-gds.test`,
+  `tests/gds.test`, `tests/klayout.test`): a metal1 short painted only into
+  the GDS after the `.mag` was written (`gds-only-short`: the extraction of
+  the GDS read back fails on Magic's "ports shorted" warning), a strap left
+  out with a second VDD port label on the pfet rail (`strap-second-label`:
+  the extraction fails on Magic's warning of one label on two unconnected
+  nodes; netgen alone passes it), a metal2 box lengthened by 2 nm in the
+  GDS (`klayout-offgrid`: KLayout's deck reports m2_OFFGRID; Magic's
+  read-back warns of rescaled units and the gds step stops). The layout
+  faults of `tests/signoff.test` (spacing cut, VREF short) also check that
+  the copy's `docs/` and `reports/` stay byte-identical and that
+  `tclsh clasp.tcl unmet` exits 1 on the ledger's drc or lvs check right
+  after that signoff. `tests/ledger.test`: npvr's cascode MC removed
+  (`npvr-cascode-removed`) makes row 3 fail post-layout and the unmet list
+  exit 1 on the ledger.
 - Test cells of the project's own in `tests/cases/`: `own-ref.spice` (a
   reference of the user's own run through every bench with `-dut`), a cell
   whose all-zero state is an equilibrium and a diode stack whose is not
@@ -296,23 +314,27 @@ layout into a fresh build folder, prints the unmet list of that build, and ends 
 tests' `N passed, N failed` line. It exits non-zero when a test failed, when
 `unmet` exited non-zero or when a step could not run (a bench that does
 not exit 0; a size or signoff whose gates miss exits 1 and stands on the
-unmet list).
+unmet list). The unmet list reads the latest signoff's steps: a DRC
+(Magic or KLayout), GDS read-back, extraction, LVS or bench step that fails
+for a rival whose signoff was once clean fails CI through the ledger,
+whether or not a test rebuilt the layout.
 
 ## Not built
 
 The live list is `tclsh clasp.tcl unmet`. On 2026-12-17 it names: every
 binding row of anvr and npcvr (their layouts are not built; the list prints
-each row's schematic figure beside the reason) and rows 2 and 5 of npvr
-(missed post-layout), each with the count of recorded attempts that missed
-it (none is out of reach: some attempt met each at schematic level), and
-the stretch rows; the commands `mc` and `compare`; the layouts of anvr and
-npcvr; the hand analysis of the three redesigned cells (size covers the
-thesis forms only); the layout features common centroid, dummies, a guard
-ring around the cell and a check that it is closed; the planted fault
-guard-ring segment deleted; the Monte Carlo runs (40 samples in CI, 300 in
-a make target); anvr's temperature figures with the resistor's temperature
-coefficient; and the next-release items (smart temperature sensor, LEF and
-Verilog-A views, trimmed second-ring variant).
+each row's schematic figure beside the reason, each with the count of
+recorded attempts that missed it), and the stretch rows; the commands `mc`
+and `compare`; the layouts of anvr and npcvr; the hand analysis of the
+three redesigned cells (size covers the thesis forms only); the layout
+features common centroid, dummies, a guard ring around the cell and a
+check that it is closed; the planted fault guard-ring segment deleted; the
+Monte Carlo runs (40 samples in CI, 300 in a make target); anvr's
+temperature figures with the resistor's temperature coefficient; the
+findings the project cannot fix in files not its own (the shared
+flow-facts note's KLayout top-cell switch); and the next-release items
+(smart temperature sensor, LEF and Verilog-A views, trimmed second-ring
+variant). Every binding row of npvr is met post-layout.
 The hand analysis of the three thesis forms lies within 20 % of ngspice in
 every quantity (`size <rival> -sch xschem/attempts/<rival>_thesis.sch` at
 1.2 V, 200 nA, tt, 2026-12-17).
