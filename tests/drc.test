@@ -98,9 +98,14 @@ test run-npvr-zero {full DRC of the npvr layout counts 0 errors and passes the g
         [gate { clasp::drc::gate $clean }]
 } -result {0 {} drc(full) pass}
 
-test run-npvr-report {the report on disk holds the count line and the cell's box} -body {
+test run-npvr-report {the report on disk holds the count line and the cell's box (the box the layout script printed, within 0.005 um)} -body {
     set t [testlib::slurp [dict get $clean report]]
-    list [regexp -line {^DRC-COUNT 0$} $t] [regexp -line {^DRC-BBOX 0\.000 } $t] \
+    regexp -line {^CLASP-LAYOUT-BBOX\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} [testlib::slurp [dict get $lay log]] -> lx1 ly1 lx2 ly2
+    set same 0
+    if {[regexp -line {^DRC-BBOX (\S+) (\S+) (\S+) (\S+)$} $t -> x1 y1 x2 y2]} {
+        set same [expr {abs($x1-$lx1) <= 0.005 && abs($y1-$ly1) <= 0.005 && abs($x2-$lx2) <= 0.005 && abs($y2-$ly2) <= 0.005}]
+    }
+    list [regexp -line {^DRC-COUNT 0$} $t] $same \
         [llength [glob -nocomplain -directory [file join $build drc] drc.rpt.tmp*]]
 } -result {1 1 0}
 
