@@ -275,6 +275,29 @@ proc clasp::bench::prepare_jobs {bench cell dut outdir jobs} {
     return $out
 }
 
+# run_per_corner: the part that the benches with one ngspice run per corner
+# (supply, psrr) share: runs the jobs (one per corner, named by the corner),
+# reads each corner with <bench>::corner_figures, takes each row's figure
+# per corner from the key rowkeys names ({row key ...}), and writes
+# figures.csv and <bench>.md with the bench's own writers.  Returns the
+# result dict.
+proc clasp::bench::run_per_corner {bench rival cell dut corners outdir params run jobs rowkeys} {
+    set codes [run_parallel [prepare_jobs $bench $cell $dut $outdir $jobs]]
+    set figs [dict create]
+    foreach c $corners {
+        dict set figs $c [${bench}::corner_figures [file join $outdir $c] [dict get $codes $c] $params]
+    }
+    set rows [dict create]
+    foreach {row key} $rowkeys {
+        foreach c $corners { dict set rows $row $c [dict get $figs $c $key] }
+    }
+    set res [dict create rival $rival cell $cell bench $bench corners $corners figures $figs \
+        rows $rows run $run date [clasp::today] dut $dut params $params]
+    ${bench}::write_csv [file join $outdir figures.csv] $res
+    clasp::write_file [file join $outdir $bench.md] [${bench}::table_md $res]
+    return $res
+}
+
 # finished: the log of one job must exist, hold the bench's end mark, and
 # ngspice must have exited 0 without falling back to a transient op;
 # returns the log text.

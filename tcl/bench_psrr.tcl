@@ -38,21 +38,7 @@ proc clasp::bench::psrr::run {rival cell dut corners outdir params run} {
         foreach v $clasp::spec::psrr_supplies { dict set p psrr_v[incr i] $v }
         lappend jobs [list $c $c [dict create bench.spice ".temp $clasp::spec::psrr_temp\n[clasp::bench::spice_params $p]"]]
     }
-    set codes [clasp::bench::run_parallel [clasp::bench::prepare_jobs psrr $cell $dut $outdir $jobs]]
-    set figs [dict create]
-    foreach c $corners {
-        dict set figs $c [corner_figures [file join $outdir $c] [dict get $codes $c] $params]
-    }
-    set rows [dict create]
-    foreach c $corners {
-        dict set rows 4 $c [dict get $figs $c least_hf]
-        dict set rows s5 $c [dict get $figs $c least_dc]
-    }
-    set res [dict create rival $rival cell $cell bench psrr corners $corners figures $figs \
-        rows $rows run $run date [clasp::today] dut $dut params $params]
-    write_csv [file join $outdir figures.csv] $res
-    clasp::write_file [file join $outdir psrr.md] [table_md $res]
-    return $res
+    return [clasp::bench::run_per_corner psrr $rival $cell $dut $corners $outdir $params $run $jobs {4 least_hf s5 least_dc}]
 }
 
 # read_ac: psrr_<i>.txt (wrdata of v(vref) and v(vdd) over the AC sweep:

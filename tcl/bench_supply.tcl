@@ -49,21 +49,7 @@ proc clasp::bench::supply::run {rival cell dut corners outdir params run} {
             ls_lo $lo ls_mid [expr {($lo + $hi) / 2.0}] ls_hi $hi]]
         lappend jobs [list $c $c [dict create bench.spice $text]]
     }
-    set codes [clasp::bench::run_parallel [clasp::bench::prepare_jobs supply $cell $dut $outdir $jobs]]
-    set figs [dict create]
-    foreach c $corners {
-        dict set figs $c [corner_figures [file join $outdir $c] [dict get $codes $c] $params]
-    }
-    set rows [dict create]
-    foreach c $corners {
-        dict set rows 3 $c [dict get $figs $c ls_pct]
-        dict set rows s4 $c [dict get $figs $c v_op]
-    }
-    set res [dict create rival $rival cell $cell bench supply corners $corners figures $figs \
-        rows $rows run $run date [clasp::today] dut $dut params $params]
-    write_csv [file join $outdir figures.csv] $res
-    clasp::write_file [file join $outdir supply.md] [table_md $res]
-    return $res
+    return [clasp::bench::run_per_corner supply $rival $cell $dut $corners $outdir $params $run $jobs {3 ls_pct s4 v_op}]
 }
 
 # read_sweep: supply.txt (wrdata of v(vref) and the supply current: "vdd

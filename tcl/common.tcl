@@ -164,6 +164,12 @@ proc clasp::corners {list} {
     return $seen
 }
 
+# layout_checks: the signoff steps that check the layout (the GDS) before
+# the benches; with every bench they are the checks a row's verdict rests
+# on (tcl/signoff.tcl judges no row, and tcl/unmet.tcl reads no row, when
+# one did not pass).
+proc clasp::layout_checks {} { return {layout gds drc {drc klayout} extraction lvs} }
+
 # ---- kit and tools ------------------------------------------------------
 proc clasp::kit_root {} {
     set pdkroot [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]

@@ -224,7 +224,7 @@ proc clasp::signoff::flow {rival corners stage run} {
 # check_steps: the steps that check the layout and the runs on it; a row is
 # judged only when every one passed, and only such a run rewrites the docs.
 proc clasp::signoff::check_steps {} {
-    set out {layout gds drc {drc klayout} extraction lvs}
+    set out [clasp::layout_checks]
     foreach b [clasp::bench::names] { lappend out "bench $b" }
     return $out
 }

@@ -213,9 +213,10 @@ proc clasp::unmet::ledger_checks {} {
 }
 
 # signoff check steps whose failure leaves a run's rows not judged (those
-# of tcl/signoff.tcl, clasp::signoff::check_steps)
+# of tcl/signoff.tcl, clasp::signoff::check_steps: clasp::layout_checks
+# and every bench)
 proc clasp::unmet::check_globs {} {
-    return {layout gds drc {drc klayout} extraction lvs {bench *}}
+    return [list {*}[clasp::layout_checks] {bench *}]
 }
 
 # read_steps: a signoff's steps.csv: dict step -> {status detail}; a status
