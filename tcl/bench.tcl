@@ -143,7 +143,7 @@ proc clasp::cmd::bench {args} {
             set dutfile [clasp::xschem_netlist [file join $clasp::root xschem $name.sch] \
                 [file join $stage netlist] $name.spice sim]
         }
-        clasp::bench::run_bench $bench $name $cell $dutfile $corners $stage $params $run
+        clasp::bench::run_bench $bench $name $cell $dutfile $corners $stage $params $run $view
     } res opts2]
     if {$code} {
         # keep the failed run's folder for reading, beside the last good one
@@ -180,8 +180,10 @@ proc clasp::bench::params {bench opts} {
 
 # run_bench: one bench on the cell `cell` of netlist dut, results in outdir;
 # returns the bench's result dict (rival, bench, corners, figures, rows, run,
-# date, dut, ...).  rows.csv and <bench>.md are written for every bench.
-proc clasp::bench::run_bench {bench name cell dut corners outdir params run} {
+# date, dut, findings, ...).  rows.csv, findings.csv and <bench>.md are
+# written for every bench.  view: schematic (a rival's or -sch), dut (-dut)
+# or extracted (signoff), written into findings.csv.
+proc clasp::bench::run_bench {bench name cell dut corners outdir params run {view schematic}} {
     if {$bench eq "tempco"} {
         set res [tempco $name $corners $dut $outdir $params $run $cell]
     } else {
@@ -189,7 +191,10 @@ proc clasp::bench::run_bench {bench name cell dut corners outdir params run} {
     }
     dict set res bench $bench
     dict set res dir $outdir
+    dict set res view $view
+    if {![dict exists $res findings]} { dict set res findings {} }
     write_rows [file join $outdir rows.csv] $res
+    write_findings [file join $outdir findings.csv] $res [dict get $res findings]
     return $res
 }
 
@@ -347,6 +352,38 @@ proc clasp::bench::need_meas {meas keys what} {
         lappend out [dict get $meas $k]
     }
     return $out
+}
+
+# ---- findings ------------------------------------------------------------------
+# A finding is what a bench saw that gates no row but must stand on the unmet
+# list until a design attempt or a repair removes it: another DC state at a
+# sweep point, a start-up case that does not recover, a figure voided by
+# ngspice's transient-op fallback.  Every bench writes findings.csv (the
+# header alone when it found nothing); `tclsh clasp.tcl unmet` prints each
+# line of each rival's schematic benches and of its latest signoff's benches.
+namespace eval clasp::bench {
+    variable findings_header {rival bench view corner condition finding run date}
+}
+
+# write_findings: findings.csv of a bench run.  items: a list of dicts with
+# the keys corner, condition (e.g. "-40 C, brown-out to 0 V" or "VDD 0.34 V")
+# and finding (one sentence).  view: schematic, extracted or dut.
+proc clasp::bench::write_findings {path res items} {
+    package require csv
+    variable findings_header
+    set lines [list [join $findings_header ,]]
+    set view [expr {[dict exists $res view] ? [dict get $res view] : "schematic"}]
+    foreach it $items {
+        foreach k {corner condition finding} {
+            if {![dict exists $it $k] || [string trim [dict get $it $k]] eq ""} {
+                error "write_findings: a finding without its $k: $it"
+            }
+        }
+        lappend lines [csv::join [list [dict get $res rival] [dict get $res bench] $view \
+            [dict get $it corner] [dict get $it condition] [dict get $it finding] \
+            [dict get $res run] [dict get $res date]]]
+    }
+    clasp::write_file $path "[join $lines \n]\n"
 }
 
 # ---- rows ----------------------------------------------------------------------

@@ -144,7 +144,7 @@ proc clasp::signoff::flow {rival corners stage run} {
             step "bench $b" {
                 set params [clasp::bench::params $b [signoff_bench_options $b]]
                 set r [clasp::bench::run_bench $b $rival $rival [dict get $ext pex] $corners \
-                    [file join $stage bench $b] $params $run]
+                    [file join $stage bench $b] $params $run extracted]
                 dict set benches $b $r
                 list pass "$b on the extracted netlist, [llength $corners] corners"
             }

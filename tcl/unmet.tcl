@@ -269,6 +269,46 @@ proc clasp::unmet::checks_failing {steps} {
     return $out
 }
 
+# read_findings: a bench's findings.csv (clasp::bench::write_findings),
+# checked line by line: the header, the rival, a known bench, a view, and no
+# empty field.  Returns a list of {bench view corner condition finding run
+# date}; a file that does not read is an error (never an empty list).
+proc clasp::unmet::read_findings {path rival} {
+    set out {}
+    foreach item [csv_rows $path {rival bench view corner condition finding run date}] {
+        lassign $item n fields
+        lassign $fields rv bench view corner condition finding run date
+        set where "$path line $n"
+        if {$rv ne $rival} { error "$where: rival '$rv' in the findings of $rival" }
+        if {$bench ni [bench_names]} { error "$where: unknown bench '$bench'" }
+        if {$view ni {schematic extracted dut}} { error "$where: unknown view '$view'" }
+        foreach k {corner condition finding run} {
+            if {[string trim [set $k]] eq ""} { error "$where: no $k" }
+        }
+        if {![iso_date $date]} { error "$where: date '$date' is not an ISO date" }
+        lappend out [list $bench $view $corner $condition $finding $run $date]
+    }
+    return $out
+}
+
+# findings_paths: the findings files of a rival in this build: its schematic
+# benches, then the benches of its latest signoff (so, a dict signoff entry
+# or "").
+proc clasp::unmet::findings_paths {build rival so} {
+    set out {}
+    foreach b [bench_names] {
+        set p [file join $build $rival bench $b schematic findings.csv]
+        if {[file exists $p]} { lappend out $p }
+    }
+    if {$so ne ""} {
+        foreach b [bench_names] {
+            set p [file join [dict get $so dir] bench $b findings.csv]
+            if {[file exists $p]} { lappend out $p }
+        }
+    }
+    return $out
+}
+
 # read_listed: tests/listed-misses.txt: one test name and its reason a line;
 # blank lines and lines starting with # are ignored.  Returns {name reason ...}.
 proc clasp::unmet::read_listed {path} {
@@ -639,6 +679,27 @@ proc clasp::unmet::run {ledger_path listed_path} {
         incr nb
     }
     if {$nb == 0} { puts "  (none)" }
+
+    puts ""
+    puts "findings of this build's benches (another DC state, a start-up case that does not recover, a figure voided by ngspice's transient-op fallback; each stands here until a design attempt or a repair removes it)"
+    set nf 0
+    foreach rv $rivals {
+        set so [expr {[dict exists $signoffs $rv] ? [dict get $signoffs $rv] : ""}]
+        foreach p [findings_paths $build $rv $so] {
+            if {[catch {read_findings $p $rv} items]} {
+                lappend problems "findings of $rv cannot be read: $items"
+                puts "  $rv: findings cannot be read: $items"
+                incr nf
+                continue
+            }
+            foreach it $items {
+                lassign $it bench view corner condition finding run date
+                puts "  $rv $bench ($view), $corner, $condition: $finding (run: $run, $date)"
+                incr nf
+            }
+        }
+    }
+    if {$nf == 0} { puts "  (none)" }
 
     puts ""
     puts "(c) listed misses (tests that fail and stay in; they do not fail CI)"
