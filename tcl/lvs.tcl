@@ -58,8 +58,10 @@ proc clasp::lvs::spice_cards {text} {
     return $cards
 }
 
-# subckts: dict name -> {ports {...} cards {...}} of every .subckt in a
-# SPICE text.  An unterminated or nested .subckt, or one defined twice, fails.
+# subckts: dict name -> {ports {...} cards {...} params {...}} of every
+# .subckt in a SPICE text (params: the words of the .subckt line after its
+# ports, from the first name=value or "params:" on; {} for most cells).
+# An unterminated or nested .subckt, or one defined twice, fails.
 proc clasp::lvs::subckts {text} {
     set result [dict create]
     set cur ""
@@ -72,11 +74,15 @@ proc clasp::lvs::subckts {text} {
             if {$cur eq ""} { clasp::gate_fail "a .subckt line without a name" }
             if {[dict exists $result $cur]} { clasp::gate_fail ".subckt $cur defined twice" }
             set ports {}
+            set params {}
             foreach w [lrange $words 2 end] {
-                if {[string first = $w] >= 0} { break }
+                if {[string first = $w] >= 0 || [string equal -nocase $w params:]} {
+                    set params [lrange $words [expr {2 + [llength $ports]}] end]
+                    break
+                }
                 lappend ports $w
             }
-            dict set result $cur [dict create ports $ports cards {}]
+            dict set result $cur [dict create ports $ports cards {} params $params]
         } elseif {$key eq ".ends"} {
             if {$cur eq ""} { clasp::gate_fail ".ends without .subckt" }
             set cur ""
@@ -195,6 +201,113 @@ proc clasp::lvs::devices_in {subs cell mult depth} {
         }
     }
     return $devs
+}
+
+# flatten: the cards of .subckt cell with every instance of a subcircuit
+# that the text defines expanded in place, down to the devices, as a list
+# of dicts {card path name}: card is the device's card with its name and
+# nodes renamed for the flat cell, path the instance names that lead to it
+# in the hierarchical netlist as ngspice names them (lower case, outermost
+# first; {} for a device of the cell itself; the copies of an instance with
+# m > 1 share it) and name its own card name (lower case).  Renaming: a node inside an instance
+# becomes <node>_<instance path joined by _>, a device <name>_<instance
+# path>; the cell's own nodes and devices keep their names.  An instance
+# with m (or mult) N > 1 is expanded N times, the copies told apart by _mK
+# after the instance name, as N cells in parallel.  A sub-cell with
+# parameters, an instance whose node count is not its subcircuit's port
+# count, a control card inside a sub-cell, a card of a kind it cannot read,
+# a renamed node or device that collides with another, or nesting deeper
+# than 20 fails.  cards: the cell's cards (clasp::lvs::subckts form); subs:
+# every subcircuit of the text.
+proc clasp::lvs::flatten {subs cell} {
+    set key ""
+    dict for {n d} $subs { if {[string equal -nocase $n $cell]} { set key $n } }
+    if {$key eq ""} { clasp::gate_fail "no .subckt $cell in the netlist" }
+    set out [Flatten $subs $key [dict create] {} {} 0]
+    # collisions: two devices of one name in the flat cell
+    set seen [dict create]
+    foreach d $out {
+        set n [string tolower [lindex [card_words [dict get $d card]] 0]]
+        if {[dict exists $seen $n]} { clasp::gate_fail "flattening $cell: two devices named $n" }
+        dict set seen $n 1
+    }
+    return $out
+}
+
+# card_node_count: how many nodes a device card of this first letter has
+# ("" for an X card: every word before the reference).
+proc clasp::lvs::card_node_count {first} {
+    switch -- $first {
+        m { return 4 }
+        e - g { return 4 }
+        q { return 3 }
+        r - c - l - d - v - i - f - h - b { return 2 }
+        x { return "" }
+    }
+    return -1
+}
+
+proc clasp::lvs::Flatten {subs key map path copies depth} {
+    if {$depth > 20} { clasp::gate_fail "subcircuit nesting deeper than 20 at $key" }
+    set sub [dict get $subs $key]
+    set suffix [expr {[llength $copies] ? "_[join $copies _]" : ""}]
+    set out {}
+    foreach card [dict get $sub cards] {
+        set w [card_words $card]
+        set first [string tolower [string index [lindex $w 0] 0]]
+        if {$first eq "."} {
+            if {$depth > 0} { clasp::gate_fail "cannot flatten $key: control card '$card' inside a sub-cell" }
+            continue
+        }
+        set cnt [card_node_count $first]
+        if {$cnt eq -1} { clasp::gate_fail "cannot flatten $key: unparsed card '$card'" }
+        if {$first eq "x"} {
+            lassign [instance $card] name nodes ref params
+            set child ""
+            dict for {n d} $subs { if {[string equal -nocase $n $ref]} { set child $n } }
+            if {$child ne ""} {
+                set cports [dict get $subs $child ports]
+                if {[llength $nodes] != [llength $cports]} {
+                    clasp::gate_fail "cannot flatten $key: instance $name has [llength $nodes] nodes, .subckt $child has [llength $cports] ports"
+                }
+                set m 1
+                foreach k {m mult} {
+                    if {[dict exists $params $k]} { set m [expr {$m * [spice_number "$k of $name" [dict get $params $k]]}] }
+                    dict unset params $k
+                }
+                if {[dict size $params]} { clasp::gate_fail "cannot flatten $key: instance $name of $child has parameters ([join [dict keys $params] {, }])" }
+                if {$m != round($m) || $m < 1} { clasp::gate_fail "cannot flatten $key: m of $name is not a positive whole number: $m" }
+                if {[llength [dict get $subs $child params]]} {
+                    clasp::gate_fail "cannot flatten $key: .subckt $child has parameters ([join [dict get $subs $child params]])"
+                }
+                for {set k 1} {$k <= int(round($m))} {incr k} {
+                    set iname [string tolower $name]
+                    set cname $iname
+                    if {$m > 1} { append cname _m$k }
+                    set cmap [dict create]
+                    foreach p $cports n $nodes { dict set cmap [string tolower $p] [MapNode $map $n $suffix] }
+                    lappend out {*}[Flatten $subs $child $cmap [concat $path [list $iname]] \
+                        [concat $copies [list $cname]] [expr {$depth + 1}]]
+                }
+                continue
+            }
+            set cnt [llength $nodes]
+        }
+        if {[llength $w] < $cnt + 1} { clasp::gate_fail "cannot flatten $key: card with too few nodes '$card'" }
+        set name [lindex $w 0]
+        set new [list $name$suffix]
+        foreach n [lrange $w 1 $cnt] { lappend new [MapNode $map $n $suffix] }
+        lappend new {*}[lrange $w [expr {$cnt + 1}] end]
+        lappend out [dict create card [join $new " "] path $path name [string tolower $name]]
+    }
+    return $out
+}
+
+proc clasp::lvs::MapNode {map n suffix} {
+    set k [string tolower $n]
+    if {[dict exists $map $k]} { return [dict get $map $k] }
+    if {$k eq "0" || $suffix eq ""} { return $n }
+    return $n$suffix
 }
 
 # device_table: {model w l count} list -> sorted list of {model l w} with one

@@ -125,6 +125,62 @@ namespace eval clasp::spec {
     # A start-up figure that is not a time: VREF not within the settling band
     # of row 5 by the end of the transient.  It is a miss, never a number.
     variable no_start "does not start"
+    # A start-up figure for a cell that does not regulate at row 5's supply
+    # (1.0 V) at that temperature: its VREF at 1.0 V lies outside row 3's
+    # limit of its VREF at 1.8 V, i.e. |VREF(1.0) - VREF(1.8)| > 2 %/V *
+    # 0.8 V * VREF(1.4) on the regulating branch (the same reading as
+    # stretch row s4's).  A miss, never a number.
+    variable no_regulation "does not regulate"
+    # Row 5's load on VREF: the start-up bench puts the load of row 4 (4 pF)
+    # on VREF, since the specification names no other load and a reference
+    # starts into the load it drives.  (npcvr keeps its own 4 pF inside the
+    # cell as well.)
+    variable startup_load_row 4
+    # The regulating state at 1.0 V that row 5 settles to: found by
+    # continuation from the operating point at the top of the supply sweep
+    # (1.8 V), stepped down to row 5's supply in this step (V), at the
+    # start-up's temperature.
+    variable continuation_step 0.01
+    # A step of that continuation that moves VREF by more than this fraction
+    # of VREF, and by more than four times the steps beside it, is not one
+    # branch (ngspice restarted a point by gmin stepping and landed
+    # elsewhere): the run fails there rather than read a final value off
+    # another state.  (The line sensitivity that row 3 allows moves VREF by
+    # 0.02 % per 10 mV step; a cell falling out of regulation, e.g. anvr at
+    # tt, -40 C, 2026-12-18, moves by 0.3 to 1.4 % per step, steps of like
+    # size.)
+    variable continuation_jump 0.005
+    # ngspice's iteration limit for each point of a DC sweep (its ITL2,
+    # default 50), raised in the start-up deck so that a continuation point
+    # converges from the one before instead of restarting by gmin stepping
+    # (seen on anvr at fs, -40 C, 2026-12-18: 23 of 81 points restarted
+    # and one fell back to a transient op at the default).  More iterations
+    # to the same tolerances: no figure moves by it.
+    variable continuation_itl2 200
+    # A plain .op at row 5's supply that lands more than this fraction away
+    # from the regulating state, in VREF or in the supply current, is another
+    # DC state: both are printed and it stands as a finding.
+    variable state_tolerance 0.01
+    # Start-up robustness, printed beside row 5 and gating nothing until the
+    # specification says so (the brief names none of these): every case at
+    # row 5's temperatures and at every corner, with row 5's load.
+    #  - supply ramps from 0 to row 5's supply in each of these times (s);
+    #    the 10 us ramp is row 5's own transient;
+    #  - brown-outs: the cell started by row 5's ramp and running at
+    #    startup_stop (VREF within row 5's band) has VDD dropped to each of
+    #    these levels (V) in brownout_edge, held there brownout_hold, and
+    #    raised back to row 5's supply in brownout_edge.
+    # A case recovers when VREF is within row 5's band of the regulating
+    # value, and stays there to the end of its transient (startup_stop after
+    # the supply is back), within row 5's limit (200 us) of the instant the
+    # supply is back at row 5's supply (the ramp's end, the dip's end).
+    variable startup_ramps {1e-6 10e-6 1e-3 10e-3}
+    variable brownout_levels {0 0.3 0.5}
+    variable brownout_hold 20e-6
+    variable brownout_edge 1e-6
+    # A robustness figure that is not a time.
+    variable no_recovery "does not recover"
+    variable not_running "not running before the dip"
 }
 
 # line_sensitivity: row 3's figure, in %/V, from VREF at the ends of the
@@ -147,11 +203,31 @@ proc clasp::spec::line_sensitivity {vref_lo vref_mid vref_hi} {
 # stays within row 3's limit.  Met when V_op is at most 0.8 V.  (The
 # computation is clasp::bench::supply::operating_supply.)
 
-# is_no_start: whether value is the "does not start" word for a row that
-# may carry it (a row with a settling band: row 5).
+# is_no_start: whether value is one of the words a row with a settling
+# band (row 5) may carry instead of a time: "does not start" or "does not
+# regulate".  Each is a miss.
 proc clasp::spec::is_no_start {id value} {
     variable no_start
-    return [expr {$value eq $no_start && [dict get [row $id] settle] ne ""}]
+    variable no_regulation
+    return [expr {$value in [list $no_start $no_regulation] && [dict get [row $id] settle] ne ""}]
+}
+
+# startup_load: row 5's load on VREF (F): row 4's load (see above).
+proc clasp::spec::startup_load {} {
+    variable startup_load_row
+    return [dict get [row $startup_load_row] load]
+}
+
+# regulates: whether a cell regulates at supply v_lo given VREF on its
+# regulating branch at v_lo, at the middle of row 3's range and at its top
+# (row 3's supplies): |VREF(lo) - VREF(hi)| <= limit3 * (hi - lo) *
+# VREF(mid), the reading of stretch row s4 (tcl/bench_supply.tcl).
+proc clasp::spec::regulates {vref_lo vref_mid vref_hi {v_lo ""}} {
+    lassign [dict get [row 3] supply] lo hi
+    if {$v_lo eq ""} { set v_lo $lo }
+    foreach v [list $vref_lo $vref_mid $vref_hi] { finite 3 $v }
+    set lim [expr {[dict get [row 3] limit] / 100.0}]
+    return [expr {abs($vref_lo - $vref_hi) <= $lim * ($hi - $v_lo) * $vref_mid + 1e-15}]
 }
 
 # ---- access ---------------------------------------------------------------
@@ -201,8 +277,8 @@ proc clasp::spec::figure_text {id value} {
 
 # ---- the judge --------------------------------------------------------------
 # finite: a figure must be a finite number; anything else cannot be judged,
-# and that is a failure (never a pass, never a zero).  The one word allowed
-# is "does not start" for row 5 (a miss).
+# and that is a failure (never a pass, never a zero).  The words allowed are
+# "does not start" and "does not regulate" for row 5 (each a miss).
 proc clasp::spec::finite {id value} {
     set base [lindex [split $id] 0]
     if {[dict exists [set [namespace current]::rows] $base] && [is_no_start $base $value]} {
@@ -230,7 +306,8 @@ proc clasp::spec::judge {id value} {
 }
 
 # worst_of: the worst entry of a dict item -> figure for row id: a "does not
-# start" (the first in the dict's order) before any number, else
+# start" or "does not regulate" (the first in the dict's order) before any
+# number, else
 # clasp::measure::worst by the row's sense.  Returns {item value}.
 proc clasp::spec::worst_of {id figs} {
     set numbers [dict create]
