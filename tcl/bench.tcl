@@ -120,6 +120,9 @@ proc clasp::cmd::bench {args} {
         set dutfile [file normalize $dutfile]
         if {$cell eq ""} { set cell $name }
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} { clasp::usage_error "bad cell name '$cell'" }
+        # a netlist without the cell, or with other ports, is bad input:
+        # refused before any folder is made
+        if {[catch {clasp::bench::check_cell $cell $dutfile} msg]} { clasp::usage_error $msg }
         set view dut
     }
     clasp::need_tool ngspice
@@ -146,9 +149,11 @@ proc clasp::cmd::bench {args} {
         clasp::bench::run_bench $bench $name $cell $dutfile $corners $stage $params $run $view
     } res opts2]
     if {$code} {
-        # keep the failed run's folder for reading, beside the last good one
+        # keep the failed run's folder for reading, beside the last good one;
+        # every path of the message names the folder as it is after the run
         file delete -force $final.failed
         file rename -force $stage $final.failed
+        set res [string map [list $stage $final.failed] $res]
         if {[dict get $opts2 -errorcode] ne "NONE" && [lrange [dict get $opts2 -errorcode] 0 1] eq {CLASP GATE}} {
             set last [expr {[file exists $final] ? "the last complete run is kept in $final" : "no complete run yet"}]
             clasp::gate_fail "$res (this run: $final.failed; $last)"

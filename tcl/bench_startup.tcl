@@ -50,7 +50,10 @@
 #      ramp (10 us), run to clasp::spec::startup_stop (400 us).  The start-up
 #      time is the time, from the start of the ramp, after which VREF stays
 #      within row 5's band (1 %) of the final value of b; a VREF outside the
-#      band at the end "does not start": a miss, never a number.
+#      band at the end "does not start": a miss, never a number.  Row 5's
+#      figure is "does not start" when the transient ends outside the band,
+#      else "does not regulate" when b says so, else the time (the time
+#      itself stands in figures.csv as settle_s in every case).
 #   d. start-up robustness, printed beside row 5 and gating nothing (the
 #      brief names none: tcl/spec.tcl): the same x1 with VDD ramped in 1 us,
 #      1 ms and 10 ms (the 10 us ramp is c), and brown-outs: x1 started by
@@ -609,7 +612,8 @@ proc clasp::bench::startup::run_figures {dir code params zero what {vecs {}}} {
     set cont [continuation [file join $dir cont_all.txt] $params $vecs $what]
     set vfinal [lindex [dict get $cont vrefs] end]
     set iop [lindex [dict get $cont isups] end]
-    if {abs($vfinal - $m_vfinal) > 1e-9 + 1e-6 * abs($m_vfinal)} {
+    # the .meas is echoed to 6 digits
+    if {abs($vfinal - $m_vfinal) > 1e-5 * abs($m_vfinal) + 1e-9} {
         clasp::gate_fail "$what: the continuation's VREF at [dict get $params vdd] V is $vfinal V, ngspice's .meas $m_vfinal V"
     }
     if {$vfinal <= 1e-3 || $iop <= 0} {
@@ -637,8 +641,12 @@ proc clasp::bench::startup::run_figures {dir code params zero what {vecs {}}} {
     if {$vmax > 1e-3} { clasp::gate_fail "$what: the transient does not start from all nodes at 0 V (a node at $vmax V)" }
     set settle [dict get $params settle]
     lassign [read_tran [file join $dir startup.txt] [dict get $params stop] $what] times vrefs
-    set time [settle_time $times $vrefs $vfinal $settle]
-    if {!$regulates} { set time $clasp::spec::no_regulation }
+    # row 5's figure: "does not start" when the transient ends outside the
+    # band (observed); else "does not regulate" when the cell does not
+    # regulate at this supply; else the settling time
+    set settle_t [settle_time $times $vrefs $vfinal $settle]
+    set time $settle_t
+    if {$settle_t ne $clasp::spec::no_start && !$regulates} { set time $clasp::spec::no_regulation }
     set m [expr {[dict exists $meas {tran t_settle}] ? [dict get $meas {tran t_settle}] : ""}]
     # the robustness cases
     set robust [dict create]
@@ -660,7 +668,7 @@ proc clasp::bench::startup::run_figures {dir code params zero what {vecs {}}} {
         dict set r points [llength $ct]
         dict set robust $n $r
     }
-    return [dict create time $time vref_final $vfinal i_op $iop vref_end [lindex $vrefs end] \
+    return [dict create time $time settle $settle_t vref_final $vfinal i_op $iop vref_end [lindex $vrefs end] \
         vref_hi $vhi vref_mid $vmid regulates $regulates \
         vref_plain $vplain isup_plain $iplain second_state $second \
         equilibrium [dict get $eq verdict] i_hold_max [dict get $eq i_hold_max] \
@@ -671,12 +679,14 @@ proc clasp::bench::startup::run_figures {dir code params zero what {vecs {}}} {
 # ---- writers ---------------------------------------------------------------------
 proc clasp::bench::startup::write_csv {path res} {
     package require csv
-    set lines [list "rival,corner,temp_c,startup_s,vref_final_v,i_op_a,vref_1v8_v,regulates,vref_plain_v,isup_plain_a,second_state,vref_end_v,i_branch_min_a,branch_min,equilibrium,i_hold_max_a,hold_node,meas_startup_s,points,run,date"]
+    set lines [list "rival,corner,temp_c,startup_s,settle_s,vref_final_v,i_op_a,vref_1v8_v,regulates,vref_plain_v,isup_plain_a,second_state,vref_end_v,i_branch_min_a,branch_min,equilibrium,i_hold_max_a,hold_node,meas_startup_s,points,run,date"]
     dict for {c f} [dict get $res figures] {
         dict for {t g} [dict get $f temps] {
             set tm [dict get $g time]
+            set st [dict get $g settle]
             lappend lines [csv::join [list [dict get $res rival] $c $t \
                 [expr {[string is double -strict $tm] ? [format %.6g $tm] : $tm}] \
+                [expr {[string is double -strict $st] ? [format %.6g $st] : $st}] \
                 [format %.6g [dict get $g vref_final]] [format %.6g [dict get $g i_op]] \
                 [format %.6g [dict get $g vref_hi]] [expr {[dict get $g regulates] ? "yes" : "no"}] \
                 [format %.6g [dict get $g vref_plain]] [format %.6g [dict get $g isup_plain]] \

@@ -41,7 +41,16 @@ proc clasp::cmd::signoff {args} {
     set final [file join [clasp::build_dir] $rival signoff]
     set stage [clasp::stage_dir $final]
     set res [clasp::signoff::flow $rival $corners $stage $run]
-    puts [dict get $res text]
+    # every path that names the run's private folder names the folder it is
+    # moved to (signoff/, or signoff.failed/ for a run that stopped), in what
+    # is printed and in the run's own text files
+    set where [expr {[dict get $res complete] ? $final : "$final.failed"}]
+    foreach f {steps.csv report.md datasheet.md} {
+        set p [file join $stage $f]
+        if {[file exists $p]} { clasp::write_file $p [string map [list $stage $where] [clasp::read_file $p]] }
+    }
+    dict set res failed [string map [list $stage $where] [dict get $res failed]]
+    puts [string map [list $stage $where] [dict get $res text]]
     if {[dict get $res complete]} {
         # the run folder of the build: every complete run, clean or not (the
         # unmet list reads its steps and figures)
@@ -314,6 +323,9 @@ proc clasp::signoff::conditions {id} {
         lappend cond [expr {[dict get $r freq] == 0 ? "read at $clasp::spec::psrr_dc_freq Hz" : "[dict get $r freq] Hz"}]
     }
     if {[dict get $r load] ne ""} { lappend cond "load [dict get $r load] F" }
+    if {[dict get $r bench] eq "startup"} {
+        lappend cond "load [clasp::spec::startup_load] F (row 4's), final value the regulating state (continuation from 1.8 V)"
+    }
     if {[llength [dict get $r corners]]} { lappend cond [join [dict get $r corners] /] }
     return [join $cond {, }]
 }

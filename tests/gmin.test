@@ -239,18 +239,21 @@ dict for {name cell} $cells {
 }
 
 # ---- the start-up bench at a tenfold smaller gmin ----------------------------------------
-# The start-up figures of the npvr schematic rest on picoamperes at -40 C
-# (0.8 to 2.4 pA of operating current at 1.0 V, 2026-12-17).  The bench is
+# The start-up figures of the npvr thesis form rested on picoamperes at
+# -40 C (0.8 to 2.4 pA of operating current at 1.0 V, 2026-12-17); the bench
+# is run here on the npvr schematic.  The bench is
 # run once as the product writes it (five corners, -40 and 125 C), its run
 # folders copied with gmin tenfold smaller, ngspice re-run there, and each
 # run read again with clasp::bench::startup::run_figures.  Each figure the
-# bench judges or prints must hold: the start-up time (or "does not start",
-# the same word), VREF at the end of the transient, the final VREF and the
-# operating current within 1 %, and the equilibrium verdict the same.
+# bench judges or prints must hold: row 5's figure (a time, or the same
+# word: "does not start", "does not regulate") and the settling time, VREF
+# at the end of the transient, the final VREF and the operating current
+# within 1 %, and the equilibrium verdict the same.
 proc startup_moves {dir dir10 res g10 g} {
     global move_limit
     set params [dict get $res params]
-    set nheld [llength [dict get $res held]]
+    set zero [dict get $res zero]
+    set vecs [dict get $res vectors]
     file delete -force $dir10
     file copy $dir $dir10
     set ngspice [clasp::need_tool ngspice]
@@ -262,7 +265,7 @@ proc startup_moves {dir dir10 res g10 g} {
             set d [file join $dir10 $j]
             set old [set_gmin [file join $d corner.spice] $g10]
             if {$old != $g} { error "$j: the product run was made at gmin $old, not $g" }
-            file delete -force {*}[glob -nocomplain -directory $d ngspice.log startup.txt op_all.txt]
+            file delete -force {*}[glob -nocomplain -directory $d ngspice.log *.txt]
             lappend jobs $j [list $ngspice -b tb_startup.spice] $d
             lappend names $j $c $t
         }
@@ -271,9 +274,9 @@ proc startup_moves {dir dir10 res g10 g} {
     set out {}
     foreach {j c t} $names {
         set a [dict get $res figures $c temps $t]
-        set b [clasp::bench::startup::run_figures [file join $dir10 $j] [dict get $codes $j] $params $nheld $j]
+        set b [clasp::bench::startup::run_figures [file join $dir10 $j] [dict get $codes $j] $params $zero $j $vecs]
         if {[dict get $a equilibrium] ne [dict get $b equilibrium]} { lappend out "$j equilibrium [dict get $a equilibrium] -> [dict get $b equilibrium]" }
-        foreach k {time vref_end vref_final i_op} {
+        foreach k {time settle vref_end vref_final i_op} {
             set va [dict get $a $k]; set vb [dict get $b $k]
             if {![string is double -strict $va] || ![string is double -strict $vb]} {
                 if {$va ne $vb} { lappend out "$j $k $va -> $vb" }

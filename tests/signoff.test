@@ -99,7 +99,7 @@ test signoff-clean-meas {post-layout figures agree with ngspice .meas on the sam
         }
     }
     foreach r [testlib::read_csv [file join $sdir bench startup figures.csv]] {
-        set t [dict get $r startup_s]
+        set t [dict get $r settle_s]
         if {[string is double -strict $t] && [rel $t [dict get $r meas_startup_s]] > 1e-2} {
             lappend bad "startup [dict get $r corner] [dict get $r temp_c]"
         }

@@ -342,6 +342,31 @@ test spec-project-startup {the start-up transient runs past row 5's limit and th
         [expr {$clasp::spec::equilibrium_fraction > 0 && $clasp::spec::equilibrium_fraction < 1}] \
         [expr {$clasp::spec::psrr_dc_freq > 0 && $clasp::spec::psrr_dc_freq < [dict get [clasp::spec::row 4] freq]}]
 } -result {1 1 1}
+test spec-project-startup-load {row 5's load on VREF is row 4's (the brief's 4 pF, the one load it names); the brief names none for row 5} -body {
+    set b [parse_brief [brief_text]]
+    if {![regexp {PSRR at 1 MHz with ([0-9.]+) pF load} [brief_text] -> pf]} { error "no row 4 load in the brief" }
+    list [expr {abs([clasp::spec::startup_load] - $pf * 1e-12) < 1e-18}] [dict get $b binding 5 load] \
+        [expr {[clasp::spec::startup_load] == [dict get [clasp::spec::row 4] load]}]
+} -result {1 {} 1}
+test spec-project-startup-robustness {the robustness cases are the project's: the brief names no ramp but row 5's 10 us and no brown-out; the list holds row 5's ramp, ramps past row 5's limit, dips below row 5's supply} -body {
+    set t [brief_text]
+    list [regexp -nocase {brown-?out} $t] [regexp {(1|10) ms} $t] \
+        [expr {[lsearch -real $clasp::spec::startup_ramps [dict get [clasp::spec::row 5] ramp]] >= 0}] \
+        [expr {[clasp::measure::greatest $clasp::spec::startup_ramps] > [dict get [clasp::spec::row 5] limit]}] \
+        [expr {[clasp::measure::greatest $clasp::spec::brownout_levels] < [dict get [clasp::spec::row 5] supply]
+            && [clasp::measure::least $clasp::spec::brownout_levels] >= 0}] \
+        [expr {$clasp::spec::brownout_edge > 0 && $clasp::spec::brownout_hold > $clasp::spec::brownout_edge}]
+} -result {0 0 1 1 1 1}
+test spec-project-continuation {the continuation runs from the top of row 3's range (the brief's 1.8 V) down to row 5's supply in steps that divide it; the state tolerance is a fraction} -body {
+    lassign [dict get [clasp::spec::row 3] supply] lo hi
+    set n [expr {($hi - [dict get [clasp::spec::row 5] supply]) / $clasp::spec::continuation_step}]
+    list $hi [expr {abs($n - round($n)) < 1e-9}] [expr {$clasp::spec::state_tolerance > 0 && $clasp::spec::state_tolerance < 0.1}]
+} -result {1.8 1 1}
+test spec-no-regulation {"does not regulate" is a miss for row 5 and not a figure of any other row} -body {
+    list [clasp::spec::judge 5 $clasp::spec::no_regulation] \
+        [catch {clasp::spec::judge 2 $clasp::spec::no_regulation}] \
+        [clasp::spec::figure_text 5 $clasp::spec::no_regulation]
+} -result {fail 1 {does not regulate}}
 test spec-line-sensitivity-formula {row 3's formula on hand figures: |0.5 - 0.4| / 0.45 / 0.8 V = 27.78 %/V, and the sign of the change does not matter} -body {
     list [format %.4f [clasp::spec::line_sensitivity 0.4 0.45 0.5]] [format %.4f [clasp::spec::line_sensitivity 0.5 0.45 0.4]]
 } -result {27.7778 27.7778}

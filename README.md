@@ -63,8 +63,8 @@ Tcl file in `tcl/`).
 | `bench <rival> tempco ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up\|down?` | the xschem bench `xschem/tb_tempco.sch`, netlisted in batch, one ngspice process (one model load, one thread) per corner, corners in parallel: VREF at 27 C and the box-method coefficient at 1.2 V (row 2), the greatest supply current at 1.8 V (row 1), -40 to 125 C; worst corner of each row | built (anvr, npvr, npcvr) |
 | `bench <rival> supply ?-vstep 0.01? ?-order up\|down?` | `xschem/tb_supply.sch`: VDD swept 0 to 1.8 V at 27 C per corner; row 3, line sensitivity = \|VREF(1.8) - VREF(1.0)\| / VREF(1.4) / 0.8 V in %/V; stretch row on 0.8 V operation, read as the least supply from which VREF stays within row 3's limit of VREF(1.8) up to 1.8 V (both in `tcl/spec.tcl`) | built (anvr, npvr, npcvr) |
 | `bench <rival> psrr ?-ppd 10?` | `xschem/tb_psrr.sch`: 1 V of AC on VDD, 4 pF on VREF, 1 Hz to 1 MHz at VDD 1.0, 1.2 and 1.8 V (the project's supplies: the brief names none) and 27 C per corner; row 4 = least PSRR at 1 MHz over the supplies, stretch row on PSRR at DC = least at 1 Hz | built (anvr, npvr, npcvr) |
-| `bench <rival> startup ?-tmax 0.5u?` | `xschem/tb_startup.sch` at 1.0 V, -40 and 125 C, per corner: the equilibrium proof (every node but VDD and VSS of a copy of the cell held at 0 V: the all-zero state is an equilibrium when every holding source carries under 1 % of the operating current), the final value from a separate .op at 1.0 V, the transient from all nodes at 0 V with VDD ramped 0 to 1.0 V in 10 us to 400 us; row 5 = time after which VREF stays within 1 % of the final value, or "does not start" (a miss) | built (anvr, npvr, npcvr) |
-| `bench <name> <bench> -dut FILE ?-cell CELL? ...` | any bench on a SPICE netlist of the user's own whose subcircuit (default: the name) has ports VDD VREF VSS, schematic view; judged against the same rows; results in `<build>/<name>/bench/<bench>/dut/` | built |
+| `bench <rival> startup ?-tmax 0.5u?` | `xschem/tb_startup.sch` at 1.0 V, -40 and 125 C, per corner, with row 4's 4 pF on VREF (the one load the specification names; `clasp::spec::startup_load`): the final value is the regulating state at 1.0 V, found by continuation of the operating point from 1.8 V down to 1.0 V in 10 mV steps; a plain .op at 1.0 V more than 1 % away (VREF or supply current) is another DC state, printed beside it and listed as a finding; a cell whose VREF at 1.0 V on that branch lies outside row 3's limit of its VREF at 1.8 V "does not regulate" (row 5 missed); the transient from all nodes at 0 V with VDD ramped 0 to 1.0 V in 10 us to 400 us; row 5 = time after which VREF stays within 1 % of the final value, "does not start" or "does not regulate" (misses). The equilibrium proof holds each node of a copy of the cell (flattened through its sub-cells) where the zero-current state puts it (a node on pfet gates and on no nfet gate at VDD, every other node at VSS) and passes when every holding source and the copy's supply carry under 1 % of the operating current. Start-up robustness, printed and gating nothing: ramps of 1 us, 10 us, 1 ms and 10 ms, brown-outs of the running cell to 0, 0.3 and 0.5 V (1 us edges, 20 us low); each recovers when VREF is back within 1 % within 200 us of the supply being back at 1.0 V; a case that does not is a finding on the unmet list (`robustness.csv`, `findings.csv`) | built (anvr, npvr, npcvr) |
+| `bench <name> <bench> -dut FILE ?-cell CELL? ...` | any bench on a SPICE netlist of the user's own whose subcircuit (default: the name) has ports VDD VREF VSS and may instantiate sub-cells of the same file, schematic view; judged against the same rows; results in `<build>/<name>/bench/<bench>/dut/`; a file without that subcircuit or with other ports is bad input (exit 2, no folder made) | built |
 | `bench <name> <bench> -sch FILE.sch ...` | any bench on an xschem schematic of one's own (a design attempt), netlisted in batch with the symbol beside it; results in `<build>/<name>/bench/<bench>/schematic/` | built |
 | `layout <rival>` | `layout/<rival>.tcl` in Magic draws the cell from the sizes in the schematic's netlist and writes `.mag` and GDS into the build folder | built (npvr) |
 | `signoff <rival> ?-corners {...}?` | layout (Magic Tcl, .mag and GDS); KLayout's deck `sky130A_mr.drc` (feol, beol, offgrid; zero items) on the GDS; the GDS read back by a fresh Magic process (`tcl/gds.tcl`: a GDS that is missing, cut short or read with any warning fails); on the read-back cell Magic's full DRC deck (zero errors; the detail gives the error boxes and the rules beside Magic's count) and the extraction (LVS netlist, and a netlist with parasitic capacitance; any Magic warning, e.g. one label on two unconnected nodes or two ports shorted, fails it); netgen LVS with the kit's setup, inside a parent cell so the port order is compared; every bench (tempco, supply, psrr, startup) on the extracted netlist at all five corners; rows 1 to 6 judged (only when every check passed), stretch rows s4 and s5 recorded; a report in `reports/<rival>-signoff.md` and a datasheet in `docs/<rival>.md`, rewritten only by a run whose checks all passed | built (npvr) |
