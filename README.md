@@ -95,7 +95,17 @@ ignores it), or the folder named by `CLASP_BUILD`.
   (`dut.spice`), the log and the data; `figures.csv` (the bench's figures
   beside ngspice's own `.meas` of the same runs), `rows.csv` (each row the
   bench measures, per corner, in the format of the signoff's figures file),
-  `<bench>.md`.
+  `findings.csv` (`rival,bench,view,corner,condition,finding,run,date`:
+  what the bench saw that gates no row but stands on the unmet list: another
+  DC state, a start-up case that does not recover; the header alone when it
+  found nothing), `<bench>.md`; the start-up bench also writes
+  `robustness.csv` (each ramp and brown-out case per corner and temperature:
+  its verdict, time and ngspice's `.meas`), and each of its run folders
+  holds `cont_all.txt` (the continuation from 1.8 V down to 1.0 V, every
+  vector named), `op_all.txt`, `held.spice` (the equilibrium proof's copy)
+  and `robust.spice` (the robustness cases' control block).
+- A failed run's message names the folders as they are after the run
+  (`<view>.failed`), never the private folder it ran in.
 - `<build>/<rival>/layout/`: the `.mag` cells, the GDS, the Magic log.
 - `<build>/<rival>/signoff/`: `steps.csv` (each step's verdict),
   `figures.csv` (`rival,row,corner,value,unit,verdict,run,date`, values in
@@ -295,12 +305,27 @@ that cannot be read whole makes `unmet` exit 1.
   (`npvr-cascode-removed`) makes row 3 fail post-layout and the unmet list
   exit 1 on the ledger.
 - Test cells of the project's own in `tests/cases/`: `own-ref.spice` (a
-  reference of the user's own run through every bench with `-dut`), a cell
-  whose all-zero state is an equilibrium and a diode stack whose is not
-  (the equilibrium proof must tell them apart), a cell whose VREF overshoots
-  (first entry into the band well before the last), a cell that does not
-  start within 400 us, and a cell with a floating capacitor plate (ngspice
-  falls back to a transient op, which the bench refuses).
+  reference of the user's own run through every bench with `-dut`) and
+  `own-ref-hier.spice` (the same drawn with sub-cells: the same start-up
+  figures), a cell whose plain .op at 1.0 V lands in a low DC state while it
+  regulates high (`startup-op-low.spice`: row 5 judged against the
+  regulating state, both states printed), a cell that does not regulate at
+  1.0 V (`startup-no-regulation.spice`), a cell whose start-up path draws
+  current from the zero-current state (`startup-path-draws.spice`: not an
+  equilibrium) beside npcvr with C1 removed (an equilibrium at -40 C, and
+  stuck), a diode stack (own-ref.spice: not an equilibrium), a cell whose
+  VREF is set by leakage alone (`startup-zero-equilibrium.spice`: no
+  regulating state, refused), a cell whose VREF overshoots (first entry
+  into the band well before the last), a cell that does not start within
+  400 us, and a cell with a floating capacitor plate (ngspice falls back to
+  a transient op, which the bench refuses).
+- Planted bugs of the start-up bench (`tests/startup.test`): the load
+  removed from the bench or set to a tenth (the load read back from the
+  netlisted bench is not row 4's), the final value taken from the plain
+  .op as before (`startup-final-plain-op`), the regulation check left out
+  (`startup-regulation-ignored`), the equilibrium proof holding every node
+  at 0 V as before (`startup-equilibrium-all-zero`: npcvr without C1 no
+  longer shows its equilibrium).
 - LVS damage on copies of the extracted netlist: one device's W or L just
   past netgen's tolerance in the kit's setup (and just inside, which passes),
   two ports swapped in the `.subckt` line.
