@@ -25,9 +25,20 @@
 # cannot complete is kept in <view>.failed and overwrites nothing.  The exit
 # code is 0 when the bench ran and every figure was read; the rows' verdicts
 # are printed (the rows gate the design post-layout, in signoff).
+#
+# The tempco and supply benches run each sweep both ways in one ngspice
+# process and judge their rows on the cell's operating state, the state
+# continuous with its operating point (27 degC; 1.8 V); a sweep point where
+# the two runs find two states, and one where ngspice fell back to its
+# transient op, are read as tcl/sweeps.tcl describes.  A binding row that a
+# void or undecided sweep point leaves without a figure stops the bench
+# (exit 1, the run kept in <view>.failed with its tables and findings); a
+# stretch row so left is printed "not measured" with the reason and gets no
+# line in rows.csv.
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] spec.tcl]
+source [file join [file dirname [info script]] sweeps.tcl]
 if {[info commands ::clasp::lvs::subckts] eq ""} {
     source [file join [file dirname [info script]] lvs.tcl]
 }
@@ -59,7 +70,7 @@ proc clasp::bench::options {bench} {
         tempco {
             return {
                 {tstep.arg 5 "temperature step, degC"}
-                {order.arg up "sweep order: up (-40 to 125) or down (125 to -40)"}
+                {order.arg up "which way ngspice runs first: up (-40 to 125) or down (each sweep runs both ways; the figures do not depend on it)"}
             }
         }
         supply  { return [supply::options] }
@@ -195,11 +206,22 @@ proc clasp::bench::run_bench {bench name cell dut corners outdir params run {vie
     if {![dict exists $res findings]} { dict set res findings {} }
     write_rows [file join $outdir rows.csv] $res
     write_findings [file join $outdir findings.csv] $res [dict get $res findings]
+    # a binding row that a void or undecided sweep point left without a
+    # figure: the bench could not measure it (tables and findings are kept)
+    set missed {}
+    if {[dict exists $res void]} {
+        dict for {id per} [dict get $res void] {
+            if {[dict get [clasp::spec::row $id] kind] ne "binding"} continue
+            dict for {c why} $per { lappend missed "row $id not measured at $c ($why)" }
+        }
+    }
+    if {[llength $missed]} { clasp::gate_fail [join $missed "; "] }
     return $res
 }
 
-# sweep: validated temperature sweep -40..125 degC; the step must divide the
-# span so that both ends are points of the sweep.
+# sweep: validated temperature sweep -40..125 degC, run both ways; the step
+# must divide the span so that both ends are points of the sweep.  order:
+# the way ngspice runs first (up: -40 to 125; down), nothing else.
 proc clasp::bench::sweep {step order} {
     clasp::number -tstep $step 0.1 165
     lassign [tempco_range] t0 t1
@@ -208,11 +230,11 @@ proc clasp::bench::sweep {step order} {
         clasp::usage_error "-tstep $step does not divide the span $t0..$t1 degC"
     }
     switch -- $order {
-        up   { set start $t0; set stop $t1; set signed $step }
-        down { set start $t1; set stop $t0; set signed [expr {-$step}] }
+        up   { set first 1 }
+        down { set first -1 }
         default { clasp::usage_error "bad -order '$order' (up or down)" }
     }
-    return [dict create step $step order $order start $start stop $stop signed $signed \
+    return [dict create step $step order $order lo $t0 hi $t1 first $first \
         points [expr {int(round($n)) + 1}]]
 }
 
@@ -292,27 +314,57 @@ proc clasp::bench::run_per_corner {bench rival cell dut corners outdir params ru
     foreach c $corners {
         dict set figs $c [${bench}::corner_figures [file join $outdir $c] [dict get $codes $c] $params]
     }
-    set rows [dict create]
-    foreach {row key} $rowkeys {
-        foreach c $corners { dict set rows $row $c [dict get $figs $c $key] }
-    }
-    set res [dict create rival $rival cell $cell bench $bench corners $corners figures $figs \
-        rows $rows run $run date [clasp::today] dut $dut params $params]
+    set res [per_corner_result $bench $rival $cell $dut $figs $params $run $rowkeys]
     ${bench}::write_csv [file join $outdir figures.csv] $res
     clasp::write_file [file join $outdir $bench.md] [${bench}::table_md $res]
     return $res
 }
 
-# finished: the log of one job must exist, hold the bench's end mark, and
-# ngspice must have exited 0 without falling back to a transient op;
-# returns the log text.
-proc clasp::bench::finished {dir code what} {
+# per_corner_result: the result dict of a bench from its figures per corner
+# (dict corner -> corner_figures): each row's figure per corner from the key
+# rowkeys names, except at a corner whose figures hold the row in "void"
+# (row -> reason): that corner goes to the result's "void" (row -> corner ->
+# reason) instead; the corners' findings are gathered.
+proc clasp::bench::per_corner_result {bench rival cell dut figs params run rowkeys} {
+    set rows [dict create]
+    set void [dict create]
+    set findings {}
+    foreach {row key} $rowkeys {
+        dict for {c f} $figs {
+            if {[dict exists $f void $row]} {
+                dict set void $row $c [dict get $f void $row]
+            } else {
+                dict set rows $row $c [dict get $f $key]
+            }
+        }
+    }
+    dict for {c f} $figs {
+        if {[dict exists $f findings]} { lappend findings {*}[dict get $f findings] }
+    }
+    return [dict create rival $rival cell $cell bench $bench corners [dict keys $figs] figures $figs \
+        rows $rows void $void findings $findings run $run date [clasp::today] dut $dut params $params]
+}
+
+# completed: the log of one job must exist and hold the bench's end mark,
+# and ngspice must have exited 0; returns the log text.  (The tempco and
+# supply benches locate each transient-op fallback themselves:
+# tcl/sweeps.tcl.)
+proc clasp::bench::completed {dir code what} {
     set logf [file join $dir ngspice.log]
     if {![file exists $logf]} { clasp::gate_fail "$what: ngspice wrote no log" }
     set log [clasp::read_file $logf]
     if {$code != 0 || ![string match *CLASP-BENCH-DONE* $log]} {
         clasp::gate_fail "$what: ngspice did not finish the bench (exit $code, see $logf)"
     }
+    return $log
+}
+
+# finished: completed, and ngspice must not have fallen back to a transient
+# op anywhere in the run (the psrr and start-up benches); returns the log
+# text.
+proc clasp::bench::finished {dir code what} {
+    set logf [file join $dir ngspice.log]
+    set log [completed $dir $code $what]
     # When gmin and source stepping both fail, ngspice falls back to a
     # "transient op" and carries on: that point is not a solution of the
     # circuit's DC equations, and no figure may rest on it.
@@ -413,27 +465,57 @@ proc clasp::bench::write_rows {path res} {
     clasp::write_file $path "[join $lines \n]\n"
 }
 
-# rows_text: each row of a result, its worst corner and verdict.
+# row_ids: the rows of a result that have a figure or a void corner, in the
+# specification's order.
+proc clasp::bench::row_ids {res} {
+    set out {}
+    foreach id [clasp::spec::rows] {
+        if {[dict exists $res rows $id] || [dict exists $res void $id]} { lappend out $id }
+    }
+    return $out
+}
+
+# void_text: "; not measured at tt (why), ..." for the corners of a row that
+# a void or undecided sweep point left without a figure, or "".
+proc clasp::bench::void_text {res id} {
+    if {![dict exists $res void $id]} { return "" }
+    set parts {}
+    dict for {c why} [dict get $res void $id] { lappend parts "$c ($why)" }
+    return "; $clasp::spec::not_measured at [join $parts {, }]"
+}
+
+# rows_text: each row of a result, its worst corner and verdict, and the
+# corners where it was not measured.
 proc clasp::bench::rows_text {res} {
     set out ""
-    dict for {id per} [dict get $res rows] {
+    foreach id [row_ids $res] {
         set r [clasp::spec::row $id]
-        set j [clasp::spec::judge_table $id $per]
+        set stretch [expr {[dict get $r kind] eq "stretch" ? " (stretch row: gates nothing)" : ""}]
+        if {![dict exists $res rows $id] || [dict size [dict get $res rows $id]] == 0} {
+            append out "row $id ([dict get $r title]): $clasp::spec::not_measured[string range [void_text $res $id] [string length "; $clasp::spec::not_measured"] end]; specification: [clasp::spec::limit_text $id]$stretch\n"
+            continue
+        }
+        set j [clasp::spec::judge_table $id [dict get $res rows $id]]
         set v [verdict_text $j]
-        if {[dict get $r kind] eq "stretch"} { append v " (stretch row: gates nothing)" }
-        append out "row $id ([dict get $r title]): worst corner [dict get $j worst_corner], [clasp::spec::figure_text $id [dict get $j worst_value]]; specification: [clasp::spec::limit_text $id]; $v\n"
+        append v $stretch
+        append out "row $id ([dict get $r title]): worst corner [dict get $j worst_corner], [clasp::spec::figure_text $id [dict get $j worst_value]][void_text $res $id]; specification: [clasp::spec::limit_text $id]; $v\n"
     }
     return $out
 }
 
 proc clasp::bench::rows_md {res} {
     set out "| row | worst corner | worst figure | specification | status |\n|---|---|---|---|---|\n"
-    dict for {id per} [dict get $res rows] {
+    foreach id [row_ids $res] {
         set r [clasp::spec::row $id]
-        set j [clasp::spec::judge_table $id $per]
         set title [dict get $r title]
         if {[dict get $r kind] eq "stretch"} { append title " (stretch)" }
-        append out "| $title | [dict get $j worst_corner] | [clasp::spec::figure_text $id [dict get $j worst_value]] | [clasp::spec::limit_text $id] | [verdict_text $j] |\n"
+        set vt [string map {| /} [void_text $res $id]]
+        if {![dict exists $res rows $id] || [dict size [dict get $res rows $id]] == 0} {
+            append out "| $title | | $clasp::spec::not_measured | [clasp::spec::limit_text $id] | [string range $vt 2 end] |\n"
+            continue
+        }
+        set j [clasp::spec::judge_table $id [dict get $res rows $id]]
+        append out "| $title | [dict get $j worst_corner] | [clasp::spec::figure_text $id [dict get $j worst_value]] | [clasp::spec::limit_text $id] | [verdict_text $j]$vt |\n"
     }
     return $out
 }
@@ -446,15 +528,18 @@ proc clasp::bench::text {res} {
 
 # tempco: runs the tempco bench at each corner on cell `cell` (default: the
 # rival's name) of the DUT netlist dut, in folder outdir; returns a dict with
-# per-corner figures and writes figures.csv and tempco.md into outdir.
+# per-corner figures and writes figures.csv and tempco.md into outdir.  Each
+# supply's temperature sweep runs both ways in one ngspice process per
+# corner (tcl/sweeps.tcl).
 proc clasp::bench::tempco {rival corners dut outdir sweep run {cell ""}} {
     if {$cell eq ""} { set cell $rival }
     check_cell $cell $dut
     lassign [tempco_supplies] vdd_tc vdd_current
     set jobs {}
     foreach c $corners {
-        set sw [spice_params [dict create tsweep_start [dict get $sweep start] tsweep_stop [dict get $sweep stop] \
-            tsweep_step [dict get $sweep signed] vdd_tc $vdd_tc vdd_current $vdd_current]]
+        set sw [spice_params [dict create tsweep_lo [dict get $sweep lo] tsweep_hi [dict get $sweep hi] \
+            tsweep_step [dict get $sweep step] tsweep_nstep [expr {-[dict get $sweep step]}] \
+            sweep_first [dict get $sweep first] vdd_tc $vdd_tc vdd_current $vdd_current]]
         lappend jobs [list $c $c [dict create sweep.spice $sw]]
     }
     set codes [run_parallel [prepare_jobs tempco $cell $dut $outdir $jobs]]
@@ -464,12 +549,23 @@ proc clasp::bench::tempco {rival corners dut outdir sweep run {cell ""}} {
     }
     set res [dict create rival $rival corners $corners figures $figs run $run \
         date [clasp::today] dut $dut sweep $sweep cell $cell bench tempco]
-    dict set res worst [worst_rows $figs]
     set rows [dict create]
+    set void [dict create]
+    set findings {}
     foreach {row key} {1 isup_max 2 tc_ppm} {
-        dict for {c f} $figs { dict set rows $row $c [dict get $f $key] }
+        dict for {c f} $figs {
+            if {[dict exists $f void $row]} {
+                dict set void $row $c [dict get $f void $row]
+            } else {
+                dict set rows $row $c [dict get $f $key]
+            }
+        }
     }
+    dict for {c f} $figs { lappend findings {*}[dict get $f findings] }
     dict set res rows $rows
+    dict set res void $void
+    dict set res findings $findings
+    dict set res worst [worst_rows $res]
     write_csv [file join $outdir figures.csv] $res
     clasp::write_file [file join $outdir tempco.md] [table_md $res]
     return $res
@@ -482,6 +578,9 @@ proc clasp::bench::run_parallel {jobs} {
     if {[info exists ::env(CLASP_JOBS)] && [string is integer -strict $::env(CLASP_JOBS)]
         && $::env(CLASP_JOBS) > 0} { set limit $::env(CLASP_JOBS) }
     set timeout [auto_execok timeout]
+    # ngspice's output line-buffered, so that its notes (stderr) and the
+    # deck's echo lines (stdout) reach the log in the order written
+    set stdbuf [auto_execok stdbuf]
     set pending $jobs
     set running {}
     set codes [dict create]
@@ -491,7 +590,8 @@ proc clasp::bench::run_parallel {jobs} {
             set here [pwd]
             cd $dir
             set full $cmd
-            if {$timeout ne ""} { set full [list {*}$timeout 900 {*}$cmd] }
+            if {$stdbuf ne ""} { set full [list {*}$stdbuf -oL {*}$full] }
+            if {$timeout ne ""} { set full [list {*}$timeout 900 {*}$full] }
             set chan [open "|$full >& ngspice.log" w]
             cd $here
             lappend running $name $chan
@@ -512,29 +612,6 @@ proc clasp::bench::run_parallel {jobs} {
     return $codes
 }
 
-# read_wrdata: ngspice wrdata file of the tempco bench: each line holds
-# "temp v(vref) temp isup"; every line must parse.
-proc clasp::bench::read_wrdata {path npoints} {
-    set text [clasp::read_file $path]
-    set temps {}; set vref {}; set isup {}
-    set n 0
-    foreach line [split [string trim $text] \n] {
-        incr n
-        set f [regexp -all -inline {\S+} $line]
-        if {[llength $f] != 4} { clasp::gate_fail "[file tail $path] line $n: unparsed line '$line'" }
-        foreach v $f {
-            if {![string is double -strict $v]} { clasp::gate_fail "[file tail $path] line $n: unparsed value '$v'" }
-        }
-        lassign $f t v t2 i
-        if {$t != $t2} { clasp::gate_fail "[file tail $path] line $n: two sweep values differ" }
-        lappend temps $t; lappend vref $v; lappend isup $i
-    }
-    if {[llength $temps] != $npoints} {
-        clasp::gate_fail "[file tail $path]: [llength $temps] points, the sweep has $npoints"
-    }
-    return [list $temps $vref $isup]
-}
-
 # vref_within: every VREF of a sweep must lie between the rails (within
 # 10 mV): a point outside is one ngspice did not converge on (seen: -1788 V
 # at one temperature of a DC sweep whose .op at that temperature gives
@@ -550,7 +627,8 @@ proc clasp::bench::vref_within {vrefs vdd what xs} {
 # read_meas: the CLASP-MEAS lines of an ngspice log: dict "1v2 name" -> value.
 proc clasp::bench::read_meas {log} {
     set m [dict create]
-    foreach line [split $log \n] {
+    # (ngspice ends its progress line with a carriage return: split at both)
+    foreach line [split $log "\r\n"] {
         if {[regexp {^CLASP-MEAS\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> sup name val]} {
             if {![string is double -strict $val] || [string match -nocase *nan* $val]
                 || [string match -nocase *inf* $val]} {
@@ -562,65 +640,207 @@ proc clasp::bench::read_meas {log} {
     return $m
 }
 
-# corner_figures: reads one corner's run folder and computes the figures:
-# VREF at 27 degC and the box-method coefficient at the supply of row 2,
-# the greatest supply current at the supply of row 1 over the sweep; keeps
-# ngspice's own .meas of the same runs for the tests to compare.
-proc clasp::bench::corner_figures {dir code sweep} {
-    set c [file tail $dir]
-    set log [finished $dir $code "corner $c"]
-    set n [dict get $sweep points]
-    lassign [read_wrdata [file join $dir tempco_1v2.txt] $n] t12 v12 i12
-    lassign [read_wrdata [file join $dir tempco_1v8.txt] $n] t18 v18 i18
-    lassign [tempco_supplies] vdd_tc vdd_current
-    vref_within $v12 $vdd_tc "corner $c, [file tail $dir]/tempco_1v2.txt" $t12
-    vref_within $v18 $vdd_current "corner $c, [file tail $dir]/tempco_1v8.txt" $t18
-    lassign [tempco_range] t0 t1
-    set box [clasp::measure::box_tc $t12 $v12 $t0 $t1 27]
-    set imax [clasp::measure::greatest $i18]
-    set meas [read_meas $log]
-    foreach k {{1v2 tc_ppm} {1v2 vref_27} {1v2 vref_max} {1v2 vref_min} {1v8 isup_max}} {
-        if {![dict exists $meas $k]} { clasp::gate_fail "corner $c: ngspice .meas '$k' missing" }
+# supply_label: the label of a supply in the tempco deck's file names, its
+# CLASP-SWEEP lines and .meas keys (ngspice prints the value as %g: "1.2").
+proc clasp::bench::supply_label {v} { return [format %g $v] }
+
+# sweep_pair: the two runs of one sweep of a run folder, read and paired
+# (tcl/sweeps.tcl): files <prefix>_up.txt and <prefix>_down.txt, the
+# fallbacks located against the log's notes of the sweep (label: the words
+# of its CLASP-SWEEP lines before up/down).  VREF of every sample that is no
+# fallback must lie between the rails 0..vmax (vmax "" : the sweep value
+# itself, for the supply sweep); span {lo hi}: the values each run must
+# cover (clasp::bench::check_span).  Returns {pairs runs located why}: runs is
+# dict up|down -> the run's points; located 0 with why when the fallbacks
+# cannot be located (every point of the sweep is then void).
+proc clasp::bench::sweep_pair {dir prefix label npoints notes vmax what {span ""}} {
+    set runs [dict create]
+    set flags [dict create]
+    foreach d {up down} {
+        set path [file join $dir ${prefix}_$d.txt]
+        set run [clasp::sweeps::read_run $path $npoints]
+        if {$span ne ""} { check_span $path $run {*}$span }
+        dict set runs $d $run
+        set fb [clasp::sweeps::fallbacks_of $run]
+        dict set flags $d $fb
+        set vs {}; set xs {}
+        foreach p $run b $fb {
+            if {$b} continue
+            lappend xs [lindex $p 0]; lappend vs [lindex $p 1]
+        }
+        set where "$what, [file tail $dir]/${prefix}_$d.txt"
+        if {$vmax ne ""} {
+            vref_within $vs $vmax $where [lmap x $xs { clasp::sweeps::xtext $x }]
+        } else {
+            foreach v $vs x $xs {
+                if {$v < -0.01 || $v > $x + 0.01} {
+                    clasp::gate_fail "$where: VREF $v V at [clasp::sweeps::xtext $x] lies outside the rails 0..$x V (a point ngspice did not converge on)"
+                }
+            }
+        }
     }
-    return [dict create \
-        vref_27 [dict get $box vnom] tc_ppm [dict get $box tc_ppm] \
-        vref_max [dict get $box vmax] vref_min [dict get $box vmin] \
-        isup_max $imax \
-        meas_tc_ppm [dict get $meas {1v2 tc_ppm}] meas_vref_27 [dict get $meas {1v2 vref_27}] \
-        meas_vref_max [dict get $meas {1v2 vref_max}] meas_vref_min [dict get $meas {1v2 vref_min}] \
-        meas_isup_max [dict get $meas {1v8 isup_max}] points $n]
+    set located 1
+    set why ""
+    foreach d {up down} {
+        set found [tcl::mathop::+ 0 {*}[dict get $flags $d]]
+        set logged [expr {[dict exists $notes "$label $d"] ? [dict get $notes "$label $d"] : 0}]
+        if {$found != $logged} {
+            set located 0
+            lappend why "the log has $logged transient-op fallbacks in the run $d, the marker locates $found"
+        }
+    }
+    set stray [expr {[dict get $notes ""] + ([dict exists $notes end] ? [dict get $notes end] : 0)}]
+    if {$stray > 0} {
+        set located 0
+        lappend why "the log has $stray transient-op fallbacks outside every sweep"
+    }
+    set pairs [clasp::sweeps::pair [dict get $runs up] [dict get $runs down] $located $what]
+    return [list $pairs $runs $located [join $why {; }]]
 }
 
-# worst_rows: the worst corner for rows 1 (greatest current) and 2 (greatest
-# coefficient), each by the row's sense in the specification.
-proc clasp::bench::worst_rows {figs} {
-    set out [dict create]
-    foreach {row key} {1 isup_max 2 tc_ppm} {
-        set per [dict create]
-        dict for {c f} $figs { dict set per $c [dict get $f $key] }
-        dict set out $row [clasp::measure::worst $per [dict get [clasp::spec::row $row] sense]]
+# check_span: a run must cover the sweep lo..hi.
+proc clasp::bench::check_span {path run lo hi} {
+    set xs [lmap p $run { lindex $p 0 }]
+    set a [clasp::measure::least $xs]
+    set b [clasp::measure::greatest $xs]
+    if {abs($a - $lo) > 1e-6 || abs($b - $hi) > 1e-6} {
+        clasp::gate_fail "[file tail $path]: the sweep covers $a..$b, the bench needs $lo..$hi"
+    }
+}
+
+# run_column: one run's points as {xs vs is}.
+proc clasp::bench::run_column {run} {
+    set xs {}; set vs {}; set is {}
+    foreach p $run { lappend xs [lindex $p 0]; lappend vs [lindex $p 1]; lappend is [lindex $p 2] }
+    return [list $xs $vs $is]
+}
+
+# corner_figures: reads one corner's run folder and computes the figures on
+# the operating state (tcl/sweeps.tcl): VREF at 27 degC and the box-method
+# coefficient at the supply of row 2 over the sweep, the greatest supply
+# current at the supply of row 1.  Keeps ngspice's own .meas of each run
+# (meas_*: the run up, meas_*_down: the run down) and the same figures
+# computed here on each run alone (up_*, down_*), for the tests.  A row
+# that a void or undecided point leaves without a figure is in "void" (row
+# -> reason) and its figure is "".
+proc clasp::bench::corner_figures {dir code sweep} {
+    set c [file tail $dir]
+    set log [completed $dir $code "corner $c"]
+    set n [dict get $sweep points]
+    lassign [tempco_supplies] vdd_tc vdd_current
+    lassign [tempco_range] t0 t1
+    set labels {}
+    foreach v [list $vdd_tc $vdd_current] {
+        foreach d {up down} { lappend labels "[supply_label $v] $d" }
+    }
+    set notes [clasp::sweeps::notes $log $labels "corner $c"]
+    set meas [read_meas $log]
+    set clasp::sweeps::xname ""
+    set clasp::sweeps::xunit C
+    set out [dict create points $n void [dict create] findings {} fallbacks 0 states 0 unsettled 0]
+    foreach {v row key} [list $vdd_tc 2 tc $vdd_current 1 cur] {
+        set lab [supply_label $v]
+        set what "corner $c, $lab V"
+        lassign [sweep_pair $dir tempco_$lab $lab $n $notes $v $what [list $t0 $t1]] pairs runs located why
+        set tr [clasp::sweeps::trace $pairs $clasp::spec::operating_temp]
+        if {!$located} {
+            set tr [dict replace $tr points [lmap p [dict get $tr points] {
+                dict replace $p status void reason "its transient-op fallbacks cannot be located: $why" whole 1
+            }]]
+            dict lappend out findings [dict create corner $c condition "$lab V, -40 to 125 C" finding \
+                "the transient-op fallbacks of this sweep cannot be located ($why); every point of it is void and row $row is not measured"]
+        }
+        dict set out trace $lab $tr
+        foreach p [dict get $tr points] {
+            dict incr out fallbacks [llength [dict get $p fell]]
+            if {[llength [dict get $p others]]} { dict incr out states }
+            if {[dict get $p status] ne "ok"} { dict incr out unsettled }
+        }
+        if {$located} {
+            dict lappend out findings {*}[clasp::sweeps::findings $tr $c "$lab V" "row $row"]
+        }
+        # each run alone, for the comparison with its .meas
+        foreach d {up down} {
+            set sfx [expr {$d eq "up" ? "" : "_down"}]
+            lassign [run_column [dict get $runs $d]] xs vs is
+            if {$key eq "tc"} {
+                set box [clasp::measure::box_tc $xs $vs $t0 $t1 $clasp::spec::operating_temp]
+                dict set out ${d}_tc_ppm [dict get $box tc_ppm]
+                dict set out ${d}_vref_27 [dict get $box vnom]
+                foreach {k m} {tc_ppm tc_ppm vref_27 vref_27 vref_max vref_max vref_min vref_min} {
+                    dict set out meas_$k$sfx [lindex [need_meas $meas [list "${lab}_$d $m"] "corner $c"] 0]
+                }
+            } else {
+                dict set out ${d}_isup_max [clasp::measure::greatest $is]
+                dict set out meas_isup_max$sfx [lindex [need_meas $meas [list "${lab}_$d isup_max"] "corner $c"] 0]
+            }
+        }
+        # the row on the operating state
+        lassign [clasp::sweeps::column $tr] col why
+        if {$col eq ""} {
+            dict set out void $row $why
+            if {$key eq "tc"} {
+                foreach k {vref_27 tc_ppm vref_max vref_min} { dict set out $k "" }
+            } else {
+                dict set out isup_max ""
+            }
+            continue
+        }
+        lassign $col xs vs is
+        if {$key eq "tc"} {
+            set box [clasp::measure::box_tc $xs $vs $t0 $t1 $clasp::spec::operating_temp]
+            dict set out vref_27 [dict get $box vnom]
+            dict set out tc_ppm [dict get $box tc_ppm]
+            dict set out vref_max [dict get $box vmax]
+            dict set out vref_min [dict get $box vmin]
+        } else {
+            dict set out isup_max [clasp::measure::greatest $is]
+        }
     }
     return $out
 }
 
+# worst_rows: the worst corner for rows 1 (greatest current) and 2 (greatest
+# coefficient), each by the row's sense in the specification, over the
+# corners where the row was measured ({"" ""} when none was).
+proc clasp::bench::worst_rows {res} {
+    set out [dict create]
+    foreach row {1 2} {
+        if {![dict exists $res rows $row] || [dict size [dict get $res rows $row]] == 0} {
+            dict set out $row {"" ""}
+            continue
+        }
+        dict set out $row [clasp::measure::worst [dict get $res rows $row] [dict get [clasp::spec::row $row] sense]]
+    }
+    return $out
+}
+
+# fmt6: a figure as written into figures.csv ("" stays "").
+proc clasp::bench::fmt6 {v} { return [expr {$v eq "" ? "" : [format %.6g $v]}] }
+
 proc clasp::bench::write_csv {path res} {
     package require csv
-    set lines [list "rival,corner,vref_27_v,tc_ppm,isup_max_a,meas_vref_27_v,meas_tc_ppm,meas_isup_max_a,points,order,run,date"]
+    set lines [list "rival,corner,vref_27_v,tc_ppm,isup_max_a,meas_vref_27_v,meas_tc_ppm,meas_isup_max_a,meas_vref_27_down_v,meas_tc_ppm_down,meas_isup_max_down_a,up_vref_27_v,up_tc_ppm,up_isup_max_a,down_vref_27_v,down_tc_ppm,down_isup_max_a,other_states,unsettled_points,fallbacks,points,order,run,date"]
     dict for {c f} [dict get $res figures] {
-        lappend lines [csv::join [list [dict get $res rival] $c \
-            [format %.6g [dict get $f vref_27]] [format %.6g [dict get $f tc_ppm]] \
-            [format %.6g [dict get $f isup_max]] [dict get $f meas_vref_27] \
-            [dict get $f meas_tc_ppm] [dict get $f meas_isup_max] [dict get $f points] \
-            [dict get $res sweep order] [dict get $res run] [dict get $res date]]]
+        set vals [list [dict get $res rival] $c]
+        foreach k {vref_27 tc_ppm isup_max} { lappend vals [fmt6 [dict get $f $k]] }
+        foreach k {meas_vref_27 meas_tc_ppm meas_isup_max meas_vref_27_down meas_tc_ppm_down meas_isup_max_down} {
+            lappend vals [dict get $f $k]
+        }
+        foreach k {up_vref_27 up_tc_ppm up_isup_max down_vref_27 down_tc_ppm down_isup_max} {
+            lappend vals [fmt6 [dict get $f $k]]
+        }
+        foreach k {states unsettled fallbacks points} { lappend vals [dict get $f $k] }
+        lappend vals [dict get $res sweep order] [dict get $res run] [dict get $res date]
+        lappend lines [csv::join $vals]
     }
     clasp::write_file $path "[join $lines \n]\n"
 }
 
 proc clasp::bench::rows_status {res} {
     set out [dict create]
-    foreach {row key} {1 isup_max 2 tc_ppm} {
-        set per [dict create]
-        dict for {c f} [dict get $res figures] { dict set per $c [dict get $f $key] }
+    foreach row {1 2} {
+        set per [expr {[dict exists $res rows $row] ? [dict get $res rows $row] : {}}]
         dict set out $row [clasp::spec::judge_corners $row $per]
     }
     return $out
@@ -635,44 +855,93 @@ proc clasp::bench::verdict_text {j} {
 }
 
 proc clasp::bench::fmt_current {a} { return [format "%.4g nA" [expr {$a * 1e9}]] }
+# states_text: the lines of a bench result's traces that say more than a
+# figure: another state, an undecided or void point, a fallback the other
+# run stood in for; "corner, condition: text" each, "" when there are none.
+# traces: dict corner -> dict condition -> trace.
+proc clasp::bench::states_text {traces} {
+    set out ""
+    dict for {c per} $traces {
+        dict for {cond tr} $per {
+            foreach l [clasp::sweeps::other_lines $tr $cond] {
+                append out "  $c, [lindex $l 0]: [lindex $l 1]\n"
+            }
+        }
+    }
+    if {$out eq ""} { return "" }
+    return "sweep points beyond one plain state (the rows are judged on the operating state; tcl/sweeps.tcl):\n$out"
+}
+
+# tempco_traces: dict corner -> condition ("1.2 V") -> trace of a result.
+proc clasp::bench::tempco_traces {res} {
+    set out [dict create]
+    dict for {c f} [dict get $res figures] {
+        dict for {lab tr} [dict get $f trace] { dict set out $c "$lab V" $tr }
+    }
+    return $out
+}
+
+proc clasp::bench::figure_or {fmt v} {
+    if {$v eq ""} { return $clasp::spec::not_measured }
+    return [format $fmt $v]
+}
 
 proc clasp::bench::table_text {res} {
-    set out "tempco bench, [dict get $res rival] ([dict get $res run], [dict get $res date])\n"
+    set out "tempco bench, [dict get $res rival] ([dict get $res run], [dict get $res date]); each sweep run both ways, [dict get $res sweep order] first\n"
     lassign [tempco_supplies] v2 v1
     append out [format "%-6s %12s %16s %20s\n" corner "VREF(27C)" "TC ${v2}V ppm/C" "I(${v1}V) max"]
     dict for {c f} [dict get $res figures] {
-        append out [format "%-6s %10.4f V %16.1f %20s\n" $c [dict get $f vref_27] \
-            [dict get $f tc_ppm] [fmt_current [dict get $f isup_max]]]
+        set i [dict get $f isup_max]
+        append out [format "%-6s %12s %16s %20s\n" $c [figure_or "%.4f V" [dict get $f vref_27]] \
+            [figure_or "%.1f" [dict get $f tc_ppm]] [expr {$i eq "" ? $clasp::spec::not_measured : [fmt_current $i]}]]
     }
     set status [rows_status $res]
     foreach row {1 2} {
         set r [clasp::spec::row $row]
         lassign [dict get $res worst $row] wc wv
-        set shown [expr {$row == 1 ? [fmt_current $wv] : [format "%.1f ppm/C" $wv]}]
+        if {$wc eq ""} {
+            set shown $clasp::spec::not_measured
+        } else {
+            set shown [expr {$row == 1 ? [fmt_current $wv] : [format "%.1f ppm/C" $wv]}]
+        }
         set v [verdict_text [dict get $status $row]]
-        append out "row $row ([dict get $r title]): worst corner $wc, $shown; specification: [clasp::spec::limit_text $row]; $v\n"
+        append out "row $row ([dict get $r title]): worst corner $wc, $shown[void_text $res $row]; specification: [clasp::spec::limit_text $row]; $v\n"
     }
+    append out [states_text [tempco_traces $res]]
     return $out
 }
 
 # corner_table_md: the per-corner figures as a Markdown table.
 proc clasp::bench::corner_table_md {res} {
     lassign [tempco_supplies] v2 v1
-    set out "| corner | VREF at 27 C (V) | box TC at $v2 V (ppm/C) | greatest I at $v1 V (nA) |\n|---|---|---|---|\n"
+    set out "| corner | VREF at 27 C (V) | box TC at $v2 V (ppm/C) | greatest I at $v1 V (nA) | other states | void or undecided points | transient-op fallbacks |\n|---|---|---|---|---|---|---|\n"
     dict for {c f} [dict get $res figures] {
-        append out [format "| %s | %.4f | %.1f | %.4g |\n" $c [dict get $f vref_27] [dict get $f tc_ppm] [expr {[dict get $f isup_max]*1e9}]]
+        set i [dict get $f isup_max]
+        append out "| $c | [figure_or %.4f [dict get $f vref_27]] | [figure_or %.1f [dict get $f tc_ppm]] | [expr {$i eq "" ? $clasp::spec::not_measured : [format %.4g [expr {$i * 1e9}]]}] | [dict get $f states] | [dict get $f unsettled] | [dict get $f fallbacks] |\n"
     }
     return $out
 }
 
+# states_md: states_text as a Markdown section ("" when there is nothing).
+proc clasp::bench::states_md {traces} {
+    set t [states_text $traces]
+    if {$t eq ""} { return "" }
+    set lines [split [string trimright $t \n] \n]
+    set out "\n## Sweep points beyond one plain state\n\nThe rows are judged on the operating state, the state continuous with the operating point (tcl/sweeps.tcl).\n\n"
+    foreach l [lrange $lines 1 end] { append out "- [string trim $l]\n" }
+    return $out
+}
+
 proc clasp::bench::table_md {res} {
-    set out "# [dict get $res rival] tempco bench\n\nRun: `[dict get $res run]` on [dict get $res date]; DUT netlist `[file tail [dict get $res dut]]`.\n\n"
+    set out "# [dict get $res rival] tempco bench\n\nRun: `[dict get $res run]` on [dict get $res date]; DUT netlist `[file tail [dict get $res dut]]`. Each temperature sweep run both ways in one ngspice process per corner ([dict get $res sweep order] first); the rows are judged on the operating state.\n\n"
     append out [corner_table_md $res]
     set status [rows_status $res]
     append out "\n| row | worst corner | worst figure | specification | status |\n|---|---|---|---|---|\n"
     foreach row {1 2} {
         lassign [dict get $res worst $row] wc wv
-        append out "| [dict get [clasp::spec::row $row] title] | $wc | [format %.4g $wv] [dict get [clasp::spec::row $row] unit] | [clasp::spec::limit_text $row] | [verdict_text [dict get $status $row]] |\n"
+        set shown [expr {$wc eq "" ? $clasp::spec::not_measured : "[format %.4g $wv] [dict get [clasp::spec::row $row] unit]"}]
+        append out "| [dict get [clasp::spec::row $row] title] | $wc | $shown | [clasp::spec::limit_text $row] | [verdict_text [dict get $status $row]][string map {| /} [void_text $res $row]] |\n"
     }
+    append out [states_md [tempco_traces $res]]
     return $out
 }

@@ -125,6 +125,22 @@ namespace eval clasp::spec {
     # A start-up figure that is not a time: VREF not within the settling band
     # of row 5 by the end of the transient.  It is a miss, never a number.
     variable no_start "does not start"
+
+    # ---- sweeps run both ways (tcl/sweeps.tcl) ----
+    # The tempco and supply benches run each sweep both ways.  Two runs of a
+    # sweep point whose VREF differ by more than this fraction of VREF at the
+    # operating point are two DC states of the cell there (issue 12, "What
+    # to build", item 4: 0.5 %); the rows are judged on the operating state.
+    variable state_fraction 0.005
+    # The operating point from which the operating state is traced (issue
+    # 12, item 4: 27 degC; 1.8 V): the temperature sweeps from 27 degC, the
+    # supply sweep from 1.8 V.
+    variable operating_temp 27
+    variable operating_supply 1.8
+    # What a bench prints for a figure that a void or undecided sweep point
+    # leaves without a value (a stretch row; a binding row so left is a gate
+    # failure of the bench).
+    variable not_measured "not measured"
 }
 
 # line_sensitivity: row 3's figure, in %/V, from VREF at the ends of the

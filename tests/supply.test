@@ -2,13 +2,13 @@
 # row 3 (line sensitivity from 1.0 to 1.8 V) and stretch row s4 (operation
 # at 0.8 V, as tcl/spec.tcl reads it).
 #  - the bench is run twice on the npvr schematic, on unequal sweeps with
-#    the corners in two orders: VDD up in steps of 0.01 V (181 points),
-#    corners tt ff ss sf fs, and VDD down in steps of 0.02 V (91 points),
-#    corners fs sf ss ff tt;
+#    the corners in two orders: steps of 0.01 V (181 points), the run up
+#    first, corners tt ff ss sf fs, and steps of 0.02 V (91 points), the
+#    run down first, corners fs sf ss ff tt (each sweep runs both ways);
 #  - at every corner of both runs the figures the bench computes (VREF at
 #    1.0, 1.4 and 1.8 V, the line sensitivity) are held against ngspice's
 #    own .meas (FIND at 1.0, 1.4 and 1.8 V and the line sensitivity
-#    computed inside ngspice) within 0.1 %;
+#    computed inside ngspice) within 0.1 %, for the .meas of each way;
 #  - the worst corner `bench` prints for row 3 is held against a pick of
 #    the greatest .meas line sensitivity made here, in both corner orders;
 #    rows.csv is held against figures.csv, the .meas and a least operating
@@ -125,15 +125,25 @@ foreach {name csv npoints order corners} [list up $upcsv 181 up {tt ff ss sf fs}
         }
         list $got $bad
     } -result [list $corners {}]
-    test supply-$name-sweep-direction "$name: supply.txt at tt starts at the sweep's first end" -body {
-        set first [lindex [regexp -all -inline {\S+} [lindex [split [testlib::slurp [file join $build $name tt supply.txt]] \n] 0]] 0]
-        expr {$first == ($order eq "up" ? 0.0 : 1.8)}
-    } -result 1
-    foreach {fig meas} {ls_pct_per_v meas_ls_pct_per_v vref_1v0_v meas_vref_1v0_v vref_1v4_v meas_vref_1v4_v vref_1v8_v meas_vref_1v8_v} {
-        test supply-$name-$fig "$name: $fig agrees with ngspice .meas within 0.1 % at every corner" -body {
+    test supply-$name-sweep-direction "$name: at tt supply_up.txt starts at 0 V, supply_down.txt at 1.8 V, and the log announces the run $order first" -body {
+        set firsts {}
+        foreach d {up down} {
+            lappend firsts [lindex [regexp -all -inline {\S+} [lindex [split [testlib::slurp [file join $build $name tt supply_$d.txt]] \n] 0]] 0]
+        }
+        regexp -line {^CLASP-SWEEP supply (\S+)} [testlib::slurp [file join $build $name tt ngspice.log]] -> w
+        list [expr {[lindex $firsts 0] == 0.0}] [expr {[lindex $firsts 1] == 1.8}] $w
+    } -result [list 1 1 $order]
+    foreach {fig meas} {ls_pct_per_v meas_ls_pct_per_v vref_1v0_v meas_vref_1v0_v vref_1v4_v meas_vref_1v4_v vref_1v8_v meas_vref_1v8_v
+                        ls_pct_per_v meas_ls_pct_per_v_down vref_1v0_v meas_vref_1v0_down_v vref_1v4_v meas_vref_1v4_down_v vref_1v8_v meas_vref_1v8_down_v
+                        up_ls_pct_per_v meas_ls_pct_per_v down_ls_pct_per_v meas_ls_pct_per_v_down} {
+        set tname [expr {$meas eq "meas_$fig" ? "supply-$name-$fig" : "supply-$name-$fig-vs-$meas"}]
+        test $tname "$name: $fig agrees with ngspice .meas $meas within 0.1 % at every corner" -body {
             mismatches $csv $fig $meas 1e-3
         } -result {}
     }
+    test supply-$name-one-state "$name: both ways find one state at every point of every corner, and no fallback" -body {
+        lmap r $csv { list [dict get $r corner] [dict get $r other_states] [dict get $r unsettled_points] [dict get $r fallbacks] }
+    } -match regexp -result {^(\{\S+ 0 0 0\} ?)+$}
 }
 
 # ---- the comparisons report a factor of 2, a sign flip, min for max ---------
@@ -187,7 +197,7 @@ foreach {name csv rows out corners} [list up $upcsv $uprows [lindex $up 1] {tt f
         foreach r $rows {
             if {[dict get $r row] ne "s4"} continue
             set c [dict get $r corner]
-            set mine [my_vop [file join $::build $name $c supply.txt]]
+            set mine [my_vop [file join $::build $name $c supply_down.txt]]
             foreach f $csv {
                 if {[dict get $f corner] ne $c} continue
                 if {[dict get $r value] != [dict get $f v_op_v] || abs([dict get $r value] - $mine) > 1e-6} {
@@ -291,8 +301,9 @@ test supply-vop-judged {the least operating supply of the synthetic sweeps is ju
     }
     set out
 } -result {pass fail}
-# The fixtures tests/cases/supply-sweep-*.txt are sweeps in supply.txt's
-# form (vdd vref vdd isup), 19 points 0..1.8 V in steps of 0.1 V, VREF as
+# The fixtures tests/cases/supply-sweep-*.txt are runs in the form of
+# supply_up.txt and supply_down.txt (vdd vref vdd isup vdd marker, the
+# marker 1 A: no fallback), 19 points 0..1.8 V in steps of 0.1 V, VREF as
 # in synth above: -inside-0v8-up.txt ascending with VREF(0.8) = 0.50999,
 # -outside-0v8-down.txt descending with VREF(0.8) = 0.51001.
 set p19up [clasp::bench::supply::params {vstep 0.1 order up}]
@@ -326,7 +337,7 @@ proc damaged {run how} {
     file delete -force [file dirname $d]
     file mkdir [file dirname $d]
     file copy [file join $build $run tt] $d
-    set s [file join $d supply.txt]
+    set s [file join $d supply_up.txt]
     set log [file join $d ngspice.log]
     switch -- $how {
         none        {}
@@ -341,14 +352,22 @@ proc damaged {run how} {
                 rewrite $s { expr {[lindex $w 0] >= 1.5 - 1e-9 ? $w : ""} }
             }
         }
-        ends-1v5    { rewrite $s { lreplace [lreplace $w 0 0 [format %.8e [expr {[lindex $w 0] * 1.5 / 1.8}]]] 2 2 [format %.8e [expr {[lindex $w 2] * 1.5 / 1.8}]] } }
-        nomeas-ls   { testlib::edit $log {CLASP-MEAS supply ls_pct} {CLASP-XXXX supply ls_pct} }
-        nomeas-mid  { testlib::edit $log {CLASP-MEAS supply vref_mid} {} }
-        meas-word   { regsub {CLASP-MEAS supply ls_pct \S+} [testlib::slurp $log] {CLASP-MEAS supply ls_pct abc} t; testlib::write $log $t }
-        meas-nan    { regsub {CLASP-MEAS supply ls_pct \S+} [testlib::slurp $log] {CLASP-MEAS supply ls_pct nan} t; testlib::write $log $t }
+        ends-1v5    {
+            foreach f [list $s [file join $d supply_down.txt]] {
+                rewrite $f { lmap k {0 1 2 3 4 5} v $w { expr {$k in {0 2 4} ? [format %.8e [expr {$v * 1.5 / 1.8}]] : $v} } }
+            }
+        }
+        nodown      { file delete [file join $d supply_down.txt] }
+        cut-down    { testlib::drop_last_line [file join $d supply_down.txt] }
+        nosweepline { testlib::edit $log {CLASP-SWEEP supply down} {} }
+        nomeas-down { testlib::edit $log {CLASP-MEAS supply_down vref_hi} {CLASP-XXXX supply_down vref_hi} }
+        nomeas-ls   { testlib::edit $log {CLASP-MEAS supply_up ls_pct} {CLASP-XXXX supply_up ls_pct} }
+        nomeas-mid  { testlib::edit $log {CLASP-MEAS supply_up vref_mid} {} }
+        meas-word   { regsub {CLASP-MEAS supply_up ls_pct \S+} [testlib::slurp $log] {CLASP-MEAS supply_up ls_pct abc} t; testlib::write $log $t }
+        meas-nan    { regsub {CLASP-MEAS supply_up ls_pct \S+} [testlib::slurp $log] {CLASP-MEAS supply_up ls_pct nan} t; testlib::write $log $t }
         unparsed    { testlib::edit $s {e-01} {e-O1} }
         value-nan   { rewrite $s { expr {abs([lindex $w 0] - 1.0) < 1e-9 ? [lreplace $w 1 1 nan] : $w} } }
-        columns     { rewrite $s { expr {abs([lindex $w 0] - 1.0) < 1e-9 ? [lrange $w 0 2] : $w} } }
+        columns     { rewrite $s { expr {abs([lindex $w 0] - 1.0) < 1e-9 ? [lrange $w 0 4] : $w} } }
         columns-differ { rewrite $s { expr {abs([lindex $w 0] - 1.0) < 1e-9 ? [lreplace $w 2 2 1.01000000e+00] : $w} } }
     }
     return $d
@@ -369,18 +388,22 @@ foreach {run how pattern} {
     up   nolog          {*wrote no log*}
     up   emptylog       {*did not finish*}
     up   noend          {*did not finish*}
-    up   nosweep        {*missing file*supply.txt*}
+    up   nosweep        {*missing file*supply_up.txt*}
+    up   nodown         {*missing file*supply_down.txt*}
     up   cut-1v5        {*151 points, the sweep has 181*}
     down cut-1v5        {*16 points, the sweep has 91*}
-    up   ends-1v5       {*covers 0*..1.5*V, the bench needs 0..1.8 V*}
-    up   nomeas-ls      {*.meas 'supply ls_pct' missing*}
-    down nomeas-mid     {*.meas 'supply vref_mid' missing*}
-    up   meas-word      {*supply ls_pct is 'abc'*}
-    up   meas-nan       {*supply ls_pct*nan*}
+    down cut-down       {*supply_down.txt: 90 points, the sweep has 91*}
+    up   ends-1v5       {*covers 0*..1.5*, the bench needs 0..1.8*}
+    up   nosweepline    {*announces no sweep 'supply down'*}
+    up   nomeas-ls      {*.meas 'supply_up ls_pct' missing*}
+    down nomeas-mid     {*.meas 'supply_up vref_mid' missing*}
+    up   nomeas-down    {*.meas 'supply_down vref_hi' missing*}
+    up   meas-word      {*supply_up ls_pct is 'abc'*}
+    up   meas-nan       {*supply_up ls_pct*nan*}
     up   unparsed       {*unparsed value*e-O1*}
     up   value-nan      {*unparsed value 'nan'*}
     up   columns        {*unparsed line*}
-    down columns-differ {*two sweep values differ*}
+    down columns-differ {*sweep columns differ*}
 } {
     set params [expr {$run eq "up" ? $pup : $pdown}]
     test supply-parse-$run-$how "damaged copy of the run $run at tt ($how) fails with one line" -body {
@@ -401,6 +424,7 @@ foreach {name argv} {
     vstep-split    {bench npvr supply -vstep 0.007}
     vstep-large    {bench npvr supply -vstep 0.2}
     order          {bench npvr supply -order sideways}
+    order-empty    {bench npvr supply -order {}}
     psrr-option    {bench npvr supply -ppd 10}
     tempco-option  {bench npvr supply -tstep 5}
 } {

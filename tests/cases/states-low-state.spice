@@ -1,0 +1,32 @@
+* A test cell of tests/states.test (tempco bench, tt): a cell with another DC
+* state at single temperatures.
+* The core: a self-biased subthreshold loop (the nfet pair XMN2/XMN1, 1:16,
+* whose PTAT voltage sets the loop current through the nfet resistor XMR,
+* gated by VREF; the pfet mirror XMP1/XMP2/XMP3) with no start-up, and a
+* diode-connected nfet XMD that makes VREF.  A current-starved stage
+* (XMB, XMK1, XMK2, XMI, XMYP, XMYN) senses VREF and switches a leg
+* (XML1, XML2) onto VREF.  A test cell of the project's own, not a design:
+* its coefficient is over 2000 ppm/C.
+* Besides its operating state the loop has a low-current state (VREF about
+* 0.03 to 0.13 V at 7 to 64 pA).  In the tempco bench at tt and 1.2 V,
+* ngspice's gmin stepping puts the run down (125 to -40 C) into that state at
+* 110, 115 and 125 C, while the run up stays in the operating state there
+* (seen 2026-12-18): a bench that judged the run down alone would give
+* 6599 ppm/C, the operating state gives 2462 ppm/C.
+.subckt states_low_state VDD VREF VSS
+XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=1 m=1
+XMP2 NG PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=1 m=1
+XMP3 VREF PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=1 m=1
+XMN2 NG NG VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 mult=1 m=1
+XMN1 PG NG R VSS sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 mult=1 m=1
+XMR R VREF VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 mult=1 m=1
+XMD VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 mult=1 m=1
+XMB X PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=1 m=1
+XMK1 K PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=1 m=1
+XMK2 X Y K VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 mult=1 m=1
+XMI X VREF VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=0.42 nf=1 mult=1 m=1
+XMYP Y X VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 mult=1 m=1
+XMYN Y X VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=1
+XML1 VREF Y LG VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=1
+XML2 LG NG VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 mult=1 m=1
+.ends states_low_state
