@@ -181,6 +181,22 @@ namespace eval clasp::spec {
     # A robustness figure that is not a time.
     variable no_recovery "does not recover"
     variable not_running "not running before the dip"
+
+    # ---- sweeps run both ways (tcl/sweeps.tcl) ----
+    # The tempco and supply benches run each sweep both ways.  Two runs of a
+    # sweep point whose VREF differ by more than this fraction of VREF at the
+    # operating point are two DC states of the cell there (the project's
+    # reading: 0.5 %); the rows are judged on the operating state.
+    variable state_fraction 0.005
+    # The operating point from which the operating state is traced (27 degC,
+    # the room temperature of row 3; 1.8 V, the top of the supply sweep):
+    # the temperature sweeps from 27 degC, the supply sweep from 1.8 V.
+    variable operating_temp 27
+    variable operating_supply 1.8
+    # What a bench prints for a figure that a void or undecided sweep point
+    # leaves without a value (a stretch row; a binding row so left is a gate
+    # failure of the bench).
+    variable not_measured "not measured"
 }
 
 # line_sensitivity: row 3's figure, in %/V, from VREF at the ends of the
