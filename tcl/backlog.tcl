@@ -66,10 +66,10 @@ proc clasp::backlog::items {} {
             {expr 0}}
         {finding "the shared note sky130-flow-facts.md gives KLayout's top-cell switch as -rd topcell; sky130A_mr.drc reads top_cell (tcl/drc_klayout.tcl passes top_cell; a name not in the GDS makes KLayout exit 1): the note is not the project's to edit"
             {expr 0}}
-        {finding "supply bench: near VDD = 0 at the start of the DC sweep ngspice may find no DC point by its DC methods and fall back to a transient op, which the bench refuses: seen on npvr attempt 6 (fs), on npvr attempt 7 with its cascode removed (fs), and in 3 of 20 shuffled netlist orders of attempt 7's extracted netlist; the cell as extracted runs clean, but a sweep start that does not depend on the netlist's order is not built"
-            {expr 0}}
-        {proof "the start-up bench proves only that the all-zero state is not an equilibrium; a low-current state other than zero (seen on an npvr candidate: VREF 0.10 to 0.16 V up to 1.8 V) is not looked for"
-            {expr 0}}
+        {finding "supply bench: a transient-op fallback of ngspice at one sweep point (seen near VDD = 0 on npvr attempt 6 at fs and in shuffled netlist orders of attempt 7) voids only the figures that rest on that point, located per point (tcl/sweeps.tcl)"
+            {expr {[tests_match {test states-fallback-}] && [file_matches tcl/sweeps.tcl {proc clasp::sweeps::}]}}}
+        {proof "another DC state looked for: the tempco and supply sweeps run both ways (a point where they differ by more than 0.5 % is printed and listed), and the start-up bench holds a plain .op at 1.0 V against the regulating state found by continuation from 1.8 V"
+            {expr {[tests_match {test states-low-}] && [tests_match {test startup-op-low-two-states}]}}}
         {release "smart temperature sensor that compares V_PTAT with VREF (next release)"
             {expr 0}}
         {release "LEF and Verilog-A views of the chosen reference (next release)"

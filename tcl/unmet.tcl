@@ -639,7 +639,12 @@ proc clasp::unmet::run {ledger_path listed_path} {
             set values [dict create]
             dict for {c d} [dict get $figs $rv $id] { dict set values $c [dict get $d value] }
             lassign [clasp::spec::worst_of $id $values] wc wv
-            puts "$head: [clasp::spec::figure_text $id $wv] at $wc, [expr {[clasp::spec::judge $id $wv] eq "pass" ? "met" : "missed"}]"
+            # a corner without a figure (a stretch row voided there, e.g. by a
+            # transient-op fallback: its reason stands among the findings)
+            set gone {}
+            foreach c [clasp::corners_all] { if {![dict exists $values $c]} { lappend gone $c } }
+            set note [expr {[llength $gone] ? "; not measured at [join $gone {, }] (see the findings)" : ""}]
+            puts "$head: [clasp::spec::figure_text $id $wv] at $wc, [expr {[clasp::spec::judge $id $wv] eq "pass" ? "met" : "missed"}]$note"
         }
     }
 
