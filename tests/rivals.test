@@ -11,7 +11,7 @@
 #    3.2.2 (M3 and M1 form V_PTAT = VDD - V_GS3 at n1; M4, R1 and M2 form
 #    VREF);
 #  - npcvr's thesis form holds npvr's thesis form's transistors on the same
-#    nodes, with C1 from VDD to n3; npcvr (design attempt 5) is an
+#    nodes, with C1 from VDD to n3; npcvr (design attempt 6) is an
 #    npvr-class core with C1 (PG to VSS, 12 pF within 1 %) and C2 (VREF to
 #    VSS, 4 pF within 1 %), both measured by ngspice .ac on the cell's own
 #    capacitor lines;
@@ -180,7 +180,7 @@ proc cap {node} {
     }
     return $v
 }
-test rivals-npcvr-c1 {npcvr: C1 is 12 pF within 1 % in ngspice (12 units of 22.21 x 22.21 um, design attempt 5)} -body {
+test rivals-npcvr-c1 {npcvr: C1 is 12 pF within 1 % in ngspice (12 units of 22.21 x 22.21 um, design attempts 5 and 6)} -body {
     expr {[rel [cap a] 12e-12] <= 0.01 ? "ok" : "C1 = [cap a] F"}
 } -result ok
 test rivals-npcvr-c2 {npcvr: C2 is 4 pF within 1 % in ngspice} -body {

@@ -18,8 +18,8 @@ what the thesis forms miss (line sensitivity near 100 %/V, picoampere
 branches at 1.0 V and -40 C, no start-up): each rival's design attempts,
 the thesis form first, are schematics in `xschem/attempts/` recorded with
 their five-corner bench figures in `docs/<rival>-attempts.md`, and the best
-attempt is the rival's cell (`xschem/<rival>.sch`: anvr attempt 4, npvr
-attempt 7, npcvr attempt 5). Built so far: the three cells and their
+attempt is the rival's cell (`xschem/<rival>.sch`: anvr attempt 5, npvr
+attempt 7, npcvr attempt 6). Built so far: the three cells and their
 attempts; the hand analysis of the thesis forms (`size`: the thesis's
 weak-inversion equations on device parameters swept from the kit, held
 against ngspice within 20 %); every bench (tempco, supply, PSRR, start-up)
@@ -177,17 +177,24 @@ row 2 (213.7 ppm/C) and row 5 (no start at -40 C); the thesis form's
 signoff gave 596 nA, 383.8 ppm/C, 106 %/V, 44.9 dB and no start.
 
 Schematic level, every bench on each cell (`tclsh clasp.tcl bench <cell>
-<bench> -sch xschem/attempts/<cell>.sch`, 2026-12-17, the runs recorded in
-`docs/<rival>-attempts.md`; worst corner):
+<bench> -sch xschem/attempts/<cell>.sch`, the runs recorded in
+`docs/<rival>-attempts.md`; worst corner): npvr 2026-12-17 (the start-up
+bench before its correction); anvr and npcvr 2026-12-18, with the corrected
+start-up bench (4 pF on VREF, the final value the state the cell regulates
+to at 1.0 V). Under that bench the cells before (anvr attempt 4, npcvr
+attempt 5) do not regulate at 1.0 V at some corner and temperature (row 5
+missed; anvr at -40 C at tt, ff, ss and sf, npcvr at 125 C at tt, ss and fs
+and at -40 C at sf); anvr attempt 5 and npcvr attempt 6 regulate at every
+corner at -40 and 125 C and replaced them:
 
 | rival (attempt) | row 1 | row 2 | row 3 | row 4 | row 5 | least branch, 1.0 V, -40 C |
 |---|---|---|---|---|---|---|
-| anvr (4) | 103 nA (ss) | 101.5 ppm/C (ff), resistor without temperature coefficient in the combined library | 0.875 %/V (sf) | 40.6 dB (ss) | 50.5 us (fs) | 5.58 nA |
+| anvr (5) | 103.8 nA (ss) | 101.4 ppm/C (sf), resistor without temperature coefficient in the combined library | 0.558 %/V (sf) | 26.6 dB (ss) | 132 us (sf) | 10.1 nA |
 | npvr (7) | 512.9 nA (fs) | 84.28 ppm/C (sf) | 1.707 %/V (sf) | 33.6 dB (ss) | 30 us (sf) | 17.7 nA |
-| npcvr (5) | 402 nA (ff) | 113.9 ppm/C (ss) | 1.56 %/V (fs) | 25.6 dB (ff) | 148 us (fs) | 30.3 nA |
+| npcvr (6) | 325 nA (ff) | 113.4 ppm/C (ss) | 0.780 %/V (ff) | 28.1 dB (sf) | 145 us (sf) | 14.1 nA |
 
 The thesis forms, kept as attempt 1 of each rival, gave at schematic level
-on the same day: anvr 5.69 uA, 60.3 %/V; npvr 106.6 %/V and no start;
+on 2026-12-17: anvr 5.69 uA, 60.3 %/V; npvr 106.6 %/V and no start;
 npcvr 100.5 uA, 115 %/V and no start.
 
 ### Model library and simulator options
