@@ -66,6 +66,8 @@ proc clasp::backlog::items {} {
             {expr 0}}
         {finding "the shared note sky130-flow-facts.md gives KLayout's top-cell switch as -rd topcell; sky130A_mr.drc reads top_cell (tcl/drc_klayout.tcl passes top_cell; a name not in the GDS makes KLayout exit 1): the note is not the project's to edit"
             {expr 0}}
+        {finding "the shared note sky130-flow-facts.md says to copy the kit's spinit (ngbehavior=hsa) beside each deck; in that mode ngspice 45 solves each point of a DC sweep afresh, restarting most by gmin stepping (23 to 255 restarts per bench deck, 0 to 2 in mode a, 2026-12-18), so a sweep is no continuation; CLASP writes mode a (clasp::spiceinit) and refuses nf other than 1: the note is not the project's to edit"
+            {expr 0}}
         {finding "supply bench: a transient-op fallback of ngspice at one sweep point (seen near VDD = 0 on npvr attempt 6 at fs and in shuffled netlist orders of attempt 7) voids only the figures that rest on that point, located per point (tcl/sweeps.tcl)"
             {expr {[tests_match {test states-fallback-}] && [file_matches tcl/sweeps.tcl {proc clasp::sweeps::}]}}}
         {proof "another DC state looked for: the tempco and supply sweeps run both ways (a point where they differ by more than 0.5 % is printed and listed), and the start-up bench holds a plain .op at 1.0 V against the regulating state found by continuation from 1.8 V"

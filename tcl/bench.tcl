@@ -259,6 +259,16 @@ proc clasp::bench::check_cell {cell dut} {
     if {$ports ne "VDD VREF VSS"} {
         clasp::gate_fail "DUT netlist $dut has ports '$ports', the bench needs 'VDD VREF VSS'"
     }
+    # the benches run ngspice without the HSPICE reading of W with several
+    # fingers (clasp::spiceinit): a transistor of nf other than 1 would be
+    # simulated at another width
+    dict for {n d} $subs {
+        foreach card [dict get $d cards] {
+            if {[regexp -nocase {(?:^|\s)nf\s*=\s*([^\s]+)} $card -> nf] && !([string is double -strict $nf] && $nf == 1)} {
+                clasp::gate_fail "DUT netlist $dut: a device with nf=$nf ([lindex $card 0]); the benches take nf=1 only (draw fingers as devices)"
+            }
+        }
+    }
     return [dict get $subs $found]
 }
 proc clasp::bench::check_dut {rival dut} { check_cell $rival $dut; return }

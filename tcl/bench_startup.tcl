@@ -326,7 +326,7 @@ proc clasp::bench::startup::run {rival cell dut corners outdir params run} {
                 tran_max [dict get $params tmax] settle [dict get $params settle] \
                 cload [dict get $params load] cont_hi [dict get $params cont_hi] \
                 cont_step [expr {-[dict get $params cont_step]}]]
-            lappend jobs [list [job $c $t] $c [dict create bench.spice ".temp $t\n.option itl2=$clasp::spec::continuation_itl2\n[clasp::bench::spice_params $p]" \
+            lappend jobs [list [job $c $t] $c [dict create bench.spice ".temp $t\n[clasp::bench::spice_params $p]" \
                 held.spice $held_text robust.spice $robust]]
         }
     }
@@ -564,20 +564,31 @@ proc clasp::bench::startup::continuation {path params vecs what} {
     return [dict create vdds $vdds vrefs $vrefs isups $isups at $at]
 }
 
-# continuation_jump: the index k of the first step (from point k-1 to k) of
-# a continuation that is a jump, or -1: a step larger than frac of VREF
-# and more than four times the larger of its neighbouring steps (a branch
-# that steepens, as a cell falling out of regulation does, moves by steps
-# of like size; a restart that lands on another state moves by one step
-# alone).
+# continuation_jump: the index k of the first point of a continuation that
+# is off its branch, or -1.  Two ways a point leaves the branch, each by
+# more than frac of VREF:
+#  - a step (from point k-1 to k) more than four times the larger of the
+#    steps beside it: the branch continues elsewhere from k on;
+#  - a spike: point k away from both neighbours while they agree with each
+#    other (within a quarter of the smaller of its two steps): one point
+#    restarted by gmin stepping that landed on another state.
+# A branch that steepens, as a cell falling out of regulation does, moves by
+# steps of like size, and is neither.
 proc clasp::bench::startup::continuation_jump {vrefs frac} {
     set n [llength $vrefs]
     for {set k 1} {$k < $n} {incr k} {
-        set d [expr {abs([lindex $vrefs $k] - [lindex $vrefs $k-1])}]
-        if {$d <= $frac * max(abs([lindex $vrefs $k]), abs([lindex $vrefs $k-1]))} continue
+        set vk [lindex $vrefs $k]
+        set vp [lindex $vrefs $k-1]
+        set d [expr {abs($vk - $vp)}]
+        if {$d <= $frac * max(abs($vk), abs($vp))} continue
+        if {$k + 1 < $n} {
+            set vn [lindex $vrefs $k+1]
+            set dn [expr {abs($vn - $vk)}]
+            if {$dn > $frac * max(abs($vk), abs($vn)) && abs($vn - $vp) < 0.25 * min($d, $dn)} { return $k }
+        }
         set ref 0.0
-        if {$k >= 2} { set ref [expr {max($ref, abs([lindex $vrefs $k-1] - [lindex $vrefs $k-2]))}] }
-        if {$k + 1 < $n} { set ref [expr {max($ref, abs([lindex $vrefs $k+1] - [lindex $vrefs $k]))}] }
+        if {$k >= 2} { set ref [expr {max($ref, abs($vp - [lindex $vrefs $k-2]))}] }
+        if {$k + 1 < $n} { set ref [expr {max($ref, abs([lindex $vrefs $k+1] - $vk))}] }
         if {$d > 4.0 * $ref} { return $k }
     }
     return -1
@@ -776,7 +787,7 @@ proc clasp::bench::startup::table_text {res} {
             }
         }
     }
-    append out "equilibrium: every holding source and the held copy's supply under [expr {$clasp::spec::equilibrium_fraction * 100}] % of the operating current\n"
+    append out "(the zero-current state is an equilibrium where every holding source and the held copy's supply carry under [expr {$clasp::spec::equilibrium_fraction * 100}] % of the operating current)\n"
     append out "start-up robustness (gates nothing; time after the supply is back at [dict get $p vdd] V; recovers within [time_text [dict get $p limit]]):\n"
     append out [format "%-6s %6s" corner temp]
     foreach w [case_what $res] { append out [format " %16s" $w] }

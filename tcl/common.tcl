@@ -365,10 +365,26 @@ proc clasp::model_lines {section {library combined}} {
     return ".lib $lib $section\n.option [join $opts { }]\n"
 }
 
-# .spiceinit for ngspice with the kit's combined models: the kit's spinit and
-# one thread per run.
+# .spiceinit for ngspice with the kit's combined models: the kit's spinit
+# with its compatibility mode "hsa" replaced by "a", and one thread per run.
+# Why: in the HSPICE mode ("hs") ngspice solves each point of a DC sweep
+# afresh instead of from the point before, restarting most of them by gmin
+# stepping, so a sweep is no continuation and the state a point lands in
+# rests on the gmin stepping's path (measured 2026-12-18 on the schematic
+# benches of anvr, npvr and npcvr at tt: 23 to 255 restarts per deck with
+# "hsa", 0 to 2 with "a"; every written VREF, current and PSRR value of the
+# same decks within 2.2e-4 of each other, most within 1e-5).  The kit sets
+# "hsa" for the BSIM reading of W with nf > 1 fingers; every cell CLASP
+# simulates has nf = 1 (xschem's cells, Magic's extraction writes none), and
+# clasp::bench::check_cell refuses a netlist with nf other than 1.  The
+# kit's line must be there: a spinit without it is refused (this change
+# would then say nothing).
+namespace eval clasp { variable compat_mode a }
 proc clasp::spiceinit {dir} {
+    variable compat_mode
     set text [read_file [kit_file libs.tech combined spinit]]
-    append text "\nset num_threads=1\n"
+    set n [regsub -all -line {^set ngbehavior=hsa\s*$} $text "set ngbehavior=$compat_mode" text]
+    if {$n != 1} { gate_fail "the kit's spinit ([kit_file libs.tech combined spinit]) has no line 'set ngbehavior=hsa'" }
+    append text "\n* CLASP: ngbehavior=$compat_mode (not the kit's hsa): DC sweeps run as continuations (tcl/common.tcl, clasp::spiceinit)\nset num_threads=1\n"
     write_file [file join $dir .spiceinit] $text
 }

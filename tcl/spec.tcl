@@ -150,13 +150,6 @@ namespace eval clasp::spec {
     # tt, -40 C, 2026-12-18, moves by 0.3 to 1.4 % per step, steps of like
     # size.)
     variable continuation_jump 0.005
-    # ngspice's iteration limit for each point of a DC sweep (its ITL2,
-    # default 50), raised in the start-up deck so that a continuation point
-    # converges from the one before instead of restarting by gmin stepping
-    # (seen on anvr at fs, -40 C, 2026-12-18: 23 of 81 points restarted
-    # and one fell back to a transient op at the default).  More iterations
-    # to the same tolerances: no figure moves by it.
-    variable continuation_itl2 200
     # A plain .op at row 5's supply that lands more than this fraction away
     # from the regulating state, in VREF or in the supply current, is another
     # DC state: both are printed and it stands as a finding.

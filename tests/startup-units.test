@@ -201,6 +201,12 @@ test startup-jump-one-step {one step of 5 % amid steps of 0.01 %: a jump, at its
 test startup-jump-last-step {a jump at the last step (no step after it): found} -body {
     clasp::bench::startup::continuation_jump {0.750 0.7499 0.7498 0.7497 0.60} 0.005
 } -result 4
+test startup-jump-spike {one point 5 % off between two that agree (a restart that landed on another state): a jump, at that point} -body {
+    clasp::bench::startup::continuation_jump {0.750 0.7499 0.7498 0.712 0.7497 0.7496} 0.005
+} -result 3
+test startup-jump-spike-small {one point 0.4 % off: under the fraction, not a jump} -body {
+    clasp::bench::startup::continuation_jump {0.750 0.7499 0.7498 0.7468 0.7497 0.7496} 0.005
+} -result -1
 test startup-jump-below-fraction {a lone step under 0.5 % of VREF is not a jump} -body {
     clasp::bench::startup::continuation_jump {0.750 0.7499 0.7498 0.7465 0.7464} 0.005
 } -result -1

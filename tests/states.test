@@ -18,19 +18,25 @@
 #    that ends in a carriage return), a missing or twice announced sweep;
 #  - stretch row s4 on points without an operating state above and below
 #    its first point outside row 3's band, points in both orders.
-# On real runs of the benches (ngspice, tt):
+# On real runs of the benches (ngspice, tt; the benches' ngspice in
+# compatibility mode "a", clasp::spiceinit, so that each sweep is a
+# continuation):
 #  - tests/cases/states-low-state.spice, tempco: the run down falls into the
-#    loop's low-current state at 110, 115 and 125 C; -order up and -order
+#    loop's low-current state from 125 C down to 95 C; -order up and -order
 #    down print the same figures, each figure agrees with ngspice's .meas of
 #    the run up (which holds the operating state throughout), the other
 #    state is printed and in findings.csv; the run down alone gives a
 #    figure more than twice as large;
-#  - tests/cases/states-excursion.spice, tempco: both runs fall into the
-#    low state at 105 C: row 2 cannot be decided there, the bench exits 1
-#    naming it, rows.csv holds row 1 only, the findings name both points;
-#  - tests/cases/states-fallback.spice, supply: ngspice falls back at 1.4 V
-#    in both runs: row 3 is not measured, the bench exits 1; the located
-#    fallbacks number the log's notes, sweep by sweep;
+#  - tests/cases/states-excursion.spice, tempco: drawn (in the kit's mode
+#    "hsa", which solved each sweep point afresh) so that both runs fell into
+#    the low state at 105 C, leaving row 2 undecided there; as continuations
+#    neither run does, and its three tests fail: listed misses (the
+#    undecided point is held on constructed curves above);
+#  - tests/cases/states-fallback.spice, supply: ngspice falls back in both
+#    runs at points below 1.4 V, none of them row 3's: row 3 judged, exit 0;
+#    the located fallbacks number the log's notes, sweep by sweep (its first
+#    test, a fallback in both runs at 1.4 V seen in mode "hsa", fails: a
+#    listed miss);
 #  - tests/cases/states-fallback-rescued.spice, supply: a fallback at VDD =
 #    0 V in the run up only: rows 3 and s4 judged, exit 0;
 #  - the npvr schematic's supply run at tt, copied and given fallbacks
@@ -403,7 +409,12 @@ test states-low-run-down-alone {the low-state cell: the run down alone (its .mea
     set r [dict get [figs_of $low_up_dir] tt]
     list [expr {[dict get $r meas_tc_ppm_down] > 2 * [dict get $r tc_ppm]}] [expr {[rel [dict get $r down_tc_ppm] [dict get $r meas_tc_ppm_down]] < 1e-3}]
 } -result {1 1}
-test states-low-findings {the low-state cell: findings.csv holds the other state at 110, 115 and 125 C (1.2 V), each with both states' VREF and current} -body {
+# The other states' temperatures were measured on 2026-12-18 with the
+# benches' ngspice in compatibility mode "a" (clasp::spiceinit): the run
+# down, a continuation from 125 C, stays in the low state from 125 C down to
+# 95 C.  (In the kit's mode "hsa", which solved each point afresh, the run
+# down fell into it at 110, 115 and 125 C only.)
+test states-low-findings {the low-state cell: findings.csv holds the other state at 95 to 125 C (1.2 V), each with both states' VREF and current} -body {
     set got {}
     foreach r [findings_of $low_up_dir] {
         if {[regexp {^another DC state: VREF \S+ V at \S+ [pn]A \(run down\), beside the operating state VREF \S+ V at \S+ nA \(run up\)} [dict get $r finding]]} {
@@ -411,10 +422,10 @@ test states-low-findings {the low-state cell: findings.csv holds the other state
         }
     }
     list $got [llength [findings_of $low_up_dir]]
-} -result {{{1.2 V, 110 C} {1.2 V, 115 C} {1.2 V, 125 C}} 3}
+} -result {{{1.2 V, 95 C} {1.2 V, 100 C} {1.2 V, 105 C} {1.2 V, 110 C} {1.2 V, 115 C} {1.2 V, 120 C} {1.2 V, 125 C}} 7}
 test states-low-printed {the low-state cell: the bench prints the other states with their temperatures} -body {
-    regexp -all -line {^  tt, 1\.2 V, (110|115|125) C: another DC state: VREF} [lindex $low_down 1]
-} -result 3
+    regexp -all -line {^  tt, 1\.2 V, (95|100|105|110|115|120|125) C: another DC state: VREF} [lindex $low_down 1]
+} -result 7
 
 test states-excursion-exit {the excursion cell: the bench exits 1 in one line naming row 2 at tt, 105 C, undecided} -body {
     lassign $exc code out err
@@ -431,6 +442,23 @@ test states-fallback-exit {the fallback cell: the bench exits 1 naming row 3 at 
     lassign $fb code out err
     list $code [regexp {row 3 not measured at tt \(VDD 1\.4 V void: ngspice fell back to its transient op in both runs\)} $err]
 } -result {1 1}
+# Measured 2026-12-18 with the benches' ngspice in mode "a": the fallback
+# cell falls back in both runs at 0.69, 0.77 and 1.19 V and in the run up
+# at 1.47 V (where the run down differs); no point of row 3 (1.0, 1.4,
+# 1.8 V) is void, so row 3 is judged and the bench exits 0.  (The test
+# above, a fallback in both runs at 1.4 V, was measured in the kit's mode
+# "hsa" and no longer happens: a listed miss.)
+test states-fallback-below-row3 {the fallback cell: points void by fallbacks in both runs below 1.4 V and none at 1.0, 1.4 or 1.8 V: row 3 judged, exit 0, each void point a finding} -body {
+    lassign $fb code out err
+    set void {}
+    foreach r [findings_of $fb_dir] {
+        if {[string match "void point (ngspice fell back to its transient op in both runs)*" [dict get $r finding]]} {
+            lappend void [dict get $r condition]
+        }
+    }
+    set rows [lmap r [testlib::read_csv [file join $fb_dir rows.csv]] { dict get $r row }]
+    list $code [expr {[llength $void] > 0}] [lsearch -inline -all -regexp $void {VDD (1|1\.4|1\.8) V$}] [expr {3 in $rows}]
+} -result {0 1 {} 1}
 test states-fallback-located {the fallback cell: each run's located fallbacks number its notes in the log} -body {
     set d [file join $fb_dir tt]
     set notes [clasp::sweeps::notes [testlib::slurp [file join $d ngspice.log]] {{supply up} {supply down}} t]
@@ -523,7 +551,10 @@ test states-npvr-row3-void {npvr, fallbacks planted at 1.0 V in both runs: row 3
 foreach run {up down} {
     test states-npvr-row3-one-run-$run "npvr, a fallback planted at 1.0 V in the run $run alone, VREF unchanged: row 3 and s4 as before" -body {
         set f [pf [planted one-$run [list $run 1.0]]]
-        list [expr {[dict get $f ls_pct] == [dict get $np_clean ls_pct]}] [format %g [dict get $f v_op]] [dict get $f fallbacks] [dict get $f void]
+        # the point stands on the other run's sample, which agrees with it
+        # within ngspice's tolerance (the runs are continuations, each from
+        # its own end): row 3 within 1e-3 of the clean figure
+        list [expr {[rel [dict get $f ls_pct] [dict get $np_clean ls_pct]] < 1e-3}] [format %g [dict get $f v_op]] [dict get $f fallbacks] [dict get $f void]
     } -result {1 0.97 1 {}}
     test states-npvr-row3-one-run-differs-$run "npvr, a fallback planted at 1.0 V in the run $run alone, its VREF 1 % off: row 3 void" -body {
         set f [pf [planted differs-$run [list $run 1.0] 1 0.01]]

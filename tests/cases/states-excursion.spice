@@ -7,11 +7,14 @@
 * (XMB, XMK1, XMK2, XMI (W 0.42, L 10), XMYP, XMYN) senses VREF and switches a leg
 * (XML1, XML2) onto VREF.  A test cell of the project's own, not a design:
 * its coefficient is over 2000 ppm/C.
-* In the tempco bench at tt and 1.2 V both runs fall into the loop's
-* low-current state at 105 C (VREF 0.032 V at 6.4 pA) and find the
+* In the tempco bench at tt and 1.2 V, with ngspice in the kit's mode
+* "hsa" (each sweep point solved afresh), both runs fell into the loop's
+* low-current state at 105 C (VREF 0.032 V at 6.4 pA) and found the
 * operating state again at 110 C; the run down alone also at 80 C (seen
-* 2026-12-18).  The operating state at 105 C is not found: row 2 cannot be
-* decided there.
+* 2026-12-18): the operating state at 105 C was not found.  With the
+* benches' mode "a" (each point from the one before) neither run falls
+* into it (seen 2026-12-18): the tests that want the excursion are listed
+* misses.
 .subckt states_excursion VDD VREF VSS
 XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=1 m=1
 XMP2 NG PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=1 m=1

@@ -8,10 +8,12 @@
 * (XML1, XML2) onto VREF.  A test cell of the project's own, not a design:
 * its coefficient is over 2000 ppm/C.
 * With the sensing nfet XMI this short the cell barely regulates (VREF 0.1
-* to 0.25 V), and at many sweep points Newton, gmin stepping and source
-* stepping all fail: ngspice falls back to its transient op, e.g. at -40 C
-* (1.2 V) and 25 C (1.8 V) in both runs of the tempco bench and at 1.4 V in
-* both runs of the supply bench (seen 2026-12-18).
+* to 0.25 V), and at sweep points Newton, gmin stepping and source
+* stepping all fail: ngspice falls back to its transient op.  With ngspice
+* in the kit's mode "hsa" that happened e.g. at -40 C (1.2 V) and 25 C
+* (1.8 V) in both runs of the tempco bench and at 1.4 V in both runs of the
+* supply bench; with the benches' mode "a", in both runs of the supply bench
+* at 0.69, 0.77 and 1.19 V and in the run up at 1.47 V (seen 2026-12-18).
 .subckt states_fallback VDD VREF VSS
 XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=1 m=1
 XMP2 NG PG VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=1 m=1
