@@ -1,6 +1,6 @@
 * A test cell of tests/startup.test, not a reference: it starts, but it does
-* not regulate at 1.0 V, like a reference that needs a higher supply
-* (issue 12, item 2).  Core in npvr's class as in startup-op-low.spice (pfet
+* not regulate at 1.0 V, like a reference that needs a higher supply.
+* Core in npvr's class as in startup-op-low.spice (pfet
 * mirror MP1-MP3 on PG, nfet pair MN2/MN1, MR gated by VREF, cascode MC, MD
 * from VREF to S), with small, long pfets (W 0.42 / L 4, x 1, 1, 3) and a
 * shorter MR (L 5); start-up of the kind of npvr design attempt 3

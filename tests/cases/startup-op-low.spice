@@ -1,7 +1,7 @@
 * A test cell of tests/startup.test, not a reference: at tt and 125 C a plain
 * ngspice .op at VDD = 1.0 V lands in a second, low DC state, while the state
 * followed down from 1.8 V and the start-up transient are the regulating one
-* (issue 12, item 2).  The core is in npvr's class: pfet mirror MP1-MP3 on
+*.  The core is in npvr's class: pfet mirror MP1-MP3 on
 * the gate line PG; nfet pair MN2 (diode, W 0.42 / L 4) and MN1 (W 10 / L 4
 * x 4), whose source S sits on MR, an nfet "resistor" gated by VREF; MC
 * (gate VREF) cascodes MN1; MD, a diode from VREF to S, sets VREF.  XMSP and
@@ -28,17 +28,14 @@
 * -40 C: one state seen (.op at 1.0 V 0.6425 V at 22.89 nA, at 1.8 V
 * 0.6509 V; both sweeps end at 0.6425 V); the start-up transient does not
 * start (VREF 0.471 V at 400 us).
-* The bench, tclsh clasp.tcl bench startup_op_low startup -dut
-* tests/cases/startup-op-low.spice -cell startup_op_low -corners {tt}
-* (2026-12-18), stops with "tt, -40 C: the continuation jumps from VREF
-* 6.50760195e-01 V at 1.78000000e+00 V to 2.31819306e-01 V at
-* 1.77000000e+00 V: not one branch";
-* at 125 C its plain .op gave 0.2434 V at 2.470 nA and the last point of its
-* sweep the same 0.2434 V.  Its own decks run again with ngbehavior=hsa taken
-* out of .spiceinit, read by its own procedures: 125 C, plain .op 0.2434 V at
-* 2.47 nA against the regulating state 0.5975 V at 36.87 nA (0.6052 V at
-* 1.8 V, regulates), row 5 50.1 us, finding "another DC state"; -40 C, one
-* state (0.6425 V), row 5 "does not start".
+* The bench (ngspice in compatibility mode "a", clasp::spiceinit), tclsh
+* clasp.tcl bench startup_op_low startup -dut tests/cases/startup-op-low.spice
+* -corners {tt} (2026-12-18): at 125 C the plain .op 0.2434 V at 2.47 nA and
+* the regulating state 0.5975 V at 36.87 nA, both printed, "another DC
+* state" a finding, row 5 50.1 us; at -40 C one state (0.6425 V), row 5
+* "does not start".  (With the kit's mode "hsa" the bench's continuation
+* landed on either state and stopped at -40 C on a jump from 0.6508 V at
+* 1.78 V to 0.2318 V at 1.77 V: the measurement that led to mode "a".)
 .subckt startup_op_low VDD VREF VSS
 XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 mult=4 m=4
 XMP2 NG PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 mult=4 m=4

@@ -1,8 +1,8 @@
 * A test cell of tests/startup.test, not a reference: its start-up path draws
 * current in the zero-current state, from one held node into another, so the
 * start-up bench's equilibrium proof finds "not an equilibrium" with the
-* greatest current in a holding source, not in the held copy's supply
-* (issue 12, item 5).  Core as in startup-op-low.spice (npvr's class: pfet
+* greatest current in a holding source, not in the held copy's supply.
+* Core as in startup-op-low.spice (npvr's class: pfet
 * mirror MP1-MP3 on PG, nfet pair MN2/MN1, MR gated by VREF, cascode MC, MD
 * from VREF to S), without its latch and capacitors.  Start-up as npvr design
 * attempt 7 (xschem/attempts/npvr_a7.sch) with MSP's source on PG instead of
