@@ -60,8 +60,8 @@ Tcl file in `tcl/`).
 | command | what it does | state |
 |---|---|---|
 | `size <rival> ?-vdd 1.2? ?-itotal 200n? ?-corner tt? ?-sch FILE.sch?` | the hand analysis of the thesis's form (`docs/size.md`): each device of the schematic swept alone in ngspice at the corner and at -40, 27 and 125 C for its slope factor, threshold and its temperature slope, specific current and Early voltage; the thesis's equations (each term printed); W and m of each device (and R1's length) for the branch currents to sum to -itotal at -vdd and 27 C with the temperature slope of VREF zero, beside the schematic's; what the analysis implies for rows 1, 3, 4, 5; the slope of V_PTAT, the supply gain, the supply current and VREF held against ngspice on the sized netlist, each within 20 %, else a miss and exit 1. `-sch` applies the equations to another schematic of the rival's form (e.g. `xschem/attempts/npvr_thesis.sch`). On a cell that is not the thesis's form (the redesigned cells) it says plainly, term by term, that the equations do not cover it, writes `coverage.csv` and exits 1; the unmet list carries the hand analysis of that cell as not built | built for the thesis forms; not covering the redesigned cells |
-| `bench <rival> tempco ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up\|down?` | the xschem bench `xschem/tb_tempco.sch`, netlisted in batch, one ngspice process (one model load, one thread) per corner, corners in parallel: VREF at 27 C and the box-method coefficient at 1.2 V (row 2), the greatest supply current at 1.8 V (row 1), -40 to 125 C; worst corner of each row | built (anvr, npvr, npcvr) |
-| `bench <rival> supply ?-vstep 0.01? ?-order up\|down?` | `xschem/tb_supply.sch`: VDD swept 0 to 1.8 V at 27 C per corner; row 3, line sensitivity = \|VREF(1.8) - VREF(1.0)\| / VREF(1.4) / 0.8 V in %/V; stretch row on 0.8 V operation, read as the least supply from which VREF stays within row 3's limit of VREF(1.8) up to 1.8 V (both in `tcl/spec.tcl`) | built (anvr, npvr, npcvr) |
+| `bench <rival> tempco ?-corners {tt ff ss sf fs}? ?-tstep 5? ?-order up\|down?` | the xschem bench `xschem/tb_tempco.sch`, netlisted in batch, one ngspice process (one model load, one thread) per corner, corners in parallel: VREF at 27 C and the box-method coefficient at 1.2 V (row 2), the greatest supply current at 1.8 V (row 1), -40 to 125 C; each temperature sweep runs both ways (-40 to 125 C and back) in that process, and rows 1 and 2 are judged on the operating state, the state continuous with 27 C (`tcl/sweeps.tcl`); `-order` only says which way ngspice runs first and changes no figure; worst corner of each row | built (anvr, npvr, npcvr) |
+| `bench <rival> supply ?-vstep 0.01? ?-order up\|down?` | `xschem/tb_supply.sch`: VDD swept 0 to 1.8 V and back at 27 C per corner, row 3 and stretch row s4 on the operating state traced from 1.8 V; row 3, line sensitivity = \|VREF(1.8) - VREF(1.0)\| / VREF(1.4) / 0.8 V in %/V; stretch row on 0.8 V operation, read as the least supply from which VREF stays within row 3's limit of VREF(1.8) up to 1.8 V (both in `tcl/spec.tcl`) | built (anvr, npvr, npcvr) |
 | `bench <rival> psrr ?-ppd 10?` | `xschem/tb_psrr.sch`: 1 V of AC on VDD, 4 pF on VREF, 1 Hz to 1 MHz at VDD 1.0, 1.2 and 1.8 V (the project's supplies: the brief names none) and 27 C per corner; row 4 = least PSRR at 1 MHz over the supplies, stretch row on PSRR at DC = least at 1 Hz | built (anvr, npvr, npcvr) |
 | `bench <rival> startup ?-tmax 0.5u?` | `xschem/tb_startup.sch` at 1.0 V, -40 and 125 C, per corner, with row 4's 4 pF on VREF (the one load the specification names; `clasp::spec::startup_load`): the final value is the regulating state at 1.0 V, found by continuation of the operating point from 1.8 V down to 1.0 V in 10 mV steps; a plain .op at 1.0 V more than 1 % away (VREF or supply current) is another DC state, printed beside it and listed as a finding; a cell whose VREF at 1.0 V on that branch lies outside row 3's limit of its VREF at 1.8 V "does not regulate" (row 5 missed); the transient from all nodes at 0 V with VDD ramped 0 to 1.0 V in 10 us to 400 us; row 5 = time after which VREF stays within 1 % of the final value, "does not start" or "does not regulate" (misses). The equilibrium proof holds each node of a copy of the cell (flattened through its sub-cells) where the zero-current state puts it (a node on pfet gates and on no nfet gate at VDD, every other node at VSS) and passes when every holding source and the copy's supply carry under 1 % of the operating current. Start-up robustness, printed and gating nothing: ramps of 1 us, 10 us, 1 ms and 10 ms, brown-outs of the running cell to 0, 0.3 and 0.5 V (1 us edges, 20 us low); each recovers when VREF is back within 1 % within 200 us of the supply being back at 1.0 V; a case that does not is a finding on the unmet list (`robustness.csv`, `findings.csv`) | built (anvr, npvr, npcvr) |
 | `bench <name> <bench> -dut FILE ?-cell CELL? ...` | any bench on a SPICE netlist of the user's own whose subcircuit (default: the name) has ports VDD VREF VSS and may instantiate sub-cells of the same file, schematic view; judged against the same rows; results in `<build>/<name>/bench/<bench>/dut/`; a file without that subcircuit or with other ports is bad input (exit 2, no folder made) | built |
@@ -70,6 +70,14 @@ Tcl file in `tcl/`).
 | `signoff <rival> ?-corners {...}?` | layout (Magic Tcl, .mag and GDS); KLayout's deck `sky130A_mr.drc` (feol, beol, offgrid; zero items) on the GDS; the GDS read back by a fresh Magic process (`tcl/gds.tcl`: a GDS that is missing, cut short or read with any warning fails); on the read-back cell Magic's full DRC deck (zero errors; the detail gives the error boxes and the rules beside Magic's count) and the extraction (LVS netlist, and a netlist with parasitic capacitance; any Magic warning, e.g. one label on two unconnected nodes or two ports shorted, fails it); netgen LVS with the kit's setup, inside a parent cell so the port order is compared; every bench (tempco, supply, psrr, startup) on the extracted netlist at all five corners; rows 1 to 6 judged (only when every check passed), stretch rows s4 and s5 recorded; a report in `reports/<rival>-signoff.md` and a datasheet in `docs/<rival>.md`, rewritten only by a run whose checks all passed | built (npvr) |
 | `unmet` | the one list: binding rows not met, items of the study brief not built, listed test misses; checks the ledger of rows once met | built |
 | `mc`, `compare` | Monte Carlo, the three-way table | not built |
+
+Two runs of a sweep point more than 0.5 % of VREF apart are two DC states.
+Other states, undecided points and ngspice's transient-op fallbacks
+(located per point by a 1 V / 1 ohm / 1 H marker loop in the bench, checked
+against the log's "Transient op started" notes per sweep) are printed and
+written to `findings.csv`. A binding row left without a figure stops the
+bench (exit 1, the run kept in `.failed`); a stretch row is printed "not
+measured" with the reason and has no line in `rows.csv`.
 
 The shell splits `-corners {tt ff ss sf fs}` into words; the driver joins
 them back. `bench` exits 0 once the bench ran and every figure was read, and
@@ -98,7 +106,12 @@ ignores it), or the folder named by `CLASP_BUILD`.
   `findings.csv` (`rival,bench,view,corner,condition,finding,run,date`:
   what the bench saw that gates no row but stands on the unmet list: another
   DC state, a start-up case that does not recover; the header alone when it
-  found nothing), `<bench>.md`; the start-up bench also writes
+  found nothing), `<bench>.md`; the tempco and supply benches write per
+  corner `tempco_<V>_up.txt`, `tempco_<V>_down.txt` and `supply_up.txt`,
+  `supply_down.txt` (x, VREF, x, current, x, marker), and their
+  `figures.csv` also holds the `.meas` of the run down (`meas_*_down`),
+  the figures of each run alone (`up_*`, `down_*`), `other_states`,
+  `unsettled_points` and `fallbacks`; the start-up bench also writes
   `robustness.csv` (each ramp and brown-out case per corner and temperature:
   its verdict, time and ngspice's `.meas`), and each of its run folders
   holds `cont_all.txt` (the continuation from 1.8 V down to 1.0 V, every
@@ -225,6 +238,21 @@ anvr moves by -3 ppm/K in the combined library and by -1371 ppm/K in
 the combined library lacks the resistor's slope; the unmet list carries
 this as an item not built.
 
+Every run folder gets a `.spiceinit` made from the kit's
+`libs.tech/combined/spinit` with one change: ngspice's compatibility mode
+`a` instead of the kit's `hsa` (`clasp::spiceinit`). Why: in the HSPICE
+mode ngspice 45 solves each point of a DC sweep afresh instead of from the
+point before, restarting most points by gmin stepping, so a sweep is no
+continuation and the state a point lands in rests on the path of gmin
+stepping; measured on 2026-12-18 on the tempco, supply and PSRR decks of
+anvr, npvr and npcvr at tt: 23 to 255 restarts per sweep deck with `hsa`,
+0 to 2 with `a`, every written figure of the same decks within 2.2e-4 of
+each other (most within 1e-5). The kit sets `hsa` for the BSIM reading of
+W on devices of several fingers; every cell CLASP simulates has nf = 1,
+and a netlist with another nf is refused. The start-up bench's
+continuation from 1.8 V down to 1.0 V and the both-way sweeps of the tempco
+and supply benches rest on this.
+
 Every deck also sets `.option gmin=1e-15 abstol=1e-15 reltol=1e-5`
 (`clasp::sim_options` in `tcl/common.tcl`, written by `clasp::model_lines`).
 Why: ngspice's default gmin puts 1e-12 S across every junction and its
@@ -326,6 +354,10 @@ that cannot be read whole makes `unmet` exit 1.
   into the band well before the last), a cell that does not start within
   400 us, and a cell with a floating capacitor plate (ngspice falls back to
   a transient op, which the bench refuses).
+- `tests/states.test`: other states, the operating state and fallbacks on
+  constructed curves and on `tests/cases/states-*.spice`; the planted
+  `sweeps-first-run-only` and `sweeps-refuse-fallback` (the old behaviours)
+  must be caught.
 - Planted bugs of the start-up bench (`tests/startup.test`): the load
   removed from the bench or set to a tenth (the load read back from the
   netlisted bench is not row 4's), the final value taken from the plain
