@@ -41,7 +41,7 @@
 #   place in the .subckt line.
 #
 # Run with Magic 8.3.629 and netgen 1.5.321 on nf=1 devices with L from 0.15
-# to 20 um and W from 0.42 to 20 um (m 1 to 11): 0 errors on drc(full) and
+# to 20 um and W from 0.42 to 20 um (m 1 to 22): 0 errors on drc(full) and
 # LVS clean in every size set tried (tests/layout.test keeps some of them);
 # larger sizes pass the netlist check but were not tried.
 #

@@ -19,7 +19,7 @@ branches at 1.0 V and -40 C, no start-up): each rival's design attempts,
 the thesis form first, are schematics in `xschem/attempts/` recorded with
 their five-corner bench figures in `docs/<rival>-attempts.md`, and the best
 attempt is the rival's cell (`xschem/<rival>.sch`: anvr attempt 5, npvr
-attempt 7, npcvr attempt 6). Built so far: the three cells and their
+attempt 9, npcvr attempt 6). Built so far: the three cells and their
 attempts; the hand analysis of the thesis forms (`size`: the thesis's
 weak-inversion equations on device parameters swept from the kit, held
 against ngspice within 20 %); every bench (tempco, supply, PSRR, start-up)
@@ -157,50 +157,54 @@ No GDS, waveform or extraction file is committed: each is made at run time.
 
 ## Current figures
 
-From `tclsh clasp.tcl signoff npvr` run on 2026-12-17 on npvr's cell,
-design attempt 7 (`docs/npvr-attempts.md`: a self-biased loop whose current
-is set by the PTAT voltage of the MN1/MN2 pair across the nfet resistor MR,
-the cascode MC against the supply, a start-up that senses the loop current,
-MCV an nfet used as a capacitor on VREF), post-layout: the netlist
-extracted from the GDS read back, with parasitic capacitance.
-`docs/npvr.md` holds the datasheet, `reports/npvr-signoff.md` the steps of
-that run. Every step passed and the run exits 0.
+From `tclsh clasp.tcl signoff npvr` run on 2026-12-18 on npvr's cell,
+design attempt 9 (`docs/npvr-attempts.md`: a self-biased loop whose current
+is set by the PTAT voltage of the MN1/MN2 pair across the nfet resistor MR;
+the pfet gate line PG set one short-channel pfet V_SG (MPL) below MP1's
+drain, so that the cascode MC and MN1 hang from a node near VDD and the
+cell regulates at 1.0 V at -40 C; a self-cascode MP2C on MP2; a start-up
+whose kick is released when the loop runs and VREF is up, and is lifted
+by a capacitor from VDD on each fast supply rise; MCV an nfet used as a
+capacitor on VREF), post-layout: the netlist extracted from the GDS read
+back, with parasitic capacitance. `docs/npvr.md` holds the datasheet,
+`reports/npvr-signoff.md` the steps of that run. Every step passed and the
+run exits 0.
 
 | row | worst corner | figure | specification | status |
 |---|---|---|---|---|
-| 1 supply current at 1.8 V, -40 to 125 C | fs | 513.6 nA (397 to 514) | at most 1 uA | met |
-| 2 box-method coefficient at 1.2 V, -40 to 125 C | sf | 87.2 ppm/C (51.3 to 87.2) | at most 150 ppm/C | met |
-| 3 line sensitivity, 1.0 to 1.8 V, 27 C | sf | 1.707 %/V (1.04 to 1.71) | at most 2 %/V | met |
-| 4 PSRR at 1 MHz, 4 pF, VDD 1.0/1.2/1.8 V | ss, 1.0 V | 30.13 dB (30.1 to 34.0) | at least 20 dB | met |
-| 5 start-up at 1.0 V, -40 and 125 C | sf, -40 C | 68.6 us (22.8 to 68.6) | within 1 % by 200 us | met |
-| 6 area (bounding box) | | 0.010934 mm2 | at most 0.012 mm2 | met |
+| 1 supply current at 1.8 V, -40 to 125 C | fs | 531.3 nA | at most 1 uA | met |
+| 2 box-method coefficient at 1.2 V, -40 to 125 C | fs | 92.0 ppm/C | at most 150 ppm/C | met |
+| 3 line sensitivity, 1.0 to 1.8 V, 27 C | sf | 0.356 %/V | at most 2 %/V | met |
+| 4 PSRR at 1 MHz, 4 pF, VDD 1.0/1.2/1.8 V | ss, 1.0 V | 30.32 dB | at least 20 dB | met |
+| 5 start-up at 1.0 V, -40 and 125 C, 4 pF | sf, -40 C | 35.0 us | within 1 % by 200 us | met |
+| 6 area (bounding box) | | 0.009558 mm2 | at most 0.012 mm2 | met |
 
-Checks: KLayout's deck 0 items; Magic's full DRC of the GDS read back 0
-(0 error boxes); extraction with no warning; LVS: circuits match uniquely,
-no property errors, port order equal. Stretch rows: operation at 0.8 V,
-1.00 V at ss (missed; 0.95 to 1.00 V); PSRR at DC 14.7 dB at ss, 1.0 V
-(met). The equilibrium proof finds the all-zero state is not an
-equilibrium at any corner or temperature. The issue's margin targets not
-met: row 3 (target 1 %/V) and the area (0.0109 against about 0.010 mm2).
-Attempt 4, the cell before, met rows 1, 3, 4 and 6 post-layout and missed
-row 2 (213.7 ppm/C) and row 5 (no start at -40 C); the thesis form's
-signoff gave 596 nA, 383.8 ppm/C, 106 %/V, 44.9 dB and no start.
+Checks: KLayout's deck 0 items; Magic's full DRC of the GDS read back 0;
+extraction with no warning; LVS: circuits match uniquely, no property
+errors, port order equal. Stretch rows: operation at 0.8 V, 0.83 V at sf
+(missed); PSRR at DC 46.9 dB at sf (met). Findings on the unmet list: the
+supply sweep of the extracted netlist meets ngspice's transient-op
+fallback at points between 0.09 and 0.31 V (void points; row 3 stands on
+1.0, 1.4 and 1.8 V); the brown-outs to 0.3 and 0.5 V at -40 C do not
+recover at any corner, nor the one to 0 V at ss and fs at -40 C (the
+attempts doc gives the analysis). Attempt 7, the cell before, does not
+regulate at 1.0 V at -40 C under the corrected start-up bench.
 
 Schematic level, every bench on each cell (`tclsh clasp.tcl bench <cell>
 <bench> -sch xschem/attempts/<cell>.sch`, the runs recorded in
-`docs/<rival>-attempts.md`; worst corner): npvr 2026-12-17 (the start-up
-bench before its correction); anvr and npcvr 2026-12-18, with the corrected
+`docs/<rival>-attempts.md`; worst corner): 2026-12-18, with the corrected
 start-up bench (4 pF on VREF, the final value the state the cell regulates
-to at 1.0 V). Under that bench the cells before (anvr attempt 4, npcvr
-attempt 5) do not regulate at 1.0 V at some corner and temperature (row 5
-missed; anvr at -40 C at tt, ff, ss and sf, npcvr at 125 C at tt, ss and fs
-and at -40 C at sf); anvr attempt 5 and npcvr attempt 6 regulate at every
-corner at -40 and 125 C and replaced them:
+to at 1.0 V). Under that bench the cells before (anvr attempt 4, npvr
+attempt 7, npcvr attempt 5) do not regulate at 1.0 V at some corner and
+temperature (row 5 missed; anvr at -40 C at tt, ff, ss and sf, npvr at
+-40 C at every corner, npcvr at 125 C at tt, ss and fs and at -40 C at sf);
+anvr attempt 5, npvr attempt 9 and npcvr attempt 6 regulate at every corner
+at -40 and 125 C and replaced them:
 
 | rival (attempt) | row 1 | row 2 | row 3 | row 4 | row 5 | least branch, 1.0 V, -40 C |
 |---|---|---|---|---|---|---|
 | anvr (5) | 103.8 nA (ss) | 101.4 ppm/C (sf), resistor without temperature coefficient in the combined library | 0.558 %/V (sf) | 26.6 dB (ss) | 132 us (sf) | 10.1 nA |
-| npvr (7) | 512.9 nA (fs) | 84.28 ppm/C (sf) | 1.707 %/V (sf) | 33.6 dB (ss) | 30 us (sf) | 17.7 nA |
+| npvr (9) | 526.6 nA (fs) | 92.1 ppm/C (fs) | 0.356 %/V (sf) | 35.3 dB (ss) | 33.8 us (sf) | 11.5 nA |
 | npcvr (6) | 325 nA (ff) | 113.4 ppm/C (ss) | 0.780 %/V (ff) | 28.1 dB (sf) | 145 us (sf) | 14.1 nA |
 
 The thesis forms, kept as attempt 1 of each rival, gave at schematic level

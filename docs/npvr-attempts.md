@@ -329,3 +329,208 @@ Least branch current at 1.0 V and -40 C: 17.7 nA (sf, xmp2)
 | 3 | 1.707 %/V | sf | met | `tclsh clasp.tcl bench npvr_a7 supply -sch xschem/attempts/npvr_a7.sch` | 2026-12-17 |
 | 4 | 33.61 dB | ss | met | `tclsh clasp.tcl bench npvr_a7 psrr -sch xschem/attempts/npvr_a7.sch` | 2026-12-17 |
 | 5 | 3e-05 s | sf | met | `tclsh clasp.tcl bench npvr_a7 startup -sch xschem/attempts/npvr_a7.sch` | 2026-12-17 |
+
+## Attempt 8: pfet gate line set through a level shift, self-cascode on MP2, start-up released by VREF
+
+Schematic: `xschem/attempts/npvr_a8.sch`
+
+Why. Under the corrected start-up bench (4 pF on VREF, the final value the
+state the cell regulates to at 1.0 V, found by continuation from 1.8 V),
+attempt 7 does not regulate at 1.0 V at -40 C at any corner: a continuation
+of the .op from 1.8 V down to 1.0 V in plain ngspice decks (CLASP's
+options, 2026-12-18) gave VREF 0.7010 V at 1.0 V against 0.7533 V at 1.8 V
+at tt (6.97 % of VREF; sf 9.05 %, ss 9.49 %; the limit is 1.6 %). The
+cause is headroom: MP1 is the pfet diode of the mirror, so PG = VDD -
+V_SG(MP1), and V_SG of W 20 / L 1 pfets (4 units) at 20 to 40 nA is 0.84
+to 0.95 V at -40 C (device sweeps at tt, sf and fs, and at five corners
+for 20 nA); PG is then 0.11 to 0.15 V at 1.0 V, and the cascode MC and MN1
+that hang from PG above the PTAT node S (0.09 to 0.13 V) share 16 to 31 mV
+(the same decks). Short-channel pfets have a lower V_SG (W 20 / L 0.18 x 4
+at 40 nA: 0.52 to 0.66 V at -40 C) but their current rises 170 %/V with
+V_SD (L 1: 6.5 %/V), so they cannot be the mirror's outputs.
+
+What changed. MP1's drain is no longer PG but a node Y, and PG is set one
+short-channel pfet V_SG below Y: MPL (pfet W 5 / L 0.18, source Y, gate and
+drain PG) carries a small current that MB (nfets in series, gate NG, from
+PG to VSS) sinks. The loop Y -> MPL -> PG -> MP1 -> Y forces MP1 to carry
+MC's current plus MB's, as the diode did, but Y sits at VDD - (V_SG(MP1) -
+V_SG(MPL)), about 0.2 V below VDD (0.80 V at 1.0 V, tt, -40 C), so the
+cascode MC (now W 20 / L 1, gate VREF) and MN1 hang from Y with about
+0.68 V above S to share at 1.0 V and -40 C. MP1 from m 4 to m 5 (W 20 / L 1), since
+it now carries MB's current as well. Line sensitivity analysed by a
+sensitivity run on a precursor without MP2C (each core device's W 1 %
+larger, .op at 1.4 V, tt, 27 C): MP2 moved VREF by 1.69 mV per 1 % of its
+width, MP3 by 0.06 mV, so the
+rise of MP2's current with its V_SD (about 5 % from 1.0 to 1.8 V at L 1)
+was most of the remaining slope; MP2C (pfet W 20 / L 0.18, gate PG) is a
+self-cascode on MP2 that holds MP2's V_SD at V_SG(MP1) - V_SG(MP2C)
+whatever VDD is. MB is five nfets W 0.42 / L 4 in series (MN2's length):
+one W 0.42 / L 20 device made a second DC state at ss (VREF at the
+rail, 30 to 40 uA, found by plain .op at 1.8 V and kept by a .op from a
+.nodeset there; at that bias the long device carried nearly MN2's current),
+and W 0.42 / L 20 devices on nodes of high impedance made ngspice report a
+singular matrix at -40 C. MCV as in attempt 7 (W 32 / L 10 x 3).
+
+Start-up. The inverter, Z node and pull-down of attempt 7 are kept (MSZ
+pfet W 4 / L 1 gate PG, MSL off-state leaker, MSC capacitor on Z, MSP pfet
+W 2 / L 0.5, MSU), with two changes: MSN (nfet W 0.42 / L 1, gate Z) is in
+series with MSNV (nfet W 0.42 / L 4, gate VREF), so that X, which drives
+MSU, is released only once the loop runs (Z high) and VREF is up; and MSCX
+(pfet W 4 / L 4 used as a capacitor, gate X, drain, source and body at VDD)
+lifts X with every fast rise of the supply, so that the kick also comes
+after a brown-out. With attempt 7's start-up unchanged on this core (scratch decks, tt,
+-40 C) the kick ended as soon as the loop current appeared (VREF 0.44 V)
+and the loop then drifted for about 350 us at a few nA (the charge of 4 pF
+and MCV at that current); now the
+kick lasts until VREF is near its final value.
+
+Tried and dropped (scratch decks, 2026-12-18): start-ups whose kick node
+was driven from VREF (an inverter on VREF through one or two more
+inverters to MSU, with or without hysteresis): their transients started in
+11 to 50 us at -40 C, but the start-up bench's continuation at -40 C fell
+back to ngspice's transient op at some corners (tt with a five-copy deck,
+ss with another), so the bench stopped; a variant with a hysteresis pfet
+on that node also had a DC state with the kick half on at sf, -40 C
+(VREF 0.654 V at 1.0 V instead of 0.683 V). Driving MSU from attempt 7's Z
+node and using VREF only in the release path (MSNV) gave a clean
+continuation at every corner. A pull-down of Z gated by NG (a real current
+to re-arm it) latched the kick half on (VREF 0.86 V at tt, -40 C, 1 uA).
+
+What the figures say (schematic, CLASP's four benches at 8360c3d, each
+sweep run both ways, 2026-12-18; the benches of 5d4fb25 gave the same
+figures earlier that day): rows 1
+to 5 met at every corner; at 1.0 V the cell regulates with |VREF(1.0) -
+VREF(1.8)| at most 0.58 % of VREF at -40 C (sf) and 0.27 % at 125 C (ff),
+against the 1.6 % of row 3's limit; row 3 0.356 %/V (sf); row 4 38.4 dB
+(sf); row 5 49 us (sf, -40 C). Robustness: every ramp (1 us to 10 ms) and
+the dip to 0 V recover at every corner and temperature; the dips to 0.3 and
+0.5 V at -40 C do not recover at any corner (fs 0.3 V: 169 us). The
+layout of this attempt (`tclsh clasp.tcl layout npvr` with it as
+`xschem/npvr.sch`, 2026-12-18) is 148.7 x 114.9 um, 0.0171 mm2, over row
+6's 0.012 mm2: the stacks of W 20 pfets (five units high) set the height.
+It was not signed off.
+
+Least branch current at 1.0 V and -40 C: 6.99 nA (sf, xmb5)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 4.893e-07 A | fs | met | `tclsh clasp.tcl bench npvr_a8 tempco -sch xschem/attempts/npvr_a8.sch` | 2026-12-18 |
+| 2 | 82.92 ppm/degC | fs | met | `tclsh clasp.tcl bench npvr_a8 tempco -sch xschem/attempts/npvr_a8.sch` | 2026-12-18 |
+| 3 | 0.3561 %/V | sf | met | `tclsh clasp.tcl bench npvr_a8 supply -sch xschem/attempts/npvr_a8.sch` | 2026-12-18 |
+| 4 | 38.37 dB | sf | met | `tclsh clasp.tcl bench npvr_a8 psrr -sch xschem/attempts/npvr_a8.sch` | 2026-12-18 |
+| 5 | 4.904e-05 s | sf | met | `tclsh clasp.tcl bench npvr_a8 startup -sch xschem/attempts/npvr_a8.sch` | 2026-12-18 |
+
+## Attempt 9: attempt 8 drawn in less area (signed off)
+
+Schematic: `xschem/attempts/npvr_a9.sch`
+
+What changed: the circuit of attempt 8 with units of half the width, so
+that no stack in the layout is more than about 55 um high: MP1 W 10 / L 1
+x 10, MP2 x 8, MP3 x 22, MP2C W 10 / L 0.18 x 2, MC W 10 / L 1 x 2 (the
+same W/L as attempt 8); MCV W 10 / L 10 x 5 (500 um2 of gate instead of 960:
+row 4 had 12 dB of margin); MB two nfets W 0.42 / L 8 in series (instead of
+five of L 4; the second DC state at ss of a single long MB was checked for
+with a .op from a .nodeset at its node voltages at ss, tt and ff at -40, 27
+and 125 C and 1.8 V, and a 3 us pull of PG to VSS at 1.8 V and 27 C at
+every corner: each returned to the regulating state). The layout script
+is unchanged: 151.56 x 63.06 um, 0.009558 mm2.
+
+Devices (W / L in um, units): core MP1 10/1 x10, MPL 5/0.18, MB1 and MB2
+0.42/8 in series, MP2 10/1 x8, MP2C 10/0.18 x2, MP3 10/1 x22, MN2 0.42/4,
+MN1 14.5/4 x2, MD 10/20, MR 0.7/10, MC 10/1 x2, MCV 10/10 x5 (capacitor,
+drain and source on VSS); start-up MSP pfet 2/0.5, MSN 0.42/1 in series
+with MSNV 0.42/4, MSU 1/0.5, MSZ pfet 4/1, MSL 1/0.5 (off-state leaker),
+MSC 4/4 (capacitor on Z), MSCX pfet 4/4 (capacitor from X to VDD).
+
+What the figures say (schematic, CLASP's four benches at 8360c3d, each
+sweep run both ways, 2026-12-18): rows 1 to 5 met at every corner; no
+sweep point found another DC state, and the plain .op at 1.0 V lands on
+the regulating state at every corner and temperature. Regulation at 1.0
+V: |VREF(1.0) - VREF(1.8)| at most 0.75 % of VREF at -40 C (sf; tt 0.39,
+ff 0.37, ss 0.48, fs 0.23 %) and 0.25 % at 125 C (sf), against the 1.6 %
+of row 3's limit. Row 1 526.6 nA (fs); row 2 92.1 ppm/degC (fs; tt 70.6,
+ff 57.7, ss 87.0, sf 49.6); row 3 0.356 %/V (sf); row 4 35.3 dB (ss); row 5
+33.8 us (sf, -40 C; 20 to 34 us over every corner and temperature). PSRR at
+DC 46.9 dB (sf). Least operating supply (stretch row) 0.83 V at sf
+(missed).
+
+Post-layout: `CLASP_BUILD=/tmp/npvr-build CLASP_JOBS=3 tclsh clasp.tcl
+signoff npvr` on 2026-12-18 (this cell as `xschem/npvr.sch`, benches of
+8360c3d), exit 0, every step passed: layout 151.56 x 63.06 um, GDS read
+back, Magic's full DRC 0, KLayout's deck 0 items, extraction with no
+warning, LVS circuits match uniquely with no property errors and the port
+order equal; rows 1 to 6 met: row 1 531.3 nA (fs), row 2 92.0 ppm/degC
+(fs), row 3 0.3557 %/V (sf), row 4 30.32 dB (ss, 1.0 V), row 5 35.0 us (sf,
+-40 C; 20.6 to 35.0 us), row 6 0.009558 mm2. Stretch rows: 0.83 V (sf,
+missed), PSRR at DC 46.9 dB (met). The supply bench on the extracted
+netlist met transient-op fallbacks of ngspice at points between 0.09 and
+0.31 V at every corner (void points, listed); row 3 stands on 1.0, 1.4 and
+1.8 V, which converged. With the supply bench of 5d4fb25, which refused a
+whole corner on any fallback, the same signoff stopped at tt (the first
+run of this cell, 2026-12-18): in the extracted netlist of this layout (and
+in about 40 other layouts under 0.012 mm2 tried with a sweep deck of the
+same points: unit widths of MP3 from 7.5 to 13 um, MCV of 4 to 6 units,
+two MB arrangements, the start-up of attempt 7, stacks limited to 40 to
+80 um of gate width) ngspice
+found points between 0.0 and 0.3 V by no DC method at one corner or more,
+while the schematic's netlist in 6 shuffled device orders did not at any
+corner; which points fail follows the netlist's device order.
+
+Robustness post-layout: the table after this attempt's rows.
+
+At schematic level the same cell recovers from every ramp and from the dip
+to 0 V at every corner and temperature (11.8 to 16.2 us at -40 C), and from
+every dip at 125 C; the dips to 0.3 and 0.5 V at -40 C do not recover at
+any corner (fs 0.3 V: 107 us). Why (transients of scratch variants of attempt 8's start-up with the
+internal nodes written, tt, -40 C): during a dip to 0.3 or 0.5 V the loop
+stops, VREF falls only to 0.50 to 0.60 V (4 pF and MCV, discharged through
+MD and MR at picoamperes) and Z, the start-up's record that the loop ran,
+stays at 0.5 to 0.7 V; when the supply is back, PG is lifted with it (the
+pfets' gate capacitance is to their n-well), the loop is off, Z is above
+the inverter's threshold so MSP does not pull X up, and the pulse that MSCX
+puts on X is drained by MSN and MSNV within about 7 us because VREF is
+still high. The cell then sits at tens of picoamperes with VREF falling slowly.
+Pulling Z down in that state needs a transistor that conducts with PG at
+0.58 V and VDD at 1.0 V but not in the running cell at 1.8 V, where PG is
+0.9 to 1.25 V; an nfet gated by PG conducts in both (in strong inversion at
+1.8 V it carries microamperes against MSZ's tens of nanoamperes), and a
+pfet cannot pull Z below its own threshold (0.9 V at -40 C). Post-layout the
+dip to 0 V at -40 C does not recover either at ss and fs, and takes
+189.6 us at tt; that difference from the schematic was not analysed.
+These cases stand on the unmet list as findings.
+
+What did not work on the way to the area: MP3 drawn as W 10 x 22 (this
+attempt) or W 7.5 to 13 made the low-supply points of the supply sweep on
+the extracted netlist fail by ngspice's DC methods at one corner or more in
+every layout tried, while the W 20 units of attempt 8 did not in that
+layout; a layout script that folds W 20 stacks to at most 60 um high (0.0105
+mm2) failed the same way, so the script was left as it was.
+
+Least branch current at 1.0 V and -40 C: 11.5 nA (sf, xmpl)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 5.266e-07 A | fs | met | `tclsh clasp.tcl bench npvr_a9 tempco -sch xschem/attempts/npvr_a9.sch` | 2026-12-18 |
+| 2 | 92.11 ppm/degC | fs | met | `tclsh clasp.tcl bench npvr_a9 tempco -sch xschem/attempts/npvr_a9.sch` | 2026-12-18 |
+| 3 | 0.3556 %/V | sf | met | `tclsh clasp.tcl bench npvr_a9 supply -sch xschem/attempts/npvr_a9.sch` | 2026-12-18 |
+| 4 | 35.29 dB | ss | met | `tclsh clasp.tcl bench npvr_a9 psrr -sch xschem/attempts/npvr_a9.sch` | 2026-12-18 |
+| 5 | 3.383e-05 s | sf | met | `tclsh clasp.tcl bench npvr_a9 startup -sch xschem/attempts/npvr_a9.sch` | 2026-12-18 |
+
+## Start-up robustness of attempt 9 after layout
+
+From the start-up bench of the signoff of attempt 9 above (`tclsh clasp.tcl
+signoff npvr`, 2026-12-18; time from the
+supply back at 1.0 V; "no" = does not recover within 200 us):
+
+| corner | temp | ramp 1 us | ramp 10 us | ramp 1 ms | ramp 10 ms | dip to 0 V | dip to 0.3 V | dip to 0.5 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 20.6 us | 20.1 us | 0 | 0 | 189.6 us | no | no |
+| tt | 125 C | 21.2 us | 11.6 us | 0 | 0 | 20.8 us | 10.8 us | 19.8 us |
+| ff | -40 C | 12.6 us | 12.1 us | 0 | 0 | 70.9 us | no | no |
+| ff | 125 C | 21.2 us | 11.3 us | 0 | 0 | 20.9 us | 14.1 us | 16.4 us |
+| ss | -40 C | 23.8 us | 23.2 us | 0 | 0 | no | no | no |
+| ss | 125 C | 21.4 us | 12.1 us | 0 | 0 | 20.9 us | 13.8 us | 24.4 us |
+| sf | -40 C | 25.6 us | 25.0 us | 0 | 0 | 36.2 us | no | no |
+| sf | 125 C | 23.6 us | 13.0 us | 0 | 0 | 22.1 us | 30.3 us | 17.3 us |
+| fs | -40 C | 14.9 us | 14.4 us | 0 | 0 | no | no | no |
+| fs | 125 C | 18.3 us | 10.6 us | 0 | 0 | 18.4 us | 12.8 us | 29.9 us |

@@ -1,11 +1,11 @@
 # npvr signoff report
 
-Made by `tclsh clasp.tcl signoff npvr` on 2026-12-17. The layout was drawn by layout/npvr.tcl at run time and written to GDS; a fresh Magic process read that GDS back for Magic's full DRC deck and the extraction, KLayout's deck (sky130A_mr.drc) checked the same GDS, and the figures below come from the benches (tempco, supply, psrr, startup) run on the netlist extracted from the GDS read back, with parasitic capacitance.
+Made by `tclsh clasp.tcl signoff npvr` on 2026-12-18. The layout was drawn by layout/npvr.tcl at run time and written to GDS; a fresh Magic process read that GDS back for Magic's full DRC deck and the extraction, KLayout's deck (sky130A_mr.drc) checked the same GDS, and the figures below come from the benches (tempco, supply, psrr, startup) run on the netlist extracted from the GDS read back, with parasitic capacitance.
 
 | step | status | detail |
 |---|---|---|
-| layout | pass | 104.27 x 104.87 um, 0.010934 mm2 |
-| gds | pass | npvr.gds read back: 104.27 x 104.87 um, ports VDD VREF VSS |
+| layout | pass | 151.56 x 63.06 um, 0.009558 mm2 |
+| gds | pass | npvr.gds read back: 151.56 x 63.06 um, ports VDD VREF VSS |
 | drc | pass | Magic's count 0; 0 error boxes over 0 rules |
 | drc klayout | pass | 0 items (sky130A_mr.drc, feol beol offgrid) |
 | extraction | pass | of the GDS read back: npvr.lvs.spice, npvr.pex.spice, no warning |
@@ -14,95 +14,129 @@ Made by `tclsh clasp.tcl signoff npvr` on 2026-12-17. The layout was drawn by la
 | bench supply | pass | supply on the extracted netlist, 5 corners |
 | bench psrr | pass | psrr on the extracted netlist, 5 corners |
 | bench startup | pass | startup on the extracted netlist, 5 corners |
-| row 1 | pass | worst fs 5.136e-07 A, specification at most 1e-6 A |
-| row 2 | pass | worst sf 87.21 ppm/degC, specification at most 150 ppm/degC |
-| row 3 | pass | worst sf 1.707 %/V, specification at most 2 %/V |
-| row 4 | pass | worst ss 30.13 dB, specification at least 20 dB |
-| row 5 | pass | worst sf 6.855e-05 s, specification at most 200e-6 s |
-| row 6 | pass | bounding box worst tt 0.01093 mm2, specification at most 0.012 mm2 |
+| row 1 | pass | worst fs 5.313e-07 A, specification at most 1e-6 A |
+| row 2 | pass | worst fs 92.03 ppm/degC, specification at most 150 ppm/degC |
+| row 3 | pass | worst sf 0.3557 %/V, specification at most 2 %/V |
+| row 4 | pass | worst ss 30.32 dB, specification at least 20 dB |
+| row 5 | pass | worst sf 3.498e-05 s, specification at most 200e-6 s |
+| row 6 | pass | bounding box worst tt 0.009558 mm2, specification at most 0.012 mm2 |
 
 ## Post-layout figures
 
 ## npvr tempco bench
 
-Run: `tclsh clasp.tcl signoff npvr` on 2026-12-17; DUT netlist `npvr.pex.spice`.
+Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; DUT netlist `npvr.pex.spice`. Each temperature sweep run both ways in one ngspice process per corner (up first); the rows are judged on the operating state.
 
-| corner | VREF at 27 C (V) | box TC at 1.2 V (ppm/C) | greatest I at 1.8 V (nA) |
-|---|---|---|---|
-| tt | 0.7443 | 54.8 | 454.8 |
-| ff | 0.7136 | 78.2 | 452.4 |
-| ss | 0.7741 | 51.3 | 450.5 |
-| sf | 0.6880 | 87.2 | 397.2 |
-| fs | 0.7995 | 58.2 | 513.6 |
+| corner | VREF at 27 C (V) | box TC at 1.2 V (ppm/C) | greatest I at 1.8 V (nA) | other states | void or undecided points | transient-op fallbacks |
+|---|---|---|---|---|---|---|
+| tt | 0.7481 | 70.6 | 471.3 | 0 | 0 | 0 |
+| ff | 0.7185 | 57.7 | 473.1 | 0 | 0 | 0 |
+| ss | 0.7767 | 86.8 | 462.2 | 0 | 0 | 0 |
+| sf | 0.6919 | 62.1 | 412.7 | 0 | 0 | 0 |
+| fs | 0.8033 | 92.0 | 531.3 | 0 | 0 | 0 |
 
 | row | worst corner | worst figure | specification | status |
 |---|---|---|---|---|
-| Supply current | fs | 5.136e-07 A | at most 1e-6 A | pass |
-| Box-method temperature coefficient | sf | 87.21 ppm/degC | at most 150 ppm/degC | pass |
+| Supply current | fs | 5.313e-07 A | at most 1e-6 A | pass |
+| Box-method temperature coefficient | fs | 92.03 ppm/degC | at most 150 ppm/degC | pass |
 
 ## npvr supply bench
 
-Run: `tclsh clasp.tcl signoff npvr` on 2026-12-17; cell npvr of `npvr.pex.spice`. VDD swept from 0 to 1.8 V at 27 C. Row 3: |VREF(1.8) - VREF(1.0)| / VREF(1.4) / 0.8 V in %/V. Stretch row on 0.8 V operation: the least supply from which VREF stays within row 3's limit of VREF(1.8) up to 1.8 V (tcl/spec.tcl).
+Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`. VDD swept from 0 to 1.8 V and back at 27 C in one ngspice process per corner (up first); the figures are taken on the operating state, traced from 1.8 V. Row 3: |VREF(1.8) - VREF(1.0)| / VREF(1.4) / 0.8 V in %/V. Stretch row on 0.8 V operation: the least supply from which VREF stays within row 3's limit of VREF(1.8) up to 1.8 V (tcl/spec.tcl).
 
-| corner | VREF 1.0 V (V) | VREF 1.4 V (V) | VREF 1.8 V (V) | line sensitivity (%/V) | least operating supply (V) | I at 1.8 V (nA) |
-|---|---|---|---|---|---|---|
-| tt | 0.7406 | 0.7457 | 0.7481 | 1.270 | 0.97 | 360.6 |
-| ff | 0.7111 | 0.7151 | 0.7175 | 1.119 | 0.95 | 344 |
-| ss | 0.7675 | 0.7755 | 0.7779 | 1.678 | 1.00 | 371.1 |
-| sf | 0.6824 | 0.6894 | 0.6918 | 1.707 | 0.99 | 292.6 |
-| fs | 0.7967 | 0.8009 | 0.8033 | 1.040 | 0.95 | 431.7 |
+| corner | VREF 1.0 V (V) | VREF 1.4 V (V) | VREF 1.8 V (V) | line sensitivity (%/V) | least operating supply (V) | I at 1.8 V (nA) | other states | void or undecided points | transient-op fallbacks |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.7476 | 0.7485 | 0.7493 | 0.278 | 0.80 | 380.7 | 0 | 2 | 4 |
+| ff | 0.7180 | 0.7190 | 0.7198 | 0.322 | 0.79 | 368.2 | 0 | 2 | 4 |
+| ss | 0.7762 | 0.7771 | 0.7778 | 0.259 | 0.81 | 386.5 | 0 | 4 | 8 |
+| sf | 0.6913 | 0.6924 | 0.6933 | 0.356 | 0.83 | 309.9 | 0 | 0 | 1 |
+| fs | 0.8028 | 0.8036 | 0.8043 | 0.220 | 0.81 | 455 | 0 | 4 | 7 |
 
 | row | worst corner | worst figure | specification | status |
 |---|---|---|---|---|
-| Line sensitivity | sf | 1.707 %/V | at most 2 %/V | pass |
-| Operation at 0.8 V (stretch) | ss | 1 V | at most 0.8 V | fail |
+| Line sensitivity | sf | 0.3557 %/V | at most 2 %/V | pass |
+| Operation at 0.8 V (stretch) | sf | 0.83 V | at most 0.8 V | fail |
+
+## Sweep points beyond one plain state
+
+The rows are judged on the operating state, the state continuous with the operating point (tcl/sweeps.tcl).
+
+- tt, 27 C, VDD 0.13 V: ngspice fell back to its transient op in the run up; the other run agrees with it within 0.5 % and stands for the point
+- tt, 27 C, VDD 0.14 V: void: ngspice fell back to its transient op in the run down, and the run up differs from it by 4.673 mV (more than 3.746 mV)
+- tt, 27 C, VDD 0.17 V: void: ngspice fell back to its transient op in both runs
+- ff, 27 C, VDD 0.09 V: void: ngspice fell back to its transient op in both runs
+- ff, 27 C, VDD 0.17 V: void: ngspice fell back to its transient op in both runs
+- ss, 27 C, VDD 0.1 V: void: ngspice fell back to its transient op in both runs
+- ss, 27 C, VDD 0.15 V: void: ngspice fell back to its transient op in both runs
+- ss, 27 C, VDD 0.16 V: void: ngspice fell back to its transient op in both runs
+- ss, 27 C, VDD 0.18 V: void: ngspice fell back to its transient op in both runs
+- sf, 27 C, VDD 0.09 V: ngspice fell back to its transient op in the run down; the other run agrees with it within 0.5 % and stands for the point
+- fs, 27 C, VDD 0.14 V: void: ngspice fell back to its transient op in the run up, and the run down differs from it by 23.45 mV (more than 4.021 mV)
+- fs, 27 C, VDD 0.16 V: void: ngspice fell back to its transient op in both runs
+- fs, 27 C, VDD 0.19 V: void: ngspice fell back to its transient op in both runs
+- fs, 27 C, VDD 0.31 V: void: ngspice fell back to its transient op in both runs
 
 ## npvr PSRR bench
 
-Run: `tclsh clasp.tcl signoff npvr` on 2026-12-17; cell npvr of `npvr.pex.spice`. 1 V of AC on VDD, 4 pF on VREF, 27 C, at the supplies 1.0, 1.2, 1.8 V (the project's choice, tcl/spec.tcl). PSRR = -20 log10 |VREF/VDD|. Row 4 at a corner is the least PSRR at 1 MHz over the supplies; the stretch row on PSRR at DC the least at 1 Hz.
+Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`. 1 V of AC on VDD, 4 pF on VREF, 27 C, at the supplies 1.0, 1.2, 1.8 V (the project's choice, tcl/spec.tcl). PSRR = -20 log10 |VREF/VDD|. Row 4 at a corner is the least PSRR at 1 MHz over the supplies; the stretch row on PSRR at DC the least at 1 Hz.
 
 | corner | VDD (V) | PSRR 1 Hz (dB) | PSRR 10 Hz (dB) | PSRR 1 MHz (dB) |
 |---|---|---|---|---|
-| tt | 1.00 | 21.30 | 21.30 | 30.73 |
-| tt | 1.20 | 41.95 | 41.95 | 32.85 |
-| tt | 1.80 | 45.32 | 45.32 | 33.68 |
-| ff | 1.00 | 27.93 | 27.93 | 31.59 |
-| ff | 1.20 | 41.91 | 41.91 | 33.24 |
-| ff | 1.80 | 45.10 | 45.10 | 34.03 |
-| ss | 1.00 | 14.69 | 14.69 | 30.13 |
-| ss | 1.20 | 41.90 | 41.90 | 32.51 |
-| ss | 1.80 | 45.50 | 45.50 | 33.39 |
-| sf | 1.00 | 16.53 | 16.53 | 30.66 |
-| sf | 1.20 | 41.95 | 41.95 | 32.59 |
-| sf | 1.80 | 45.18 | 45.18 | 33.45 |
-| fs | 1.00 | 26.03 | 26.03 | 30.94 |
-| fs | 1.20 | 41.78 | 41.78 | 33.10 |
-| fs | 1.80 | 45.34 | 45.34 | 33.88 |
+| tt | 1.00 | 49.55 | 49.55 | 30.64 |
+| tt | 1.20 | 53.25 | 53.25 | 31.03 |
+| tt | 1.80 | 54.93 | 54.93 | 31.79 |
+| ff | 1.00 | 49.33 | 49.33 | 31.01 |
+| ff | 1.20 | 52.28 | 52.28 | 31.37 |
+| ff | 1.80 | 53.91 | 53.91 | 32.09 |
+| ss | 1.00 | 49.12 | 49.12 | 30.32 |
+| ss | 1.20 | 53.57 | 53.57 | 30.75 |
+| ss | 1.80 | 55.31 | 55.31 | 31.55 |
+| sf | 1.00 | 46.90 | 46.90 | 30.47 |
+| sf | 1.20 | 51.79 | 51.79 | 30.85 |
+| sf | 1.80 | 53.67 | 53.67 | 31.65 |
+| fs | 1.00 | 51.68 | 51.68 | 30.71 |
+| fs | 1.20 | 54.72 | 54.72 | 31.14 |
+| fs | 1.80 | 56.12 | 56.12 | 31.85 |
 
 | row | worst corner | worst figure | specification | status |
 |---|---|---|---|---|
-| PSRR | ss | 30.13 dB | at least 20 dB | pass |
-| PSRR at DC (stretch) | ss | 14.69 dB | at least 10 dB | pass |
+| PSRR | ss | 30.32 dB | at least 20 dB | pass |
+| PSRR at DC (stretch) | sf | 46.9 dB | at least 10 dB | pass |
 
 ## npvr start-up bench
 
-Run: `tclsh clasp.tcl signoff npvr` on 2026-12-17; cell npvr of `npvr.pex.spice`. VDD ramped from 0 to 1.0 V in 10.0 us from all nodes at 0 V, run to 400.0 us; start-up time: after which VREF stays within 1 % of its value in a separate .op at 1.0 V. Equilibrium proof: every node but VDD and VSS held at 0 V at VDD = 1.0 V; the all-zero state is an equilibrium when every holding source carries less than 1.0 % of the operating supply current. held nodes (hold_N): hold_1 VREF, hold_2 li_10639_586#, hold_3 li_11261_386#, hold_4 m1_1413_20070#, hold_5 li_16319_4195#, hold_6 m1_2271_20190#, hold_7 li_579_270#.
+Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`. 4 pF on VREF (row 4's load). VDD ramped from 0 to 1.0 V in 10.0 us from all nodes at 0 V, run to 400.0 us; start-up time: after which VREF stays within 1 % of its regulating value at 1.0 V (continuation of the operating point from 1.8 V down to 1.0 V). Equilibrium proof at VDD = 1.0 V: each node held where the zero-current state puts it (a node on nfet gates only at VSS, on pfet gates only at VDD, any other node free); that state is an equilibrium when every holding source and the held copy's supply carry less than 1.0 % of the operating supply current. zero-current state: VREF at VSS (nfet gate), li_21535_2195# at VDD (pfet gate), m1_23009_12428# at VSS (no gate), m1_1799_11348# at VSS (no gate), li_979_270# at VSS (nfet gate), li_16477_386# at VSS (gates of both kinds), li_14583_270# at VSS (gates of both kinds), m1_14703_12188# at VSS (no gate), m1_13773_11828# at VSS (no gate), m1_5557_11468# at VSS (no gate), m1_6415_11588# at VSS (no gate).
 
-| corner | temperature (C) | all-zero state | greatest holding current (A) | operating current (A) | least transistor current (A) | final VREF (V) | VREF at the end (V) | start-up |
+| corner | temperature (C) | zero-current state | greatest held current (A) | operating current (A) | least transistor current (A) | final VREF (V) | VREF at the end (V) | start-up |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | not an equilibrium | 1.45e-06 | 1.52e-07 | 8.65e-22 (x2) | 0.7010 | 0.7010 | 35.7 us |
-| tt | 125 | not an equilibrium | 0.00016 | 4.38e-07 | 2.12e-13 (x2) | 0.7492 | 0.7492 | 28.9 us |
-| ff | -40 | not an equilibrium | 1.89e-06 | 1.77e-07 | 1.65e-21 (x2) | 0.6881 | 0.6881 | 30.0 us |
-| ff | 125 | not an equilibrium | 0.000182 | 4.35e-07 | 3.28e-13 (x2) | 0.7207 | 0.7207 | 28.1 us |
-| ss | -40 | not an equilibrium | 1.12e-06 | 1.22e-07 | 4.67e-22 (x2) | 0.7105 | 0.7105 | 44.6 us |
-| ss | 125 | not an equilibrium | 0.00014 | 4.34e-07 | 1.41e-13 (x2) | 0.7764 | 0.7764 | 29.4 us |
-| sf | -40 | not an equilibrium | 5.97e-07 | 8.43e-08 | 8.42e-23 (x2) | 0.6309 | 0.6309 | 68.6 us |
-| sf | 125 | not an equilibrium | 0.000103 | 3.82e-07 | 5.56e-14 (x2) | 0.6954 | 0.6954 | 31.2 us |
-| fs | -40 | not an equilibrium | 3.54e-06 | 2.42e-07 | 8.86e-21 (x2) | 0.7695 | 0.7695 | 22.8 us |
-| fs | 125 | not an equilibrium | 0.000238 | 4.95e-07 | 8.22e-13 (x2) | 0.8022 | 0.8022 | 26.4 us |
+| tt | -40 | not an equilibrium | 1e-07 | 3.22e-07 | 2.28e-22 (x14) | 0.7547 | 0.7547 | 30.1 us |
+| tt | 125 | not an equilibrium | 6.22e-06 | 4.69e-07 | 1.58e-13 (x14) | 0.7520 | 0.7520 | 21.6 us |
+| ff | -40 | not an equilibrium | 1.47e-07 | 3e-07 | 4.53e-22 (x14) | 0.7241 | 0.7241 | 22.1 us |
+| ff | 125 | not an equilibrium | 7.36e-06 | 4.7e-07 | 2.48e-13 (x14) | 0.7244 | 0.7244 | 21.3 us |
+| ss | -40 | not an equilibrium | 6.82e-08 | 3.35e-07 | 1.15e-22 (x14) | 0.7837 | 0.7837 | 33.2 us |
+| ss | 125 | not an equilibrium | 5.24e-06 | 4.61e-07 | 1.02e-13 (x14) | 0.7782 | 0.7782 | 22.1 us |
+| sf | -40 | not an equilibrium | 3.15e-08 | 2.3e-07 | 2.64e-23 (x14) | 0.6933 | 0.6933 | 35.0 us |
+| sf | 125 | not an equilibrium | 3.99e-06 | 4.1e-07 | 4.48e-14 (x14) | 0.6985 | 0.6985 | 23.0 us |
+| fs | -40 | not an equilibrium | 3.23e-07 | 4.19e-07 | 1.96e-21 (x14) | 0.8132 | 0.8132 | 24.4 us |
+| fs | 125 | not an equilibrium | 9.08e-06 | 5.3e-07 | 5.59e-13 (x14) | 0.8050 | 0.8050 | 20.6 us |
+
+Start-up robustness (gates nothing; the time after which VREF stays within 1 % of its final value, counted from the instant the supply is back at 1.0 V; a case recovers within 200.0 us; brown-outs: the running cell's VDD dropped in 1.0 us, held 20.0 us, raised in 1.0 us):
+
+| corner | temperature (C) | ramp 1us | ramp 10us | ramp 1ms | ramp 10ms | dip to 0 V | dip to 0.3 V | dip to 0.5 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 20.6 us | 20.1 us | 0.0 us | 0.0 us | 189.6 us | does not recover | does not recover |
+| tt | 125 | 21.2 us | 11.6 us | 0.0 us | 0.0 us | 20.8 us | 10.8 us | 19.8 us |
+| ff | -40 | 12.6 us | 12.1 us | 0.0 us | 0.0 us | 70.9 us | does not recover | does not recover |
+| ff | 125 | 21.2 us | 11.3 us | 0.0 us | 0.0 us | 20.9 us | 14.1 us | 16.4 us |
+| ss | -40 | 23.8 us | 23.2 us | 0.0 us | 0.0 us | does not recover | does not recover | does not recover |
+| ss | 125 | 21.4 us | 12.1 us | 0.0 us | 0.0 us | 20.9 us | 13.8 us | 24.4 us |
+| sf | -40 | 25.6 us | 25.0 us | 0.0 us | 0.0 us | 36.2 us | does not recover | does not recover |
+| sf | 125 | 23.6 us | 13.0 us | 0.0 us | 0.0 us | 22.1 us | 30.3 us | 17.3 us |
+| fs | -40 | 14.9 us | 14.4 us | 0.0 us | 0.0 us | does not recover | does not recover | does not recover |
+| fs | 125 | 18.3 us | 10.6 us | 0.0 us | 0.0 us | 18.4 us | 12.8 us | 29.9 us |
 
 | row | worst corner | worst figure | specification | status |
 |---|---|---|---|---|
-| Start-up | sf | 6.855e-05 s | at most 200e-6 s | pass |
+| Start-up | sf | 3.498e-05 s | at most 200e-6 s | pass |
 
 Not run by this step: the Monte Carlo stretch rows (s1 to s3; the mc command is not built yet, it stands on the unmet list).
