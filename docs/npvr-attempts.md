@@ -381,15 +381,15 @@ lifts X with every fast rise of the supply, so that the kick also comes
 after a brown-out. With attempt 7's start-up unchanged on this core (scratch decks, tt,
 -40 C) the kick ended as soon as the loop current appeared (VREF 0.44 V)
 and the loop then drifted for about 350 us at a few nA (the charge of 4 pF
-and MCV at that current); now the
-kick lasts until VREF is near its final value.
+and MCV at that current); now the kick lasts until VREF turns MSNV on,
+and row 5 is 20 to 50 us at -40 C.
 
 Tried and dropped (scratch decks, 2026-12-18): start-ups whose kick node
 was driven from VREF (an inverter on VREF through one or two more
 inverters to MSU, with or without hysteresis): their transients started in
-11 to 50 us at -40 C, but the start-up bench's continuation at -40 C fell
-back to ngspice's transient op at some corners (tt with a five-copy deck,
-ss with another), so the bench stopped; a variant with a hysteresis pfet
+11 to 50 us at -40 C, but CLASP's start-up bench on two of them stopped at
+-40 C (tt for one, ss for the other): its continuation from 1.8 V met
+ngspice's transient-op fallback; a variant with a hysteresis pfet
 on that node also had a DC state with the kick half on at sf, -40 C
 (VREF 0.654 V at 1.0 V instead of 0.683 V). Driving MSU from attempt 7's Z
 node and using VREF only in the release path (MSNV) gave a clean
@@ -476,7 +476,8 @@ found points between 0.0 and 0.3 V by no DC method at one corner or more,
 while the schematic's netlist in 6 shuffled device orders did not at any
 corner; which points fail follows the netlist's device order.
 
-Robustness post-layout: the table after this attempt's rows.
+Robustness post-layout: the table after this attempt's rows (section
+"Start-up robustness of attempt 9 after layout").
 
 At schematic level the same cell recovers from every ramp and from the dip
 to 0 V at every corner and temperature (11.8 to 16.2 us at -40 C), and from
