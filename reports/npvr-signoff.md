@@ -30,8 +30,8 @@ Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; DUT netlist `npvr.pex.spice`.
 | corner | VREF at 27 C (V) | box TC at 1.2 V (ppm/C) | greatest I at 1.8 V (nA) | other states | void or undecided points | transient-op fallbacks |
 |---|---|---|---|---|---|---|
 | tt | 0.7481 | 70.6 | 471.3 | 0 | 0 | 0 |
-| ff | 0.7185 | 57.7 | 473.1 | 0 | 0 | 0 |
-| ss | 0.7767 | 86.8 | 462.2 | 0 | 0 | 0 |
+| ff | 0.7185 | 56.6 | 473.1 | 0 | 0 | 0 |
+| ss | 0.7766 | 88.5 | 461.5 | 0 | 0 | 0 |
 | sf | 0.6919 | 62.1 | 412.7 | 0 | 0 | 0 |
 | fs | 0.8033 | 92.0 | 531.3 | 0 | 0 | 0 |
 
@@ -46,11 +46,11 @@ Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`
 
 | corner | VREF 1.0 V (V) | VREF 1.4 V (V) | VREF 1.8 V (V) | line sensitivity (%/V) | least operating supply (V) | I at 1.8 V (nA) | other states | void or undecided points | transient-op fallbacks |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.7476 | 0.7485 | 0.7493 | 0.278 | 0.80 | 380.7 | 0 | 2 | 4 |
-| ff | 0.7180 | 0.7190 | 0.7198 | 0.322 | 0.79 | 368.2 | 0 | 2 | 4 |
-| ss | 0.7762 | 0.7771 | 0.7778 | 0.259 | 0.81 | 386.5 | 0 | 4 | 8 |
-| sf | 0.6913 | 0.6924 | 0.6933 | 0.356 | 0.83 | 309.9 | 0 | 0 | 1 |
-| fs | 0.8028 | 0.8036 | 0.8043 | 0.220 | 0.81 | 455 | 0 | 4 | 7 |
+| tt | 0.7476 | 0.7485 | 0.7493 | 0.277 | 0.80 | 380.7 | 0 | 0 | 2 |
+| ff | 0.7180 | 0.7190 | 0.7198 | 0.305 | 0.79 | 367.9 | 0 | 2 | 4 |
+| ss | 0.7761 | 0.7770 | 0.7777 | 0.263 | 0.81 | 386.3 | 0 | 3 | 5 |
+| sf | 0.6913 | 0.6924 | 0.6933 | 0.356 | 0.83 | 309.9 | 0 | 1 | 2 |
+| fs | 0.8028 | 0.8036 | 0.8043 | 0.220 | 0.81 | 455 | 0 | 3 | 5 |
 
 | row | worst corner | worst figure | specification | status |
 |---|---|---|---|---|
@@ -62,19 +62,18 @@ Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`
 The rows are judged on the operating state, the state continuous with the operating point (tcl/sweeps.tcl).
 
 - tt, 27 C, VDD 0.13 V: ngspice fell back to its transient op in the run up; the other run agrees with it within 0.5 % and stands for the point
-- tt, 27 C, VDD 0.14 V: void: ngspice fell back to its transient op in the run down, and the run up differs from it by 4.673 mV (more than 3.746 mV)
-- tt, 27 C, VDD 0.17 V: void: ngspice fell back to its transient op in both runs
-- ff, 27 C, VDD 0.09 V: void: ngspice fell back to its transient op in both runs
-- ff, 27 C, VDD 0.17 V: void: ngspice fell back to its transient op in both runs
+- tt, 27 C, VDD 0.17 V: ngspice fell back to its transient op in the run down; the other run agrees with it within 0.5 % and stands for the point
+- ff, 27 C, VDD 0.1 V: void: ngspice fell back to its transient op in both runs
+- ff, 27 C, VDD 0.26 V: void: ngspice fell back to its transient op in both runs
+- ss, 27 C, VDD 0.06 V: ngspice fell back to its transient op in the run up; the other run agrees with it within 0.5 % and stands for the point
 - ss, 27 C, VDD 0.1 V: void: ngspice fell back to its transient op in both runs
-- ss, 27 C, VDD 0.15 V: void: ngspice fell back to its transient op in both runs
-- ss, 27 C, VDD 0.16 V: void: ngspice fell back to its transient op in both runs
-- ss, 27 C, VDD 0.18 V: void: ngspice fell back to its transient op in both runs
-- sf, 27 C, VDD 0.09 V: ngspice fell back to its transient op in the run down; the other run agrees with it within 0.5 % and stands for the point
-- fs, 27 C, VDD 0.14 V: void: ngspice fell back to its transient op in the run up, and the run down differs from it by 23.45 mV (more than 4.021 mV)
+- ss, 27 C, VDD 0.14 V: void: ngspice fell back to its transient op in the run up, and the run down differs from it by 6.651 mV (more than 3.889 mV)
+- ss, 27 C, VDD 0.26 V: void: ngspice fell back to its transient op in the run down, and the run up differs from it by 8.223 mV (more than 3.889 mV)
+- sf, 27 C, VDD 0.09 V: void: ngspice fell back to its transient op in both runs
+- fs, 27 C, VDD 0.14 V: ngspice fell back to its transient op in the run up; the other run agrees with it within 0.5 % and stands for the point
 - fs, 27 C, VDD 0.16 V: void: ngspice fell back to its transient op in both runs
-- fs, 27 C, VDD 0.19 V: void: ngspice fell back to its transient op in both runs
-- fs, 27 C, VDD 0.31 V: void: ngspice fell back to its transient op in both runs
+- fs, 27 C, VDD 0.19 V: void: ngspice fell back to its transient op in the run down, and the run up differs from it by 22.82 mV (more than 4.021 mV)
+- fs, 27 C, VDD 0.31 V: void: ngspice fell back to its transient op in the run down, and the run up differs from it by 81.53 mV (more than 4.021 mV)
 
 ## npvr PSRR bench
 
@@ -85,12 +84,12 @@ Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`
 | tt | 1.00 | 49.55 | 49.55 | 30.64 |
 | tt | 1.20 | 53.25 | 53.25 | 31.03 |
 | tt | 1.80 | 54.93 | 54.93 | 31.79 |
-| ff | 1.00 | 49.33 | 49.33 | 31.01 |
-| ff | 1.20 | 52.28 | 52.28 | 31.37 |
-| ff | 1.80 | 53.91 | 53.91 | 32.09 |
-| ss | 1.00 | 49.12 | 49.12 | 30.32 |
-| ss | 1.20 | 53.57 | 53.57 | 30.75 |
-| ss | 1.80 | 55.31 | 55.31 | 31.55 |
+| ff | 1.00 | 49.69 | 49.69 | 31.01 |
+| ff | 1.20 | 52.74 | 52.74 | 31.37 |
+| ff | 1.80 | 54.37 | 54.37 | 32.09 |
+| ss | 1.00 | 48.99 | 48.99 | 30.32 |
+| ss | 1.20 | 53.40 | 53.40 | 30.75 |
+| ss | 1.80 | 55.15 | 55.15 | 31.56 |
 | sf | 1.00 | 46.90 | 46.90 | 30.47 |
 | sf | 1.20 | 51.79 | 51.79 | 30.85 |
 | sf | 1.80 | 53.67 | 53.67 | 31.65 |
@@ -111,10 +110,10 @@ Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`
 |---|---|---|---|---|---|---|---|---|
 | tt | -40 | not an equilibrium | 1e-07 | 3.22e-07 | 2.28e-22 (x14) | 0.7547 | 0.7547 | 30.1 us |
 | tt | 125 | not an equilibrium | 6.22e-06 | 4.69e-07 | 1.58e-13 (x14) | 0.7520 | 0.7520 | 21.6 us |
-| ff | -40 | not an equilibrium | 1.47e-07 | 3e-07 | 4.53e-22 (x14) | 0.7241 | 0.7241 | 22.1 us |
-| ff | 125 | not an equilibrium | 7.36e-06 | 4.7e-07 | 2.48e-13 (x14) | 0.7244 | 0.7244 | 21.3 us |
-| ss | -40 | not an equilibrium | 6.82e-08 | 3.35e-07 | 1.15e-22 (x14) | 0.7837 | 0.7837 | 33.2 us |
-| ss | 125 | not an equilibrium | 5.24e-06 | 4.61e-07 | 1.02e-13 (x14) | 0.7782 | 0.7782 | 22.1 us |
+| ff | -40 | not an equilibrium | 1.45e-07 | 3e-07 | 4.5e-22 (x14) | 0.7240 | 0.7240 | 22.1 us |
+| ff | 125 | not an equilibrium | 7.27e-06 | 4.71e-07 | 2.43e-13 (x14) | 0.7245 | 0.7245 | 21.3 us |
+| ss | -40 | not an equilibrium | 6.92e-08 | 3.35e-07 | 1.16e-22 (x14) | 0.7838 | 0.7838 | 33.3 us |
+| ss | 125 | not an equilibrium | 5.3e-06 | 4.6e-07 | 1.04e-13 (x14) | 0.7779 | 0.7779 | 22.1 us |
 | sf | -40 | not an equilibrium | 3.15e-08 | 2.3e-07 | 2.64e-23 (x14) | 0.6933 | 0.6933 | 35.0 us |
 | sf | 125 | not an equilibrium | 3.99e-06 | 4.1e-07 | 4.48e-14 (x14) | 0.6985 | 0.6985 | 23.0 us |
 | fs | -40 | not an equilibrium | 3.23e-07 | 4.19e-07 | 1.96e-21 (x14) | 0.8132 | 0.8132 | 24.4 us |
@@ -126,10 +125,10 @@ Start-up robustness (gates nothing; the time after which VREF stays within 1 % o
 |---|---|---|---|---|---|---|---|---|
 | tt | -40 | 20.6 us | 20.1 us | 0.0 us | 0.0 us | 189.6 us | does not recover | does not recover |
 | tt | 125 | 21.2 us | 11.6 us | 0.0 us | 0.0 us | 20.8 us | 10.8 us | 19.8 us |
-| ff | -40 | 12.6 us | 12.1 us | 0.0 us | 0.0 us | 70.9 us | does not recover | does not recover |
+| ff | -40 | 12.7 us | 12.1 us | 0.0 us | 0.0 us | 69.1 us | does not recover | does not recover |
 | ff | 125 | 21.2 us | 11.3 us | 0.0 us | 0.0 us | 20.9 us | 14.1 us | 16.4 us |
-| ss | -40 | 23.8 us | 23.2 us | 0.0 us | 0.0 us | does not recover | does not recover | does not recover |
-| ss | 125 | 21.4 us | 12.1 us | 0.0 us | 0.0 us | 20.9 us | 13.8 us | 24.4 us |
+| ss | -40 | 23.8 us | 23.3 us | 0.0 us | 0.0 us | does not recover | does not recover | does not recover |
+| ss | 125 | 21.5 us | 12.1 us | 0.0 us | 0.0 us | 21.0 us | 13.7 us | 24.5 us |
 | sf | -40 | 25.6 us | 25.0 us | 0.0 us | 0.0 us | 36.2 us | does not recover | does not recover |
 | sf | 125 | 23.6 us | 13.0 us | 0.0 us | 0.0 us | 22.1 us | 30.3 us | 17.3 us |
 | fs | -40 | 14.9 us | 14.4 us | 0.0 us | 0.0 us | does not recover | does not recover | does not recover |
