@@ -489,9 +489,13 @@ test states-rescued {the rescued cell: a fallback at VDD = 0 V in the run up onl
 # ---- the npvr schematic's supply run, given fallbacks -------------------------------------------
 set pnp [clasp::bench::supply::params {vstep 0.01 order up}]
 set np_clean [clasp::bench::supply::corner_figures [file join $np_dir tt] 0 $pnp]
-test states-npvr-clean {npvr at tt: both runs agree everywhere, no fallback; s4 0.97 V} -body {
-    list [lindex $np 0] [dict get $np_clean states] [dict get $np_clean unsettled] [dict get $np_clean fallbacks] [format %g [dict get $np_clean v_op]]
-} -result {0 0 0 0 0.97}
+# the least operating supply (s4) of the clean run, against which the
+# planted cases below are held (0.97 V for npvr design attempt 7, 0.8 V for
+# attempt 9 at tt on 2026-12-18)
+set np_vop [format %g [dict get $np_clean v_op]]
+test states-npvr-clean {npvr at tt: both runs agree everywhere, no fallback; s4 a supply point above 0 V and at most 1.0 V (the cell regulates at 1.0 V at 27 C)} -body {
+    list [lindex $np 0] [dict get $np_clean states] [dict get $np_clean unsettled] [dict get $np_clean fallbacks] [expr {$np_vop > 0 && $np_vop <= 1.0}]
+} -result {0 0 0 0 1}
 # planted: a copy of the tt folder with the marker set to 1e-5 A at the
 # given points of the given runs and, for each, a note in that run's part of
 # the log (notes: 0 leaves the notes out; extra: notes without a marker);
@@ -543,7 +547,7 @@ test states-npvr-s4-void-rows {npvr with s4 void at tt: rows.csv holds row 3 and
 test states-npvr-below-s4 {npvr, fallbacks planted at 0.50 V in both runs (below s4's first point outside the band): row 3 and s4 as before} -body {
     set f [pf [planted below {up 0.5 down 0.5}]]
     list [expr {[dict get $f ls_pct] == [dict get $np_clean ls_pct]}] [format %g [dict get $f v_op]] [dict get $f void] [dict get $f unsettled]
-} -result {1 0.97 {} 1}
+} -result [list 1 $np_vop {} 1]
 test states-npvr-row3-void {npvr, fallbacks planted at 1.0 V in both runs: row 3 void, s4 too} -body {
     set f [pf [planted row3 {up 1.0 down 1.0}]]
     list [dict get $f ls_pct] [dict get $f void 3] [dict get $f v_op]
@@ -555,7 +559,7 @@ foreach run {up down} {
         # within ngspice's tolerance (the runs are continuations, each from
         # its own end): row 3 within 1e-3 of the clean figure
         list [expr {[rel [dict get $f ls_pct] [dict get $np_clean ls_pct]] < 1e-3}] [format %g [dict get $f v_op]] [dict get $f fallbacks] [dict get $f void]
-    } -result {1 0.97 1 {}}
+    } -result [list 1 $np_vop 1 {}]
     test states-npvr-row3-one-run-differs-$run "npvr, a fallback planted at 1.0 V in the run $run alone, its VREF 1 % off: row 3 void" -body {
         set f [pf [planted differs-$run [list $run 1.0] 1 0.01]]
         string match "VDD 1 V void: ngspice fell back to its transient op in the run $run, and the run * differs from it by *" [dict get $f void 3]
