@@ -171,37 +171,43 @@ No GDS, waveform or extraction file is committed: each is made at run time.
 ## Current figures
 
 From `tclsh clasp.tcl signoff npvr` run on 2026-12-18 on npvr's cell,
-design attempt 9 (`docs/npvr-attempts.md`: a self-biased loop whose current
+design attempt 11 (`docs/npvr-attempts.md`: a self-biased loop whose current
 is set by the PTAT voltage of the MN1/MN2 pair across the nfet resistor MR;
 the pfet gate line PG set one short-channel pfet V_SG (MPL) below MP1's
 drain, so that the cascode MC and MN1 hang from a node near VDD and the
-cell regulates at 1.0 V at -40 C; a self-cascode MP2C on MP2; a start-up
-whose kick is released when the loop runs and VREF is up, and is lifted
-by a capacitor from VDD on each fast supply rise; MCV an nfet used as a
-capacitor on VREF), post-layout: the netlist extracted from the GDS read
-back, with parasitic capacitance. `docs/npvr.md` holds the datasheet,
-`reports/npvr-signoff.md` the steps of that run. Every step passed and the
-run exits 0.
+cell regulates at 1.0 V at -40 C; a self-cascode MP2C on MP2; MCV an nfet
+used as a capacitor on VREF; the core of attempt 9), with the start-up of
+attempt 10: a latch on node K whose kick (MSU on PG) lasts until VREF has
+caught up, set again after a supply dip by a detector node Z (a copy of
+the pfet current against a copy of MN1's) and by a pfet capacitor from K
+to VDD (MSCK) that lifts K when the supply comes back; post-layout: the
+netlist extracted from the GDS read back, with parasitic capacitance.
+`docs/npvr.md` holds the datasheet, `reports/npvr-signoff.md` the steps of
+that run. Every step passed and the run exits 0.
 
 | row | worst corner | figure | specification | status |
 |---|---|---|---|---|
-| 1 supply current at 1.8 V, -40 to 125 C | fs | 531.3 nA | at most 1 uA | met |
-| 2 box-method coefficient at 1.2 V, -40 to 125 C | fs | 92.0 ppm/C | at most 150 ppm/C | met |
-| 3 line sensitivity, 1.0 to 1.8 V, 27 C | sf | 0.356 %/V | at most 2 %/V | met |
-| 4 PSRR at 1 MHz, 4 pF, VDD 1.0/1.2/1.8 V | ss, 1.0 V | 30.32 dB | at least 20 dB | met |
-| 5 start-up at 1.0 V, -40 and 125 C, 4 pF | sf, -40 C | 35.0 us | within 1 % by 200 us | met |
-| 6 area (bounding box) | | 0.009558 mm2 | at most 0.012 mm2 | met |
+| 1 supply current at 1.8 V, -40 to 125 C | fs | 502.2 nA | at most 1 uA | met |
+| 2 box-method coefficient at 1.2 V, -40 to 125 C | fs | 96.9 ppm/C | at most 150 ppm/C | met |
+| 3 line sensitivity, 1.0 to 1.8 V, 27 C | sf | 0.293 %/V | at most 2 %/V | met |
+| 4 PSRR at 1 MHz, 4 pF, VDD 1.0/1.2/1.8 V | ss, 1.0 V | 30.45 dB | at least 20 dB | met |
+| 5 start-up at 1.0 V, -40 and 125 C, 4 pF | sf, -40 C | 48.9 us | within 1 % by 200 us | met |
+| 6 area (bounding box) | | 0.010933 mm2 | at most 0.012 mm2 | met |
 
 Checks: KLayout's deck 0 items; Magic's full DRC of the GDS read back 0;
 extraction with no warning; LVS: circuits match uniquely, no property
 errors, port order equal. Stretch rows: operation at 0.8 V, 0.83 V at sf
-(missed); PSRR at DC 46.9 dB at sf (met). Findings on the unmet list: the
-supply sweep of the extracted netlist meets ngspice's transient-op
-fallback at points between 0.09 and 0.31 V (void points; row 3 stands on
-1.0, 1.4 and 1.8 V); the brown-outs to 0.3 and 0.5 V at -40 C do not
-recover at any corner, nor the one to 0 V at ss and fs at -40 C (the
-attempts doc gives the analysis). Attempt 7, the cell before, does not
-regulate at 1.0 V at -40 C under the corrected start-up bench.
+(missed); PSRR at DC 47.97 dB at sf (met). Start-up robustness (gates
+nothing): every supply ramp (1 us to 10 ms) and every brown-out (to 0, 0.3
+and 0.5 V for 20 us) recovers at every corner at -40 and 125 C, at most
+101.4 us after the supply is back (sf, -40 C, dip to 0.3 V). Findings on
+the unmet list: the supply sweep of the extracted netlist meets ngspice's
+transient-op fallback at points between 0.09 and 0.22 V (void points; row
+3 stands on 1.0, 1.4 and 1.8 V). That the extracted netlist converges at
+-40 C in the start-up bench rests on its device order (the attempts doc
+says how it was found). Attempt 9, the cell before, did not recover from
+the brown-outs to 0.3 and 0.5 V at -40 C; attempt 7 does not regulate at
+1.0 V at -40 C under the corrected start-up bench.
 
 Schematic level, every bench on each cell (`tclsh clasp.tcl bench <cell>
 <bench> -sch xschem/attempts/<cell>.sch`, the runs recorded in
@@ -212,12 +218,14 @@ attempt 7, npcvr attempt 5) do not regulate at 1.0 V at some corner and
 temperature (row 5 missed; anvr at -40 C at tt, ff, ss and sf, npvr at
 -40 C at every corner, npcvr at 125 C at tt, ss and fs and at -40 C at sf);
 anvr attempt 5, npvr attempt 9 and npcvr attempt 6 regulate at every corner
-at -40 and 125 C and replaced them:
+at -40 and 125 C and replaced them; npvr attempt 11 (attempt 9's core with a
+start-up that re-arms after a supply dip) then replaced attempt 9:
 
 | rival (attempt) | row 1 | row 2 | row 3 | row 4 | row 5 | least branch, 1.0 V, -40 C |
 |---|---|---|---|---|---|---|
 | anvr (5) | 103.8 nA (ss) | 101.4 ppm/C (sf), resistor without temperature coefficient in the combined library | 0.558 %/V (sf) | 26.6 dB (ss) | 132 us (sf) | 10.1 nA |
 | npvr (9) | 526.6 nA (fs) | 92.1 ppm/C (fs) | 0.356 %/V (sf) | 35.3 dB (ss) | 33.8 us (sf) | 11.5 nA |
+| npvr (11) | 497.3 nA (fs) | 97.3 ppm/C (fs) | 0.293 %/V (sf) | 35.4 dB (sf) | 28.2 us (sf) | 9.89 nA |
 | npcvr (6) | 325 nA (ff) | 113.4 ppm/C (ss) | 0.780 %/V (ff) | 28.1 dB (sf) | 145 us (sf) | 14.1 nA |
 
 The thesis forms, kept as attempt 1 of each rival, gave at schematic level

@@ -535,3 +535,445 @@ supply back at 1.0 V; "no" = does not recover within 200 us):
 | sf | 125 C | 23.6 us | 13.0 us | 0 | 0 | 22.1 us | 30.3 us | 17.3 us |
 | fs | -40 C | 14.9 us | 14.4 us | 0 | 0 | no | no | no |
 | fs | 125 C | 18.3 us | 10.6 us | 0 | 0 | 18.4 us | 12.8 us | 29.9 us |
+
+## Attempt 10: start-up latch that holds the kick until VREF has caught up and re-arms after a supply dip (on attempt 7's core)
+
+Schematic: `xschem/attempts/npvr_a10.sch`
+
+Where it comes from. This attempt was designed in parallel with attempts 8
+and 9, in another worktree of this repository (branch `npvr-a8`, commit
+61e2777, from 8d134b3), where it is numbered 8 and is that branch's
+`xschem/npvr.sch`. It is recorded here as attempt 10: its schematic is
+copied to `xschem/attempts/npvr_a10.sch` (cell npvr_a10; devices, sizes and
+nets unchanged, the title text renamed). It was designed on attempt 7's
+core, and its figures there come from that branch's benches, before the
+start-up bench had the 4 pF load and the regulation check (issue 12); its
+own decks ran ngspice with the kit's spinit, compatibility mode hsa. Its
+record from that branch (the text from "Why" to "Not done there", and the
+section "Start-up with 4 pF and robustness, attempt 10" after the row
+table) is kept as written there, except for the headings, the words that
+name that branch and worktree, and the row table, which holds this
+repository's runs. The corrected bench's judgement follows that text.
+
+Why. Plain ngspice decks on attempt 7's schematic netlist with 4 pF on
+VREF (2026-12-18) found: at -40 C the 10 us ramp leaves VREF at 0.52 to
+0.57 V at 400 us at tt, ff and fs; after a 1 ms or 10 ms ramp it stays at
+0.07 to 0.27 V at every corner; after a 20 us dip to 0, 0.3 or 0.5 V it
+does not come back (0.48 to 0.57 V 200 us later). The traces of those
+decks (node voltages written) show three states the start-up of attempt 7
+cannot see. (a) On a slow ramp the kick fires near VDD = 0.7 V, but the
+pfets at V_SG = 0.7 V charge VREF to 0.2 V only; the kick ends as soon as
+MSZ sees picoamperes, and then the cascode MC and MR, both gated by VREF,
+are off: NG stays at 0.44 V, PG at 0.3 V, and nothing pulls PG down. (b)
+After a dip PG comes back with VDD (the pfet gates are coupled to VDD),
+VREF holds a stale 0.5 to 0.6 V on its 12 pF and NG decays through MN2;
+the loop carries a few nA and decays to tens of pA. Node Z keeps about 0.6
+V (only leakage discharges it), so the start-up never fires again. (c)
+Between the kick and the operating point the loop is slow: holding VREF by
+a source at 1.0 V and -40 C (tt), the current the cell pushes into VREF is
+1.6 nA at VREF = 0.5 V, 6.3 nA at 0.55 V and 22 nA at 0.6 V, an e-fold
+every 31 mV; 12 pF then take about C x 31 mV / I to climb, 230 us from 0.5
+V and 17 us from 0.6 V. A start-up that releases when the loop carries
+picoamperes leaves the cell in that slow region.
+
+What changed. The core (MP1-MP3, MN1, MN2, MD, MR, MC) is that of attempt
+7; MCV keeps its gate area (960 um2) but is drawn W 20 / L 12 x 4 instead
+of W 32 / L 10 x 3, so that its stack is no taller than the pfet stacks
+(the layout's height falls from 104.9 to 91.6 um). The start-up devices of
+attempt 7 (MSP, MSN, MSU, MSZ, MSL, MSC) are replaced by a latch on node K
+and a detector on node Z (all MS... devices; W / L in um):
+
+- K latch. MSQ (pfet W 13 / L 1, gate PG, VDD to K) copies the current of
+  MP3 (W/L ratio 0.06); MSR (nfet W 0.42 / L 5, gate VREF, K to R, 1.2
+  times MR in W/L) copies MR with its drain at K, and through MSRZ (W 0.42
+  / L 0.5, gate Z) or MSRK (W 0.42 / L 0.5, gate KK) goes to VSS. Two
+  inverters, MSIN/MSIP and MSJN/MSJP (W 0.42 / L 1), turn K into KK, and
+  MSU (nfet W 0.42 / L 2, gate KK) pulls PG down. In the kick PG is low,
+  MSQ carries a large current and holds K high: the kick lasts until VREF
+  has risen far enough for MSR to take MSQ's current, that is until VREF
+  is near the value the kicked current sets, above the operating point at
+  -40 C (states a and c). At any DC state MR carries the currents of MN1
+  and MD (1.36 times MP3's), so MSR can sink more than twenty times what
+  MSQ delivers and K is low. With VREF low and PG not at VDD (state a) MSQ
+  wins and the kick starts again. MSU is long on purpose: with MSU W 1 / L
+  0.5 or W 1 / L 1 the kick holds PG so low at 1.4 to 1.8 V that MP3
+  leaves saturation and VREF rises to VDD, and that kicked state was a DC
+  state (the supply sweeps up and down differed by up to 1.1 V at 1.4 to
+  1.8 V).
+- Z detector. MSZ (pfet W 34 / L 0.5, gate PG) copies MP1's current (0.85
+  of it in W/L, more with its shorter L) into Z; MSL (nfet W 8 / L 4, gate
+  NG, source S) copies MN1's current (0.28 of it, with S as its source, so
+  that its static current is that fraction of the loop current). Running,
+  MSZ wins and Z sits at VDD. After a dip (state b) PG is high or half-way
+  up, MSZ carries little, NG still holds most of its value and MSL
+  discharges Z. A low Z pulls K up through MSP (pfet W 0.84 / L 0.35, gate
+  Z) and MSPE (pfet W 2 / L 0.5, gate KK), and cuts MSR off through MSRZ
+  while no kick runs (MSRK off), so that K rises against nothing but
+  leakage.
+- Why MSPE and MSRK. In a kick, PG is pulled below MN1's drain, so the
+  current of MD flows from S through MN1 and MC into PG and MSU; S falls
+  to a few mV and MSL, which copies MN1 against S, sees a large current: Z
+  falls in every kick. At 0.3 to 0.8 V and 27 C, where MSZ is weak, that
+  held the kick through MSP at DC, and the supply sweeps up and down at 27
+  C differed by 10 to 48 mV there (candidates without MSPE). MSPE (off
+  while KK is high) lets Z start a kick but not hold one; MSRK keeps MSR
+  working whenever a kick runs, so the release above does not depend on Z.
+
+Why the sizes. The schematic candidates met every robustness case with
+much smaller Z and K nodes than the layout draws: the extracted netlist of
+one candidate had 52 to 55 fF on K and on Z (metal2 tracks 0.28 um apart
+along the row, and the extracted gate couplings), against a few fF in the
+schematic, and its dips at -40 C, sf, took 216 us. The inverters (a K of
+about 0.4 V is enough to start a kick, whatever holds K), the cut of MSR
+while Z is low, and a short MSP (a gate of 0.3 um2 on Z) brought the
+extracted cell under 160 us. MSL and MSZ were made four times larger than
+in the first candidates for the same reason (Z is discharged by a copy of
+a stale current, tens of pA with W 2).
+
+Static currents (plain .op, five corners, -40/27/125 C, 1.0 and 1.8 V):
+MSL/MSZ carry at most 28 nA (fs, 125 C, 1.8 V; 7 to 19 nA at 1.0 V and -40
+C), MSQ/MSR/MSRZ at most 16 nA (fs, 125 C, 1.8 V; 2.6 to 7.6 nA at 1.0 V
+and -40 C); MSU, MSP, MSPE, the inverters and MSRK carry at most 42 pA.
+They are in row 1. MSL's and MSQ's currents flow through S and MR, so the
+loop current and VREF are slightly lower than in attempt 7 (tt, 27 C, 1.0
+V, plain .op of the schematics: 0.729 V against 0.741 V), and row 3
+improved (1.443 %/V against 1.707).
+
+What the figures say (schematic, CLASP's benches of that branch, 2026-12-18):
+every row met at every corner. Row 1 483.7 nA (fs); row 2 82.7 ppm/degC
+(sf; tt 48.0, ff 73.1, ss 49.3, fs 55.6); row 3 1.443 %/V (sf; tt 1.089,
+ff 0.992, ss 1.394, fs 0.908); row 4 34.52 dB (ss, 1.0 V); row 5, the
+bench's ramp with no load on VREF (that branch's bench), 33.2 us (sf, -40
+C), 18.7 to 33.2 us over all. The bench's least branch at 1.0 V and -40 C
+is MP2, 14.8 nA at sf.
+
+Post-layout (`CLASP_BUILD=/tmp/npvr8-build CLASP_JOBS=3 tclsh clasp.tcl
+signoff npvr` in that worktree, /work/wt-npvr8, with this cell as its
+`xschem/npvr.sch`, 2026-12-18): exit 0, every step passed:
+layout 128.19 x 91.63 um, 0.011746 mm2; GDS read back with ports VDD VREF
+VSS; Magic's full DRC of the GDS read back 0; KLayout's deck 0 items;
+extraction with no warning; LVS: circuits match uniquely, no property
+errors, port order equal; no bench log holds a transient op. Row 1 483.6
+nA (fs); row 2 83.74 ppm/degC (sf; tt 48.7, ff 73.9, ss 49.4, fs 55.6);
+row 3 1.443 %/V (sf); row 4 30.68 dB (ss, 1.0 V; 30.68 to 34.24); row 5
+(no load) 43.7 us (sf, -40 C), 23.7 to 43.7 us; row 6 0.01175 mm2 (limit
+0.012; attempt 7: 0.010934). Stretch rows: operation at 0.8 V 0.98 V (ss,
+missed), PSRR at DC 16.98 dB (ss, met).
+
+Start-up with 4 pF and robustness: see the next section (own decks, not
+CLASP's benches).
+
+DC states (own decks, 2026-12-18, the options above, one process per
+sweep). A plain .op at 1.0 V and at 1.8 V lands on the regulating state at
+every corner at -40, 27 and 125 C, and at 1.0 V it equals the value
+continued from the 1.8 V operating point (schematic and extracted). The
+supply swept 0 to 1.8 V and 1.8 to 0 V in 10 mV steps gives the same VREF
+at every point at 27 C and at 125 C, schematic and extracted, five
+corners, with no transient op; the temperature swept -40 to 125 C and back
+in 5 C steps at 1.0, 1.2 and 1.8 V gives the same VREF at every point. At
+-40 C the supply sweeps agree from 0.59 V up; below that ngspice falls
+back to its transient op at many points in both directions (schematic and
+extracted; attempt 7's schematic does too) and the two directions differ
+at points up to 0.54 V (schematic) and 0.58 V (extracted), with supply
+currents of the order of a microampere that no device at such a supply can
+carry: a simulator artefact on which no figure rests. The CLASP benches
+sweep the supply at 27 C only.
+
+Mismatch (own deck, tt_mm, 4 pF, 30 samples: 20 at -40 C, 10 at 125 C;
+setseed 21, 22, 23 and mc_source before each sample): every sample starts
+and recovers from every dip; row 5 at most 33.1 us, dips at most 25.2 us
+at -40 C and 43.4 us at 125 C.
+
+Not done there: that branch's start-up bench ran without the 4 pF load
+and without the regulation check; the robustness cases gated nothing.
+
+Under the corrected start-up bench. Run on that worktree's schematic
+(`tclsh clasp.tcl bench npvr_h1 startup -sch
+/work/wt-npvr8/xschem/attempts/npvr_a8.sch -cell npvr_a8`, 2026-12-18,
+compatibility mode a), the corrected bench (4 pF on VREF, the final value
+by continuation from 1.8 V, the regulation check) judged this cell: it does
+not regulate at 1.0 V at -40 C at any corner (VREF at 1.0 V against 1.8 V:
+tt 0.6971/0.7403, ff 0.6819/0.7075, ss 0.7081/0.7719, sf 0.6270/0.6799, fs
+0.7649/0.7983 V), the core's headroom at 1.0 V and -40 C analysed under
+attempt 8; row 5 at 125 C is 24.9 to 29.1 us, and every ramp and every dip
+recovers at every corner and temperature (worst 49.1 us, fs, 125 C, dip to
+0.5 V). Its start-up is what attempt 11 takes over.
+
+This repository's runs (the table below; `CLASP_BUILD=/tmp/npvr10-build
+CLASP_JOBS=3`, the benches of f2282a6, each sweep run both ways,
+2026-12-18) on `xschem/attempts/npvr_a10.sch` give the same: row 1 483.7 nA
+(fs), row 2 82.74 ppm/degC (sf), row 3 1.443 %/V (sf), row 4 34.52 dB (ss,
+1.0 V), no other DC state and no finding of the tempco, supply and PSRR
+benches; row 5 "does not regulate" at -40 C at every corner, with the
+VREF values above, and 24.9 to 29.1 us at 125 C; every ramp and dip
+recovers, at most 49.1 us (fs, 125 C, dip to 0.5 V). The bench's least
+branch at 1.0 V and -40 C is MP2, 14.8 nA at sf. This cell was not drawn
+or signed off in this repository.
+
+Least branch current at 1.0 V and -40 C: 14.8 nA (sf, xmp2)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 4.837e-07 A | fs | met | `tclsh clasp.tcl bench npvr_a10 tempco -sch xschem/attempts/npvr_a10.sch` | 2026-12-18 |
+| 2 | 82.74 ppm/degC | sf | met | `tclsh clasp.tcl bench npvr_a10 tempco -sch xschem/attempts/npvr_a10.sch` | 2026-12-18 |
+| 3 | 1.443 %/V | sf | met | `tclsh clasp.tcl bench npvr_a10 supply -sch xschem/attempts/npvr_a10.sch` | 2026-12-18 |
+| 4 | 34.52 dB | ss | met | `tclsh clasp.tcl bench npvr_a10 psrr -sch xschem/attempts/npvr_a10.sch` | 2026-12-18 |
+| 5 | does not regulate | tt | missed | `tclsh clasp.tcl bench npvr_a10 startup -sch xschem/attempts/npvr_a10.sch` | 2026-12-18 |
+
+## Start-up with 4 pF and robustness, attempt 10
+
+Own decks, not CLASP's benches (2026-12-18): plain ngspice decks written
+in a scratch folder, the kit's combined library at the corner's section,
+`.option gmin=1e-15 abstol=1e-15 reltol=1e-5`, `.spiceinit` = the kit's
+spinit plus `set num_threads=1`, no `.nodeset`, no `.ic`, at most three
+ngspice processes at a time; 4 pF on VREF in every transient. The final
+value of VREF is the one the cell regulates to at 1.0 V and that
+temperature: a separate run steps the supply from the 1.8 V operating
+point down to 1.0 V in 10 mV (a plain .op at 1.0 V gave the same value in
+every case). Every transient starts from the .op at VDD = 0, in which
+every node is at 0 V. A time is the one after which VREF stays within 1 %
+of the final value up to the end of the run, which is at least 400 us
+after the last supply edge; "not recovered" would mean VREF is outside
+the band at the end. Row 5: VDD ramped 0 to 1.0 V in 10 us, time from the
+start of the ramp. Ramps of 1 us, 1 ms and 10 ms: time after the end of
+the ramp ("in band ... before the end": VREF is within the band before
+VDD reaches 1.0 V and stays there). Dips: the cell started by the 10 us
+ramp and running (within the band at 400 us in every case); VDD falls in
+1 us to 0, 0.3 or 0.5 V, stays 20 us and rises in 1 us back to 1.0 V;
+time after the end of the rise. Targets: row 5 at most 100 us, every
+other case at most 200 us.
+
+Schematic (the netlist of xschem/attempts/npvr_a8.sch), times in us:
+
+| corner | temp (C) | row 5: 10 us ramp | ramp 1 us | ramp 1 ms | ramp 10 ms | dip to 0 V | dip to 0.3 V | dip to 0.5 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 28.9 | 19.5 | 0.7 | in band 84 us before the end | 19.4 | 17.6 | 16.5 |
+| tt | 125 | 26.7 | 19.2 | in band 158 us before the end | in band 1567 us before the end | 19.1 | 18.8 | 42.3 |
+| ff | -40 | 26.7 | 17.3 | in band 3 us before the end | in band 106 us before the end | 18.3 | 16.3 | 15.3 |
+| ff | 125 | 26.2 | 19.5 | in band 178 us before the end | in band 1767 us before the end | 19.6 | 19.3 | 37.9 |
+| ss | -40 | 35.6 | 26.1 | 1.2 | in band 73 us before the end | 24.6 | 23.0 | 21.8 |
+| ss | 125 | 27.5 | 19.2 | in band 138 us before the end | in band 1373 us before the end | 19.1 | 18.7 | 34.8 |
+| sf | -40 | 38.9 | 29.3 | 22.4 | in band 60 us before the end | 31.7 | 28.8 | 19.9 |
+| sf | 125 | 29.1 | 21.7 | in band 138 us before the end | in band 1372 us before the end | 21.6 | 21.2 | 45.3 |
+| fs | -40 | 21.7 | 12.4 | in band 6 us before the end | in band 106 us before the end | 11.0 | 10.8 | 10.1 |
+| fs | 125 | 24.9 | 17.0 | in band 164 us before the end | in band 1619 us before the end | 17.0 | 16.7 | 49.1 |
+
+Extracted netlist with parasitic capacitance (the signoff above), times in us:
+
+| corner | temp (C) | row 5: 10 us ramp | ramp 1 us | ramp 1 ms | ramp 10 ms | dip to 0 V | dip to 0.3 V | dip to 0.5 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 33.0 | 23.5 | 1.2 | in band 83 us before the end | 36.8 | 40.2 | 35.5 |
+| tt | 125 | 31.2 | 22.9 | in band 159 us before the end | in band 1573 us before the end | 23.0 | 22.7 | 40.1 |
+| ff | -40 | 29.7 | 20.3 | in band 3 us before the end | in band 106 us before the end | 34.8 | 41.9 | 38.1 |
+| ff | 125 | 30.8 | 23.4 | in band 179 us before the end | in band 1774 us before the end | 23.4 | 23.1 | 35.5 |
+| ss | -40 | 38.4 | 28.9 | 5.1 | in band 73 us before the end | 40.1 | 42.4 | 36.1 |
+| ss | 125 | 31.5 | 22.9 | in band 140 us before the end | in band 1379 us before the end | 23.1 | 22.7 | 45.5 |
+| sf | -40 | 52.4 | 42.9 | 12.2 | in band 60 us before the end | 73.7 | 156.1 | 123.8 |
+| sf | 125 | 34.2 | 25.7 | in band 140 us before the end | in band 1380 us before the end | 25.7 | 26.1 | 41.2 |
+| fs | -40 | 29.6 | 20.1 | in band 6 us before the end | in band 106 us before the end | 24.3 | 21.0 | 18.4 |
+| fs | 125 | 33.8 | 25.3 | in band 165 us before the end | in band 1621 us before the end | 25.3 | 24.8 | 46.3 |
+
+Every case recovers, schematic and extracted. Schematic: row 5 at most
+38.9 us (sf, -40 C), the other cases at most 49.1 us. Extracted: row 5 at
+most 52.4 us (sf, -40 C); the slowest case is the dip to 0.3 V at sf,
+-40 C, 156.1 us, then the dip to 0.5 V at the same corner, 123.8 us: at
+sf the pfets are slow and the nfets fast, so after the dip MSL discharges
+Z (with about 50 fF of extracted capacitance) slowly and MSP lifts K
+slowly. The same decks at 1.8 V (ramps and dips to and from 1.8 V,
+schematic) recover in at most 114.8 us. The same decks on attempt 7's
+schematic with 4 pF at -40 C: row 5 not within the band at 400 us at tt,
+ff and fs (VREF 0.52 to 0.58 V), 250 us at sf and 397 us at ss; the 1 ms
+and 10 ms ramps not recovered at any corner (VREF 0.07 to 0.27 V); every
+dip not recovered (0.42 to 0.53 V at the end).
+
+## Attempt 11: attempt 9's core with attempt 10's re-arming start-up and a capacitor that lifts the latch when the supply comes back (signed off)
+
+Schematic: `xschem/attempts/npvr_a11.sch`
+
+Why. Attempt 9 regulates at 1.0 V at -40 C at every corner, but its
+start-up does not re-arm after the dips to 0.3 and 0.5 V at -40 C (and,
+post-layout, after the dip to 0 V at ss and fs). Attempt 10's start-up
+re-arms after every dip at every corner and temperature, but it sits on
+attempt 7's core, which does not regulate at 1.0 V at -40 C at any corner
+under the corrected start-up bench. This attempt puts the second on the
+first.
+
+What changed. The core is attempt 9's, unchanged (its devices, sizes and
+nets; the schematic's lines of MP1 to MC are those of `npvr_a9.sch`).
+Attempt 9's start-up (MSP, MSN, MSNV, MSU, MSZ, MSL, MSC, MSCX) is replaced
+by attempt 10's, with attempt 10's sizes, and one device is added, MSCK. Devices (W / L in
+um, units): core MP1 10/1 x10, MPL 5/0.18, MB1 and MB2 0.42/8 in series,
+MP2 10/1 x8, MP2C 10/0.18 x2, MP3 10/1 x22, MN2 0.42/4, MN1 14.5/4 x2, MD
+10/20, MR 0.7/10, MC 10/1 x2, MCV 10/10 x5 (capacitor on VREF); start-up:
+
+- MSQ, pfet W 13 / L 1 x 1, VDD to K, gate PG: copies MP3's current into K;
+- MSR, nfet W 0.42 / L 5 x 1, K to R, gate VREF: takes K down once VREF is up;
+- MSRZ, nfet W 0.42 / L 0.5 x 1, R to VSS, gate Z: lets MSR work while Z is high;
+- MSRK, nfet W 0.42 / L 0.5 x 1, R to VSS, gate KK: lets MSR work while a kick runs;
+- MSIN and MSIP, nfet and pfet W 0.42 / L 1 x 1: inverter K to KB;
+- MSJN and MSJP, nfet and pfet W 0.42 / L 1 x 1: inverter KB to KK;
+- MSU, nfet W 0.42 / L 2 x 1, PG to VSS, gate KK: the kick;
+- MSZ, pfet W 34 / L 0.5 x 1, VDD to Z, gate PG: copies MP1's current into Z;
+- MSL, nfet W 8 / L 4 x 1, Z to S, gate NG: copies MN1's current out of Z;
+- MSP, pfet W 0.84 / L 0.35 x 1, P to K, gate Z: a low Z pulls K up ...
+- MSPE, pfet W 2 / L 0.5 x 1, VDD to P, gate KK: ... only while no kick runs;
+- MSCK (new), pfet W 4 / L 4 x 1 used as a capacitor, gate K, drain,
+  source and body at VDD: lifts K when the supply comes back.
+
+Sizes. On this core the copies keep their ratios: MSQ is 13/220 of MP3's
+W/L (attempt 10: 13/220), MSZ 68/100 of MP1's (attempt 10: 68/80), MSL
+0.28 of MN1's (the same MN1). Running at 1.8 V, tt, -40 C (plain .op), K
+sits at 2.6 mV and Z at 6 mV below VDD; the plain .op at 1.0 V lands on the
+regulating state at every corner and temperature (start-up bench below),
+and the sweeps found no other state, so attempt 10's sizes were kept.
+Static currents (plain .op, five corners, -40/27/125 C, 1.0 and 1.8 V,
+scratch deck sucur.sh, 2026-12-18): MSZ/MSL at most 27.5 nA (fs, 125 C,
+1.8 V; 11.7 to 21.0 nA at 1.0 V and -40 C), MSQ/MSR/MSRZ at most 15.0 nA
+(fs, 125 C, 1.0 V; 6.3 to 11.5 nA at 1.0 V and -40 C); MSU, MSP, MSPE,
+MSRK and the inverters at most 42 pA. They are in row 1. MSL's current
+flows into S and MR, so VREF is 10 to 11 mV lower than attempt 9's (tt,
+-40 C, 1.0 V: 0.7443 against 0.7546 V), row 3 falls from 0.356 to 0.293
+%/V and row 2 rises from 92.1 to 97.3 ppm/degC (fs).
+
+How it was found (scratch decks in /tmp/npvr10, 2026-12-18: plain ngspice
+with the kit's combined library, CLASP's options, a .spiceinit made as
+clasp::spiceinit makes it (mode a, one thread), no .nodeset, no .ic, 4 pF
+on VREF; rb.sh/all.sh: the final value by continuation from 1.8 V, a plain
+.op at 1.0 V, row 5, the ramps and the dips of the start-up bench, five
+corners at -40 and 125 C; post-layout: the candidate drawn by
+`layout/npvr.tcl` and extracted by clasp::lvs::extract, lay.sh):
+
+- Attempt 10's start-up as it is, on this core: every case recovers in the
+  schematic, but the dips to 0.3 V at 125 C take 140.8 us (ff) and 147.6 us
+  (sf). Traces (tr.sh, ff, 125 C): after the dip VREF is down to 0.33 V; when
+  the supply comes back Z is lifted to 0.74 V by its coupling to VDD (the
+  drain of MSZ, W 34, in its n-well; the gates on PG) and MSZ, on at 125 C,
+  takes it to VDD before MSL can pull it down, so no kick starts and the
+  loop climbs from 0.33 V by itself.
+- An nfet capacitor on Z (MSC, gate Z, as in attempt 9): W 10 / L 10 left
+  the dip to 0.5 V at -40 C unrecovered at tt, ff, ss and sf, and the dip
+  to 0.3 V at sf (Z keeps its charge through a dip at -40 C and MSL,
+  copying a stale current, discharges it slowly); W 4 / L 4 brought the schematic to at most 66 us, but after
+  layout the dips at sf, -40 C took 188 to 266 us (dip to 0 V 266 us, to
+  0.5 V 241 us) and at ss 134 us: the layout adds about 48 fF on Z (11 fF
+  to K, 8 fF to P, 6 fF to VDD in the extraction).
+- MSCK instead (a pfet W 4 / L 4 used as a capacitor from K to VDD, 16 um2
+  of gate): when the supply comes back, the rising edge lifts K through
+  MSCK, and once K is past the first inverter's threshold the kick starts
+  without waiting for MSL to pull Z down; it then holds (MSQ against MSR,
+  as in attempt 10) until VREF has caught up. Schematic: every case at
+  most 36.9 us; after layout (its first drawing, below) at most 97.4 us
+  (ss, -40 C, dip to 0 V). With MSC as well, 79.8 us (sf, -40 C, dip to
+  0.5 V); MSCK W 4 / L 8 with MSC, about the same: MSC was dropped. After
+  a dip to 0 V, K is pushed below VSS by the falling edge (-0.32 V, ss,
+  -40 C, first drawing), the rising edge brings it back to 0.37 V only,
+  and the kick waits for MSL to pull Z down: after layout that case takes
+  42 to 100 us at -40 C. The slowest case after layout, the dip to 0.3 V
+  at sf, -40 C (101.4 us), was not traced.
+- The signoff of the first drawing of this cell (start-up devices in the
+  order of attempt 10's schematic, MSCK last) stopped at the start-up bench: "ss, -40
+  C: ngspice found no operating point by its DC methods and fell back to a
+  transient op" (in the continuation, at 1.78 V). The DC part of the
+  bench's deck on its own (dcchk.sh: the held copy, xop at 1.0 V, xcont
+  swept from 1.8 to 1.0 V, x1 at VDD = 0) on that extracted netlist fell
+  back at sf, -40 C (the first .op) and at ss, -40 C (the sweep); the same
+  netlist with its device lines in two shuffled orders did not fall back at
+  any corner and temperature, a third shuffle did once (sf, -40 C); the
+  schematic's netlist did not. Analysed on one copy of the schematic's
+  netlist: from 1.8 V at -40 C the sweep needs gmin stepping at its first
+  two points at every corner, attempt 9's at the first only; removing
+  start-up devices one group at a time, the second one comes with MSU,
+  that is when the latch's loop (PG, MSQ, K, KB, KK, MSU, PG) is closed (MSU
+  with its gate on VSS, or with its drain off PG: first point only). MSU L
+  1 or 4, MSJN W 1 / L 0.5, MSJP L 4, MSR L 2, MSIN and MSIP L 4, MSQ W 6.5:
+  no change. So the order of the start-up devices in the schematic, which
+  sets their order in the layout and in the extracted netlist, was varied:
+  of four random orders, two passed the DC part at every corner and
+  temperature; the one kept (MSJP, MSCK, MSP, MSU, MSL, MSRK, MSRZ, MSR,
+  MSIN, MSZ, MSIP, MSPE, MSQ, MSJN after the core) recovered from every
+  post-layout case within 101.2 us in the scratch decks (the other within
+  112.1 us). That the extracted netlist converges at -40 C rests on this
+  order, as in attempt 9 (whose supply sweep's low points failed or not
+  with the device order); a later change of the layout or the schematic
+  order can bring the fallback back.
+
+What the figures say (schematic, CLASP's four benches on this schematic,
+runs in the table, CLASP_BUILD=/tmp/npvr10-build CLASP_JOBS=3, each sweep
+run both ways, 2026-12-18): rows 1 to 5 met at every corner; no sweep point
+found another DC state and the benches wrote no finding; the plain .op at
+1.0 V lands on the regulating state at every corner and temperature.
+Regulation at 1.0 V: |VREF(1.0) - VREF(1.8)| at most 0.56 % of VREF at -40
+C (sf; tt 0.29, ff 0.28, ss 0.35, fs 0.17 %) and 0.22 % at 125 C (sf),
+against the 1.6 % of row 3's limit. Row 1 497.3 nA (fs); row 2 97.3
+ppm/degC (fs; tt 74.2, ff 56.5, ss 96.3, sf 44.1); row 3 0.293 %/V (sf; tt
+0.222, ff 0.245, ss 0.213, fs 0.172); row 4 35.44 dB (sf, 1.0 V; 35.4 to
+36.5); row 5 28.2 us (sf, -40 C; 20.9 to 28.2 us over every corner and
+temperature). Robustness: every ramp and every dip recovers at every corner
+and temperature, at most 36.9 us (fs, 125 C, dip to 0.5 V); table below.
+PSRR at DC 47.97 dB (sf); least operating supply (stretch row) 0.83 V at sf
+(missed). Least branch at 1.0 V and -40 C 9.89 nA (sf, MB1).
+
+Post-layout: `CLASP_BUILD=/tmp/npvr10-build CLASP_JOBS=3 tclsh clasp.tcl
+signoff npvr` on 2026-12-18 with this cell as `xschem/npvr.sch`: exit 0,
+every step passed: layout 170.13 x 64.26 um, 0.010933 mm2 (attempt 9:
+0.009558); GDS read back with ports VDD VREF VSS; Magic's full DRC 0;
+KLayout's deck 0 items; extraction with no warning; LVS circuits match
+uniquely, no property errors, port order equal. Rows 1 to 6 met: row 1
+502.2 nA (fs); row 2 96.94 ppm/degC (fs; tt 74.1, ff 56.5, ss 95.6, sf
+58.6); row 3 0.2933 %/V (sf); row 4 30.45 dB (ss, 1.0 V; 30.45 to 31.15);
+row 5 48.9 us (sf, -40 C; 29.5 to 37.5 us at the other corners at -40 C,
+24.7 to 31.1 us at 125 C); row 6 0.010933 mm2. Stretch rows: 0.83 V (sf,
+missed), PSRR at DC 47.97 dB (met). The supply bench on the extracted
+netlist met ngspice's transient-op fallback at points between 0.09 and
+0.22 V at tt, ff, ss and fs (void points at ff, ss and fs, listed as
+findings); row 3 stands on 1.0, 1.4 and 1.8 V, which converged. Every
+start-up case recovers after layout, at most 101.4 us (sf, -40 C, dip to
+0.3 V); the unmet list carries no start-up finding for npvr. Table: the
+section after this attempt's rows.
+
+Least branch current at 1.0 V and -40 C: 9.89 nA (sf, xmb1)
+
+| row | worst figure | worst corner | status | run | date |
+|---|---|---|---|---|---|
+| 1 | 4.973e-07 A | fs | met | `tclsh clasp.tcl bench npvr_a11 tempco -sch xschem/attempts/npvr_a11.sch` | 2026-12-18 |
+| 2 | 97.27 ppm/degC | fs | met | `tclsh clasp.tcl bench npvr_a11 tempco -sch xschem/attempts/npvr_a11.sch` | 2026-12-18 |
+| 3 | 0.2932 %/V | sf | met | `tclsh clasp.tcl bench npvr_a11 supply -sch xschem/attempts/npvr_a11.sch` | 2026-12-18 |
+| 4 | 35.44 dB | sf | met | `tclsh clasp.tcl bench npvr_a11 psrr -sch xschem/attempts/npvr_a11.sch` | 2026-12-18 |
+| 5 | 2.82e-05 s | sf | met | `tclsh clasp.tcl bench npvr_a11 startup -sch xschem/attempts/npvr_a11.sch` | 2026-12-18 |
+
+## Start-up robustness of attempt 11, schematic and after layout
+
+From the start-up bench on the schematic (`tclsh clasp.tcl bench npvr_a11
+startup -sch xschem/attempts/npvr_a11.sch`) and from the start-up bench of
+the signoff above (`tclsh clasp.tcl signoff npvr`), both 2026-12-18; time
+from the supply back at 1.0 V; every case recovers within 200 us.
+
+Schematic:
+
+| corner | temp | ramp 1 us | ramp 10 us | ramp 1 ms | ramp 10 ms | dip to 0 V | dip to 0.3 V | dip to 0.5 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 11.5 us | 10.9 us | 0 | 0 | 17.3 us | 21.0 us | 17.5 us |
+| tt | 125 C | 17.6 us | 14.6 us | 0 | 0 | 21.8 us | 21.6 us | 27.9 us |
+| ff | -40 C | 17.6 us | 17.0 us | 0 | 0 | 18.0 us | 20.1 us | 18.3 us |
+| ff | 125 C | 17.7 us | 13.8 us | 0 | 0 | 17.8 us | 17.6 us | 22.8 us |
+| ss | -40 C | 13.0 us | 12.4 us | 0 | 0 | 18.1 us | 22.2 us | 11.7 us |
+| ss | 125 C | 22.6 us | 15.8 us | 0 | 0 | 22.6 us | 22.2 us | 34.9 us |
+| sf | -40 C | 18.7 us | 18.2 us | 0 | 0 | 14.3 us | 23.3 us | 17.7 us |
+| sf | 125 C | 20.5 us | 17.1 us | 0 | 0 | 20.6 us | 20.4 us | 23.6 us |
+| fs | -40 C | 15.4 us | 14.6 us | 0 | 0 | 18.4 us | 17.6 us | 14.9 us |
+| fs | 125 C | 18.9 us | 12.9 us | 0 | 0 | 19.0 us | 18.7 us | 36.9 us |
+
+After layout (extracted netlist with parasitic capacitance):
+
+| corner | temp | ramp 1 us | ramp 10 us | ramp 1 ms | ramp 10 ms | dip to 0 V | dip to 0.3 V | dip to 0.5 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 26.8 us | 26.4 us | 0 | 0 | 78.5 us | 65.2 us | 37.7 us |
+| tt | 125 C | 19.0 us | 17.4 us | 0 | 0 | 19.0 us | 19.0 us | 25.2 us |
+| ff | -40 C | 26.9 us | 26.5 us | 0 | 0 | 62.9 us | 52.9 us | 39.6 us |
+| ff | 125 C | 19.2 us | 17.0 us | 0 | 0 | 19.1 us | 19.2 us | 20.6 us |
+| ss | -40 C | 27.9 us | 27.5 us | 0 | 0 | 100.4 us | 93.6 us | 38.6 us |
+| ss | 125 C | 19.3 us | 17.8 us | 0 | 0 | 19.2 us | 19.1 us | 31.3 us |
+| sf | -40 C | 39.3 us | 38.9 us | 0 | 0 | 63.1 us | 101.4 us | 89.9 us |
+| sf | 125 C | 22.5 us | 21.1 us | 0 | 0 | 22.5 us | 22.6 us | 20.6 us |
+| fs | -40 C | 20.0 us | 19.5 us | 0 | 0 | 42.1 us | 62.3 us | 26.8 us |
+| fs | 125 C | 16.3 us | 14.7 us | 0 | 0 | 16.3 us | 16.1 us | 32.8 us |

@@ -4,8 +4,8 @@ Made by `tclsh clasp.tcl signoff npvr` on 2026-12-18. The layout was drawn by la
 
 | step | status | detail |
 |---|---|---|
-| layout | pass | 151.56 x 63.06 um, 0.009558 mm2 |
-| gds | pass | npvr.gds read back: 151.56 x 63.06 um, ports VDD VREF VSS |
+| layout | pass | 170.13 x 64.26 um, 0.010933 mm2 |
+| gds | pass | npvr.gds read back: 170.08 x 64.26 um, ports VDD VREF VSS |
 | drc | pass | Magic's count 0; 0 error boxes over 0 rules |
 | drc klayout | pass | 0 items (sky130A_mr.drc, feol beol offgrid) |
 | extraction | pass | of the GDS read back: npvr.lvs.spice, npvr.pex.spice, no warning |
@@ -14,12 +14,12 @@ Made by `tclsh clasp.tcl signoff npvr` on 2026-12-18. The layout was drawn by la
 | bench supply | pass | supply on the extracted netlist, 5 corners |
 | bench psrr | pass | psrr on the extracted netlist, 5 corners |
 | bench startup | pass | startup on the extracted netlist, 5 corners |
-| row 1 | pass | worst fs 5.313e-07 A, specification at most 1e-6 A |
-| row 2 | pass | worst fs 92.03 ppm/degC, specification at most 150 ppm/degC |
-| row 3 | pass | worst sf 0.3557 %/V, specification at most 2 %/V |
-| row 4 | pass | worst ss 30.32 dB, specification at least 20 dB |
-| row 5 | pass | worst sf 3.498e-05 s, specification at most 200e-6 s |
-| row 6 | pass | bounding box worst tt 0.009558 mm2, specification at most 0.012 mm2 |
+| row 1 | pass | worst fs 5.022e-07 A, specification at most 1e-6 A |
+| row 2 | pass | worst fs 96.94 ppm/degC, specification at most 150 ppm/degC |
+| row 3 | pass | worst sf 0.2933 %/V, specification at most 2 %/V |
+| row 4 | pass | worst ss 30.45 dB, specification at least 20 dB |
+| row 5 | pass | worst sf 4.886e-05 s, specification at most 200e-6 s |
+| row 6 | pass | bounding box worst tt 0.01093 mm2, specification at most 0.012 mm2 |
 
 ## Post-layout figures
 
@@ -29,16 +29,16 @@ Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; DUT netlist `npvr.pex.spice`.
 
 | corner | VREF at 27 C (V) | box TC at 1.2 V (ppm/C) | greatest I at 1.8 V (nA) | other states | void or undecided points | transient-op fallbacks |
 |---|---|---|---|---|---|---|
-| tt | 0.7481 | 70.6 | 471.3 | 0 | 0 | 0 |
-| ff | 0.7185 | 57.7 | 473.1 | 0 | 0 | 0 |
-| ss | 0.7767 | 86.8 | 462.2 | 0 | 0 | 0 |
-| sf | 0.6919 | 62.1 | 412.7 | 0 | 0 | 0 |
-| fs | 0.8033 | 92.0 | 531.3 | 0 | 0 | 0 |
+| tt | 0.7374 | 74.1 | 444.4 | 0 | 0 | 0 |
+| ff | 0.7078 | 56.5 | 445.5 | 0 | 0 | 0 |
+| ss | 0.7658 | 95.6 | 435.6 | 0 | 0 | 0 |
+| sf | 0.6813 | 58.6 | 388 | 0 | 0 | 0 |
+| fs | 0.7924 | 96.9 | 502.2 | 0 | 0 | 0 |
 
 | row | worst corner | worst figure | specification | status |
 |---|---|---|---|---|
-| Supply current | fs | 5.313e-07 A | at most 1e-6 A | pass |
-| Box-method temperature coefficient | fs | 92.03 ppm/degC | at most 150 ppm/degC | pass |
+| Supply current | fs | 5.022e-07 A | at most 1e-6 A | pass |
+| Box-method temperature coefficient | fs | 96.94 ppm/degC | at most 150 ppm/degC | pass |
 
 ## npvr supply bench
 
@@ -46,35 +46,30 @@ Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`
 
 | corner | VREF 1.0 V (V) | VREF 1.4 V (V) | VREF 1.8 V (V) | line sensitivity (%/V) | least operating supply (V) | I at 1.8 V (nA) | other states | void or undecided points | transient-op fallbacks |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.7476 | 0.7485 | 0.7493 | 0.278 | 0.80 | 380.7 | 0 | 2 | 4 |
-| ff | 0.7180 | 0.7190 | 0.7198 | 0.322 | 0.79 | 368.2 | 0 | 2 | 4 |
-| ss | 0.7762 | 0.7771 | 0.7778 | 0.259 | 0.81 | 386.5 | 0 | 4 | 8 |
-| sf | 0.6913 | 0.6924 | 0.6933 | 0.356 | 0.83 | 309.9 | 0 | 0 | 1 |
-| fs | 0.8028 | 0.8036 | 0.8043 | 0.220 | 0.81 | 455 | 0 | 4 | 7 |
+| tt | 0.7370 | 0.7377 | 0.7383 | 0.222 | 0.79 | 350.9 | 0 | 0 | 2 |
+| ff | 0.7074 | 0.7082 | 0.7088 | 0.245 | 0.78 | 337.7 | 0 | 1 | 2 |
+| ss | 0.7654 | 0.7662 | 0.7667 | 0.213 | 0.81 | 357.2 | 0 | 4 | 7 |
+| sf | 0.6808 | 0.6817 | 0.6824 | 0.293 | 0.83 | 283.4 | 0 | 0 | 0 |
+| fs | 0.7920 | 0.7926 | 0.7931 | 0.172 | 0.81 | 421.7 | 0 | 2 | 2 |
 
 | row | worst corner | worst figure | specification | status |
 |---|---|---|---|---|
-| Line sensitivity | sf | 0.3557 %/V | at most 2 %/V | pass |
+| Line sensitivity | sf | 0.2933 %/V | at most 2 %/V | pass |
 | Operation at 0.8 V (stretch) | sf | 0.83 V | at most 0.8 V | fail |
 
 ## Sweep points beyond one plain state
 
 The rows are judged on the operating state, the state continuous with the operating point (tcl/sweeps.tcl).
 
-- tt, 27 C, VDD 0.13 V: ngspice fell back to its transient op in the run up; the other run agrees with it within 0.5 % and stands for the point
-- tt, 27 C, VDD 0.14 V: void: ngspice fell back to its transient op in the run down, and the run up differs from it by 4.673 mV (more than 3.746 mV)
-- tt, 27 C, VDD 0.17 V: void: ngspice fell back to its transient op in both runs
+- tt, 27 C, VDD 0.09 V: ngspice fell back to its transient op in the run up; the other run agrees with it within 0.5 % and stands for the point
+- tt, 27 C, VDD 0.14 V: ngspice fell back to its transient op in the run down; the other run agrees with it within 0.5 % and stands for the point
 - ff, 27 C, VDD 0.09 V: void: ngspice fell back to its transient op in both runs
-- ff, 27 C, VDD 0.17 V: void: ngspice fell back to its transient op in both runs
-- ss, 27 C, VDD 0.1 V: void: ngspice fell back to its transient op in both runs
+- ss, 27 C, VDD 0.13 V: void: ngspice fell back to its transient op in the run up, and the run down differs from it by 32.78 mV (more than 3.833 mV)
 - ss, 27 C, VDD 0.15 V: void: ngspice fell back to its transient op in both runs
-- ss, 27 C, VDD 0.16 V: void: ngspice fell back to its transient op in both runs
-- ss, 27 C, VDD 0.18 V: void: ngspice fell back to its transient op in both runs
-- sf, 27 C, VDD 0.09 V: ngspice fell back to its transient op in the run down; the other run agrees with it within 0.5 % and stands for the point
-- fs, 27 C, VDD 0.14 V: void: ngspice fell back to its transient op in the run up, and the run down differs from it by 23.45 mV (more than 4.021 mV)
-- fs, 27 C, VDD 0.16 V: void: ngspice fell back to its transient op in both runs
-- fs, 27 C, VDD 0.19 V: void: ngspice fell back to its transient op in both runs
-- fs, 27 C, VDD 0.31 V: void: ngspice fell back to its transient op in both runs
+- ss, 27 C, VDD 0.21 V: void: ngspice fell back to its transient op in both runs
+- ss, 27 C, VDD 0.22 V: void: ngspice fell back to its transient op in both runs
+- fs, 27 C, VDD 0.09 V: void: ngspice fell back to its transient op in the run up, and the run down differs from it by 4.294 mV (more than 3.965 mV)
+- fs, 27 C, VDD 0.17 V: void: ngspice fell back to its transient op in the run down, and the run up differs from it by 7.85 mV (more than 3.965 mV)
 
 ## npvr PSRR bench
 
@@ -82,61 +77,61 @@ Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`
 
 | corner | VDD (V) | PSRR 1 Hz (dB) | PSRR 10 Hz (dB) | PSRR 1 MHz (dB) |
 |---|---|---|---|---|
-| tt | 1.00 | 49.55 | 49.55 | 30.64 |
-| tt | 1.20 | 53.25 | 53.25 | 31.03 |
-| tt | 1.80 | 54.93 | 54.93 | 31.79 |
-| ff | 1.00 | 49.33 | 49.33 | 31.01 |
-| ff | 1.20 | 52.28 | 52.28 | 31.37 |
-| ff | 1.80 | 53.91 | 53.91 | 32.09 |
-| ss | 1.00 | 49.12 | 49.12 | 30.32 |
-| ss | 1.20 | 53.57 | 53.57 | 30.75 |
-| ss | 1.80 | 55.31 | 55.31 | 31.55 |
-| sf | 1.00 | 46.90 | 46.90 | 30.47 |
-| sf | 1.20 | 51.79 | 51.79 | 30.85 |
-| sf | 1.80 | 53.67 | 53.67 | 31.65 |
-| fs | 1.00 | 51.68 | 51.68 | 30.71 |
-| fs | 1.20 | 54.72 | 54.72 | 31.14 |
-| fs | 1.80 | 56.12 | 56.12 | 31.85 |
+| tt | 1.00 | 50.22 | 50.22 | 30.79 |
+| tt | 1.20 | 54.96 | 54.95 | 31.17 |
+| tt | 1.80 | 57.96 | 57.96 | 31.97 |
+| ff | 1.00 | 50.50 | 50.50 | 31.16 |
+| ff | 1.20 | 54.45 | 54.45 | 31.52 |
+| ff | 1.80 | 57.25 | 57.25 | 32.28 |
+| ss | 1.00 | 49.47 | 49.47 | 30.45 |
+| ss | 1.20 | 55.00 | 55.00 | 30.87 |
+| ss | 1.80 | 58.20 | 58.20 | 31.71 |
+| sf | 1.00 | 47.97 | 47.97 | 30.49 |
+| sf | 1.20 | 53.33 | 53.32 | 30.86 |
+| sf | 1.80 | 56.18 | 56.18 | 31.68 |
+| fs | 1.00 | 51.37 | 51.36 | 31.04 |
+| fs | 1.20 | 56.49 | 56.49 | 31.46 |
+| fs | 1.80 | 59.74 | 59.74 | 32.23 |
 
 | row | worst corner | worst figure | specification | status |
 |---|---|---|---|---|
-| PSRR | ss | 30.32 dB | at least 20 dB | pass |
-| PSRR at DC (stretch) | sf | 46.9 dB | at least 10 dB | pass |
+| PSRR | ss | 30.45 dB | at least 20 dB | pass |
+| PSRR at DC (stretch) | sf | 47.97 dB | at least 10 dB | pass |
 
 ## npvr start-up bench
 
-Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`. 4 pF on VREF (row 4's load). VDD ramped from 0 to 1.0 V in 10.0 us from all nodes at 0 V, run to 400.0 us; start-up time: after which VREF stays within 1 % of its regulating value at 1.0 V (continuation of the operating point from 1.8 V down to 1.0 V). Equilibrium proof at VDD = 1.0 V: each node held where the zero-current state puts it (a node on nfet gates only at VSS, on pfet gates only at VDD, any other node free); that state is an equilibrium when every holding source and the held copy's supply carry less than 1.0 % of the operating supply current. zero-current state: VREF at VSS (nfet gate), li_21535_2195# at VDD (pfet gate), m1_23009_12428# at VSS (no gate), m1_1799_11348# at VSS (no gate), li_979_270# at VSS (nfet gate), li_16477_386# at VSS (gates of both kinds), li_14583_270# at VSS (gates of both kinds), m1_14703_12188# at VSS (no gate), m1_13773_11828# at VSS (no gate), m1_5557_11468# at VSS (no gate), m1_6415_11588# at VSS (no gate).
+Run: `tclsh clasp.tcl signoff npvr` on 2026-12-18; cell npvr of `npvr.pex.spice`. 4 pF on VREF (row 4's load). VDD ramped from 0 to 1.0 V in 10.0 us from all nodes at 0 V, run to 400.0 us; start-up time: after which VREF stays within 1 % of its regulating value at 1.0 V (continuation of the operating point from 1.8 V down to 1.0 V). Equilibrium proof at VDD = 1.0 V: each node held where the zero-current state puts it (a node on nfet gates only at VSS, on pfet gates only at VDD, any other node free); that state is an equilibrium when every holding source and the held copy's supply carry less than 1.0 % of the operating supply current. zero-current state: VREF at VSS (nfet gate), li_23279_2195# at VDD (pfet gate), m1_24753_12548# at VSS (no gate), m1_1799_11348# at VSS (no gate), li_979_270# at VSS (nfet gate), m1_6415_11588# at VSS (no gate), li_19721_270# at VSS (gates of both kinds), li_17155_270# at VSS (gates of both kinds), m1_31668_148# at VSS (no gate), m1_13773_11828# at VSS (no gate), li_21815_270# at VSS (gates of both kinds), m1_19060_12188# at VSS (no gate), m1_5557_11468# at VSS (no gate), li_22487_270# at VSS (gates of both kinds).
 
 | corner | temperature (C) | zero-current state | greatest held current (A) | operating current (A) | least transistor current (A) | final VREF (V) | VREF at the end (V) | start-up |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | not an equilibrium | 1e-07 | 3.22e-07 | 2.28e-22 (x14) | 0.7547 | 0.7547 | 30.1 us |
-| tt | 125 | not an equilibrium | 6.22e-06 | 4.69e-07 | 1.58e-13 (x14) | 0.7520 | 0.7520 | 21.6 us |
-| ff | -40 | not an equilibrium | 1.47e-07 | 3e-07 | 4.53e-22 (x14) | 0.7241 | 0.7241 | 22.1 us |
-| ff | 125 | not an equilibrium | 7.36e-06 | 4.7e-07 | 2.48e-13 (x14) | 0.7244 | 0.7244 | 21.3 us |
-| ss | -40 | not an equilibrium | 6.82e-08 | 3.35e-07 | 1.15e-22 (x14) | 0.7837 | 0.7837 | 33.2 us |
-| ss | 125 | not an equilibrium | 5.24e-06 | 4.61e-07 | 1.02e-13 (x14) | 0.7782 | 0.7782 | 22.1 us |
-| sf | -40 | not an equilibrium | 3.15e-08 | 2.3e-07 | 2.64e-23 (x14) | 0.6933 | 0.6933 | 35.0 us |
-| sf | 125 | not an equilibrium | 3.99e-06 | 4.1e-07 | 4.48e-14 (x14) | 0.6985 | 0.6985 | 23.0 us |
-| fs | -40 | not an equilibrium | 3.23e-07 | 4.19e-07 | 1.96e-21 (x14) | 0.8132 | 0.8132 | 24.4 us |
-| fs | 125 | not an equilibrium | 9.08e-06 | 5.3e-07 | 5.59e-13 (x14) | 0.8050 | 0.8050 | 20.6 us |
+| tt | -40 | not an equilibrium | 1.57e-07 | 2.91e-07 | 8.75e-22 (x60) | 0.7443 | 0.7443 | 36.4 us |
+| tt | 125 | not an equilibrium | 7.99e-06 | 4.43e-07 | 7.8e-14 (x16) | 0.7406 | 0.7406 | 27.4 us |
+| ff | -40 | not an equilibrium | 2.3e-07 | 2.68e-07 | 9.88e-22 (x60) | 0.7133 | 0.7133 | 36.5 us |
+| ff | 125 | not an equilibrium | 9.49e-06 | 4.44e-07 | 1.06e-13 (x16) | 0.7132 | 0.7132 | 27.0 us |
+| ss | -40 | not an equilibrium | 1.08e-07 | 3.06e-07 | 9.16e-22 (x60) | 0.7738 | 0.7738 | 37.5 us |
+| ss | 125 | not an equilibrium | 6.61e-06 | 4.34e-07 | 6.13e-14 (x16) | 0.7664 | 0.7664 | 27.8 us |
+| sf | -40 | not an equilibrium | 4.54e-08 | 2.07e-07 | 6.61e-23 (x60) | 0.6835 | 0.6835 | 48.9 us |
+| sf | 125 | not an equilibrium | 5.07e-06 | 3.86e-07 | 2.31e-14 (x60) | 0.6873 | 0.6873 | 31.1 us |
+| fs | -40 | not an equilibrium | 5.39e-07 | 3.81e-07 | 1.15e-20 (x60) | 0.8024 | 0.8024 | 29.5 us |
+| fs | 125 | not an equilibrium | 1.17e-05 | 5.02e-07 | 3.39e-14 (x16) | 0.7933 | 0.7933 | 24.7 us |
 
 Start-up robustness (gates nothing; the time after which VREF stays within 1 % of its final value, counted from the instant the supply is back at 1.0 V; a case recovers within 200.0 us; brown-outs: the running cell's VDD dropped in 1.0 us, held 20.0 us, raised in 1.0 us):
 
 | corner | temperature (C) | ramp 1us | ramp 10us | ramp 1ms | ramp 10ms | dip to 0 V | dip to 0.3 V | dip to 0.5 V |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 20.6 us | 20.1 us | 0.0 us | 0.0 us | 189.6 us | does not recover | does not recover |
-| tt | 125 | 21.2 us | 11.6 us | 0.0 us | 0.0 us | 20.8 us | 10.8 us | 19.8 us |
-| ff | -40 | 12.6 us | 12.1 us | 0.0 us | 0.0 us | 70.9 us | does not recover | does not recover |
-| ff | 125 | 21.2 us | 11.3 us | 0.0 us | 0.0 us | 20.9 us | 14.1 us | 16.4 us |
-| ss | -40 | 23.8 us | 23.2 us | 0.0 us | 0.0 us | does not recover | does not recover | does not recover |
-| ss | 125 | 21.4 us | 12.1 us | 0.0 us | 0.0 us | 20.9 us | 13.8 us | 24.4 us |
-| sf | -40 | 25.6 us | 25.0 us | 0.0 us | 0.0 us | 36.2 us | does not recover | does not recover |
-| sf | 125 | 23.6 us | 13.0 us | 0.0 us | 0.0 us | 22.1 us | 30.3 us | 17.3 us |
-| fs | -40 | 14.9 us | 14.4 us | 0.0 us | 0.0 us | does not recover | does not recover | does not recover |
-| fs | 125 | 18.3 us | 10.6 us | 0.0 us | 0.0 us | 18.4 us | 12.8 us | 29.9 us |
+| tt | -40 | 26.8 us | 26.4 us | 0.0 us | 0.0 us | 78.5 us | 65.2 us | 37.7 us |
+| tt | 125 | 19.0 us | 17.4 us | 0.0 us | 0.0 us | 19.0 us | 19.0 us | 25.2 us |
+| ff | -40 | 26.9 us | 26.5 us | 0.0 us | 0.0 us | 62.9 us | 52.9 us | 39.6 us |
+| ff | 125 | 19.2 us | 17.0 us | 0.0 us | 0.0 us | 19.1 us | 19.2 us | 20.6 us |
+| ss | -40 | 27.9 us | 27.5 us | 0.0 us | 0.0 us | 100.4 us | 93.6 us | 38.6 us |
+| ss | 125 | 19.3 us | 17.8 us | 0.0 us | 0.0 us | 19.2 us | 19.1 us | 31.3 us |
+| sf | -40 | 39.3 us | 38.9 us | 0.0 us | 0.0 us | 63.1 us | 101.4 us | 89.9 us |
+| sf | 125 | 22.5 us | 21.1 us | 0.0 us | 0.0 us | 22.5 us | 22.6 us | 20.6 us |
+| fs | -40 | 20.0 us | 19.5 us | 0.0 us | 0.0 us | 42.1 us | 62.3 us | 26.8 us |
+| fs | 125 | 16.3 us | 14.7 us | 0.0 us | 0.0 us | 16.3 us | 16.1 us | 32.8 us |
 
 | row | worst corner | worst figure | specification | status |
 |---|---|---|---|---|
-| Start-up | sf | 3.498e-05 s | at most 200e-6 s | pass |
+| Start-up | sf | 4.886e-05 s | at most 200e-6 s | pass |
 
 Not run by this step: the Monte Carlo stretch rows (s1 to s3; the mc command is not built yet, it stands on the unmet list).
